@@ -1,0 +1,32 @@
+# tauvane: views, checks and tests
+
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+CONFIG  := signoff/bpf3.toml
+DESIGNS := $(wildcard designs/*.tcl)
+
+export TCLLIBPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all views drc lvs pex unit test clean
+
+all: views
+
+views:
+	@for design in $(DESIGNS); do \
+	    echo "tauvane: $$design"; \
+	    $(TCLSH) $$design || exit 1; \
+	done
+
+drc lvs pex:
+	$(SIGNOFF) run $(CONFIG) --only $@
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+test: unit
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build .tauvane-stage-*

@@ -1,0 +1,222 @@
+=============
+Design review
+=============
+
+This is tauvane's review table for the filter plan. It has one row for each of
+the 11 findings in the shared design review, giving the failing case, its
+severity, the fix now in the plan (or the reason there is none) and the test or
+run that must cover it, with the step of the order of work in the architecture
+that builds that test. Step 1 (the package, the Makefile, CI and the
+cross-coupled pair through DRC, LVS and extraction in ``signoff``, with the
+shorted-drains and spacing faults) covers none of the findings, so each row
+names a later step, and those steps fill in the coverage column as their tests
+land.
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 32 6 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by (step)
+   * - 1
+     - The kick search breaks the CI time budget
+     - One 100 ns transient of a 171-transistor deck took 15.8 s on one
+       thread (23 s when it oscillated). Six kicks per response run cost
+       95 to 140 s, so the 49 response runs alone need about 40 to 57 min on
+       two cores. Fault reruns and stretch benches come on top of that. A kick
+       near the onset needs about 500 ns.
+     - high
+     - Binding rows are decided by two 60 ns kicks (the calibrated code and
+       the one above). The onset is predicted and confirmed only at the nine
+       corner points, in a separate onset bench. Mirror and bank branches are
+       netlisted as one device with ng = n, which keeps the filter near 60
+       transistors. Two-tone uses 20 MHz spacing and a 50 ns window. The
+       budget counts fault reruns and stretch benches.
+     - Step 5: timing tests of the response and onset benches, and a whole
+       CI run on a 2-core machine before the filter layout (step 6). Step 6:
+       the 40 s response run on the extracted filter.
+   * - 2
+     - Supply current exceeds 6 mA at ss and 80 C
+     - A pair sized at tt (about 25 um, 6 mS at 0.6 mA) must give 7.6 to
+       8.4 mS at ss and 80 C, where the spiral loss is 21 % higher and gm/ID
+       is lowest. That takes 1.0 to 1.2 mA per device, about 6 to 7 mA for
+       the three pairs before the reference is counted.
+     - high
+     - The pair is sized at ss and 80 C, counting gds, bank-switch and
+       substrate loss, for a gm/ID of about 14 (roughly 75 to 100 um at
+       L = 0.13 um). One reference serves all three mirrors.
+     - Step 4: sizing test that the current at ss and 80 C, at the code
+       meeting -3 dB, is at most 5.4 mA. Step 6: spec row idd.
+   * - 3
+     - The own extraction of lres holds none of Magic's spiral capacitance
+     - ``signoff`` requires the own extraction to hold at least half of
+       Magic's capacitance. Magic finds at least 0.1 pF of TopMetal2 to
+       substrate in the spiral (the area term is about 0.06 pF; edges add the
+       rest). With the oxide capacitance inside the model subcircuit, the own
+       netlist holds none, so the pex check of lres fails on every run.
+     - high
+     - The own netlist keeps Magic's capacitance of the spiral metal as
+       explicit capacitors on the spiral terminals, and the pi subcircuit
+       drops its own oxide capacitance, so nothing is counted twice.
+     - Step 3: the pex check of lres in ``signoff``, and a test comparing
+       the closed-form oxide capacitance with Magic's at one geometry.
+   * - 4
+     - Stray magnetic coupling moves the bandwidth out of 4 to 8 %
+     - Three 256 um spirals in a 0.9 mm row sit at a 322 um pitch. A Neumann
+       sum gives 1.73 % coupling between neighbours (0.22 % between the outer
+       two). Added to the ideal ladder, this moves the 3-dB bandwidth to
+       9.4 % or 3.7 %, depending on its sign. No extraction models it, so
+       sign-off would pass a filter that fails on silicon.
+     - high
+     - A spiral pitch of at least 460 um (about 0.5 % coupling), so a block
+       of about 1.2 mm by 0.4 mm. The computed couplings go into the own
+       extracted netlist as K elements where ngspice can carry them, and
+       C12 is sized with them.
+     - Step 3: the Greenhouse mutual-inductance test. Step 5: a study bench
+       with the couplings at both signs. Step 6: spec row fbw.
+   * - 5
+     - The Q search on AC S21 can settle on an oscillating code
+     - AC analysis cannot see instability. In a nodal model, peak S21 rises
+       to +37 dB at the onset (1.23 times the calibrated gm) and falls back
+       to -2.1 dB at 1.8 times, where it reads like a calibrated filter. At
+       ff and -40 C the needed code is near 0, but a first probe at code 16
+       carries about 1.75 times the gm, so a binary search on S21 climbs and
+       ends on an oscillating code, although code 0 meets every row. The
+       first f search has the same hazard.
+     - high
+     - The f search starts at a stable Q code. The highest admissible Q code
+       (no negative group delay at the AC peak) is found first, S21 is
+       searched only below it, and the final code must pass the kick.
+     - Step 5: calibration tests with the first probe above the onset, and
+       with an onset just above the target code.
+   * - 6
+     - The single-ended resonator impedance was stated with a factor of two
+     - Driven at X with Y free, Z_X = Zd/4 + Zc/2, which gives
+       43.2 - j10.5 ohm at 1.6 GHz; the plan's wording gave twice that. With
+       the wrong form b_X halves, C12 halves, C01 falls by about the square
+       root of two and the bandwidth drops to 2.5 to 2.9 %. Subtracting the
+       coupling capacitors one for one instead of at a quarter puts the
+       passband about 10 % high.
+     - medium
+     - The plan and the sizing code use Z_X = Zd/4 + Zc/2,
+       b_X = 4 w0 C_tank, and a tank correction of (C01' + C12 + C_bal)/4.
+     - Step 4: an AC test of one resonator that holds b_X and the resonant
+       frequency within 3 %.
+   * - 7
+     - The growth test misreads saturation, and Gear integration hides a step
+     - An over-driven deck kicked with 0.1 pC swung 0.387 V peak-to-peak at
+       20 to 30 ns and 0.337 V at 90 to 100 ns, so "late larger than early"
+       called an oscillation decaying. Gear-2 at a 20 ps step damps a
+       1.55 GHz oscillation by about 1.6e7 per second, close to one Q code
+       step at tt (1.7e7 per second), which moves the onset by one to one
+       and a half steps.
+     - medium
+     - Three outcomes: decays (late envelope below 1 % of the early one),
+       grows (at or above the early one), undecided otherwise, which fails
+       after one rerun with longer windows. Kicks use trapezoidal
+       integration with a 5 ps maximum step.
+     - Step 5: envelope tests on an ideal LC tank with a known negative
+       conductance one step each side of its loss, on an oscillating deck,
+       and on a garbled log.
+   * - 8
+     - The Q-code range is nearly used up by corners and temperature
+     - Over the nine corner points the needed tail current spans 3.5 to 3.8
+       to 1, because a plain rppd reference gives 239 uA at ff and -40 C but
+       167 uA at ss and 80 C, the opposite of what the pair needs. The base
+       can then be at most about 11 units, which leaves about 2 % of range at
+       ss and 80 C and none for mismatch.
+     - medium
+     - The sizing code chooses the reference (plain, or constant-gm with a
+       start-up path) and the base so that at least three codes of range
+       remain at both ends after 3-sigma mismatch.
+     - Step 2: the mirror bench over corners and temperature. Step 4: a
+       sizing test of the range. Step 6: the 40 samples of the mismatch
+       rows.
+   * - 9
+     - Two planted faults fail elsewhere than first stated
+     - cap_wcs is +10 %, so ss at 80 C needs the least bank capacitance and
+       ff at -40 C the most (about 22 % more). Without the MSB, ff at -40 C
+       stays about 4 % high (near 1610 MHz) and ss at 80 C is unaffected. If
+       the reference diode is itself a unit, quartering the mirror unit
+       scales the tail only to about 0.54, and tt still calibrates.
+     - medium
+     - The reference diode is a separate device, so a quarter unit quarters
+       the tail. The fault table names where each fault fails: f0 at ff and
+       -40 C for the MSB; s21 at tt and ss, and at 80 C everywhere, for the
+       quarter unit. The design is not moved to make ss at 80 C fail.
+     - Step 6: the two ``[[fault]]`` entries in ``signoff`` (mirror unit,
+       bank MSB), each with its expected failing row; the separate diode is
+       drawn with the mirror in step 2. Step 1's layout faults (shorted
+       drains, spacing) are different faults.
+   * - 10
+     - Rejection at 1.1f0 and the noise figure miss their stretch rows
+     - With top-capacitor coupling at 5 % ripple bandwidth (6.6 % at 3 dB),
+       rejection at 1.1f0 is 24.6 to 29 dB against 35 dB. The noise figure
+       from tank loss and channel noise is 13.6 to 14.2 dB at 27 C and 15.1
+       to 16.2 dB at 80 C.
+     - low
+     - None to any row: both stay printed as measured and unmet. The levers
+       are a higher-Q spiral, and a narrower design bandwidth with a higher
+       unloaded Q.
+     - Stretch row rej_wide from the response bench on the extracted filter
+       (step 6); stretch row nf from the noise bench (step 7).
+   * - 11
+     - An odd-turn spiral is extracted with wrong sizes, and Magic extracts
+       no spiral
+     - A 3-turn spiral drawn by the kit's PCell at w = 8 um, s = 2.1 um,
+       d = 200 um comes out of the kit's KLayout LVS as w = 5.911 um, s = 0,
+       d = 220.97 um; 2 and 4 turns come out right. Magic's ``inductor3``
+       generator refuses odd turns, and on the spiral it does draw, Magic's
+       extraction reports LA, LB and LC shorted and writes no device.
+     - high
+     - Even turns only (starting point 4 turns, 8 um, about 125 um inner
+       diameter). The project's extraction takes the spiral device, with its
+       substrate terminal, from the kit's KLayout extraction and everything
+       else from Magic.
+     - Step 3: lvs of lres in ``signoff`` with device sizes compared, and a
+       test that a 3-turn request is refused with a clear error.
+
+Second review
+=============
+
+A second review read the plan again; its case 1 was found by reading alone,
+and nothing was simulated for it. The fix is planned and not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 32 6 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by (step)
+   * - 1
+     - The VDD rail is an unmodelled shared return at 2f0
+     - The centre taps of all three spirals sit on VDD, so VDD is the shared
+       RF return of the resonators, but its inductance is neither modelled
+       nor decoupled. At 2f0 = 3.1 GHz, C01 of about 1.2 pF is about
+       -j43 ohm, so the source and C01 are about 66 ohm. A rail of 0.07 nH
+       (about 1.4 ohm) then carries about 2 % of the source voltage
+       (1.4/66), which reaches the output at about -30 dB in S21 and uses up
+       the whole 30 dB of rej_2f0; 0.5 nH gives about -12 dB. The centre taps
+       are up to 460 um apart, so the rail is above 0.07 nH. Extraction adds
+       only capacitance, so rej_2f0 would pass in simulation and fail on
+       silicon.
+     - not rated
+     - Planned: decouple each centre tap locally to the RF ground (a MIM
+       from VDD to VSS beside each spiral), run the filter benches with
+       estimated rail and supply-lead inductance in VDD and VSS, and size
+       the decoupling so that every row holds.
+     - Not built yet. Step 5: the rule in the filter's description and the
+       benches with the rail and lead inductance. Step 6: the decoupling in
+       the layout. Until then bpf3:spec:rej_2f0 and bpf3:spec:rej_2f0_mc
+       stay pending.

@@ -1,0 +1,197 @@
+# Schematic views: the xschem symbol and schematic of a cell, and the SPICE
+# netlist that xschem makes from that schematic. Sourced inside namespace
+# tauvane; the cell is the dict described above tauvane::emit.
+
+namespace eval tauvane::xschem {
+    # model -> kit symbol and a map from cell pin names to the symbol's pin
+    # names (empty when they are the same). A new device is one line here,
+    # e.g. cap_cmim {sg13g2_pr/cap_cmim.sym {PLUS c0 MINUS c1}}
+    # or rppd {sg13g2_pr/rppd.sym {PLUS P MINUS M}}.
+    variable symbols {
+        sg13_lv_nmos {sg13g2_pr/sg13_lv_nmos.sym {}}
+        sg13_lv_pmos {sg13g2_pr/sg13_lv_pmos.sym {}}
+        sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {}}
+    }
+    variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}"
+}
+
+proc tauvane::xschem::write {cell stage} {
+    set name [dict get $cell name]
+    write_symbol $cell [file join $stage xschem $name.sym]
+    set devices [write_schematic $cell [file join $stage xschem $name.sch]]
+    write_netlist $name [file join $stage xschem] [file join $stage spice] $devices
+}
+
+# The pins of a kit symbol, as a dict: pin name -> {x y} of its centre.
+proc tauvane::xschem::read_pins {symbol} {
+    set path [file join [tauvane::kit_dir] libs.tech xschem $symbol]
+    if {[catch {open $path} channel]} {
+        error "tauvane: cannot read xschem symbol $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    set pins [dict create]
+    foreach {- x1 y1 x2 y2 attributes} [regexp -all -inline -line \
+            {^B 5 (\S+) (\S+) (\S+) (\S+) \{([^\}]*)\}} $text] {
+        if {[regexp {(?:^|\s)name=(\S+)} $attributes - pin]} {
+            dict set pins $pin [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    if {[dict size $pins] == 0} {
+        error "tauvane: no pins found in xschem symbol $path"
+    }
+    return $pins
+}
+
+# A box with the in and inout ports on the left and the out ports on the
+# right; the pins are written in port order, which is the symbol's pin order.
+proc tauvane::xschem::write_symbol {cell path} {
+    variable header
+    set ports [dict get $cell ports]
+    set rows [expr {max(1, [llength $ports])}]
+    set half [expr {$rows * 10 + 10}]
+    set lines [list $header "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+        "V {}" "S {}" "E {}" \
+        "B 4 -60 -$half 60 $half {}" \
+        "T {@symname} 0 [expr {$half + 5}] 0 0 0.3 0.3 {hcenter=true}" \
+        "T {@name} 0 [expr {-$half - 25}] 0 0 0.3 0.3 {hcenter=true}"]
+    set left [expr {-$half + 20}]
+    set right $left
+    foreach port $ports {
+        lassign $port pin dir
+        if {$dir eq "out"} {
+            set y $right; incr right 20
+            lappend lines "L 4 60 $y 80 $y {}" \
+                "B 5 77.5 [expr {$y - 2.5}] 82.5 [expr {$y + 2.5}] {name=$pin dir=$dir}" \
+                "T {$pin} 55 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+        } else {
+            set y $left; incr left 20
+            lappend lines "L 4 -80 $y -60 $y {}" \
+                "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$pin dir=$dir}" \
+                "T {$pin} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+        }
+    }
+    write_file $path [join $lines \n]
+}
+
+# The kit symbols on a grid, a net label on every device pin, and a port
+# pin for every port. Returns the start of each device's netlist line, its
+# name and its nets in the symbol's pin order, for write_netlist to check.
+proc tauvane::xschem::write_schematic {cell path} {
+    variable symbols
+    variable header
+    set lines [list $header "K {}" "V {}" "S {}" "E {}"]
+    set label 0
+    set y 0
+    foreach port [dict get $cell ports] {
+        lassign $port pin dir
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+        lappend lines "C {$symbol} -200 $y 0 0 {name=p[incr label] lab=$pin}"
+        incr y 40
+    }
+    set devices {}
+    set column 0
+    set row 0
+    foreach device [dict get $cell devices] {
+        set model [dict get $device model]
+        if {![dict exists $symbols $model]} {
+            error "tauvane: no xschem symbol for model $model (known: [join [dict keys $symbols] {, }])"
+        }
+        lassign [dict get $symbols $model] symbol rename
+        set pins [read_pins $symbol]
+        set x [expr {$column * 300}]
+        set y [expr {$row * 200}]
+        set attributes "name=[dict get $device name]\nmodel=$model"
+        foreach key {w l} {
+            append attributes "\n$key=[format %g [dict get $device $key]]u"
+        }
+        if {[dict exists $device ng]} {
+            append attributes "\nng=[dict get $device ng]"
+        }
+        append attributes "\nm=1\nspiceprefix=X"
+        lappend lines "C {$symbol} $x $y 0 0 {$attributes\n}"
+        set nets [dict create]
+        dict for {pin net} [dict get $device pins] {
+            if {[dict exists $rename $pin]} {
+                set pin [dict get $rename $pin]
+            }
+            dict set nets $pin $net
+        }
+        set expected X[dict get $device name]
+        dict for {pin at} $pins {
+            if {![dict exists $nets $pin]} {
+                error "tauvane: device [dict get $device name] leaves pin $pin of $symbol unconnected"
+            }
+            set net [dict get $nets $pin]
+            dict unset nets $pin
+            append expected " $net"
+            lassign $at px py
+            # labels on the right-hand pins are mirrored to read outwards
+            set flip [expr {$px > 0 ? 1 : 0}]
+            lappend lines "C {lab_pin.sym} [format %g [expr {$x + $px}]] [format %g [expr {$y + $py}]] 0 $flip {name=l[incr label] sig_type=std_logic lab=$net}"
+        }
+        if {[dict size $nets] > 0} {
+            error "tauvane: symbol $symbol has no pin [join [dict keys $nets] {, }] (pins: [join [dict keys $pins] {, }])"
+        }
+        lappend devices $expected
+        if {[incr column] == 6} {
+            set column 0
+            incr row
+        }
+    }
+    write_file $path [join $lines \n]
+    return $devices
+}
+
+# Netlist NAME.sch as a subcircuit in a scratch folder beside it, check that
+# it holds the .subckt line and every device line, and keep only NAME.spice
+# without the comment that names this machine's path to the schematic.
+proc tauvane::xschem::write_netlist {name folder spice_folder devices} {
+    global env
+    set kit [tauvane::kit_dir]
+    if {![info exists env(HOME)] || $env(HOME) eq ""} {
+        error "tauvane: HOME is not set; xschem needs it"
+    }
+    # xschem exits 1 without a netlist when it cannot use ~/.xschem
+    file mkdir [file join $env(HOME) .xschem]
+    set run [file join $folder .netlist]
+    file delete -force $run
+    file mkdir $run
+    set failed [catch {
+        exec env PDK=[file tail $kit] xschem -n -s -q -x \
+            --tcl {set top_is_subckt 1; set undo_type memory} \
+            --rcfile [file join $kit libs.tech xschem xschemrc] \
+            -o $run [file join $folder $name.sch] 2>@1
+    } output]
+    set netlist [file join $run $name.spice]
+    set found [file exists $netlist]
+    if {!$failed && $found} {
+        set channel [open $netlist]
+        set text [read $channel]
+        close $channel
+    }
+    file delete -force $run
+    if {$failed} {
+        error "tauvane: xschem failed to netlist $name.sch: $output"
+    }
+    if {!$found} {
+        error "tauvane: xschem wrote no netlist for $name.sch: $output"
+    }
+    if {![regexp -line "^\\.subckt ${name}(\\s|\$)" $text]} {
+        error "tauvane: the xschem netlist of $name.sch has no .subckt $name line"
+    }
+    foreach device $devices {
+        if {[string first "\n$device " "\n$text"] < 0} {
+            error "tauvane: the xschem netlist of $name.sch has no line '$device ...'"
+        }
+    }
+    set lines [split [string trimright $text \n] \n]
+    write_file [file join $spice_folder $name.spice] \
+        [join [lsearch -all -inline -not -glob $lines {\*\* sch_path:*}] \n]
+}
+
+proc tauvane::xschem::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
