@@ -30,7 +30,13 @@ proc tauvane::magic::write {name layout_command stage} {
     close $handle
 
     if {[inside]} {
-        source $script
+        set here [pwd]
+        set failed [catch {draw $name $layout_command $stage} message options]
+        cd $here
+        if {$failed} {
+            return -options $options $message
+        }
+        close [open $done w]
     } else {
         set rcfile [file join [tauvane::kit_dir] libs.tech magic ihp-sg13g2.magicrc]
         set log [file join $stage magic $name.log]

@@ -1,12 +1,9 @@
 # Schematic views: the xschem symbol and schematic of a cell, and the SPICE
-# netlist that xschem makes from that schematic. Sourced inside namespace
-# tauvane; the cell is the dict described above tauvane::emit.
+# netlist that xschem makes from that schematic.
 
 namespace eval tauvane::xschem {
-    # model -> kit symbol and a map from cell pin names to the symbol's pin
-    # names (empty when they are the same). A new device is one line here,
-    # e.g. cap_cmim {sg13g2_pr/cap_cmim.sym {PLUS c0 MINUS c1}}
-    # or rppd {sg13g2_pr/rppd.sym {PLUS P MINUS M}}.
+    # Kit symbol of each model, and the symbol's names for pins that the
+    # cell names otherwise, such as {PLUS c0 MINUS c1} for cap_cmim.
     variable symbols {
         sg13_lv_nmos {sg13g2_pr/sg13_lv_nmos.sym {}}
         sg13_lv_pmos {sg13g2_pr/sg13_lv_pmos.sym {}}

@@ -1,0 +1,70 @@
+# tauvane
+
+tauvane is a Tcl package that draws analog primitives on IHP SG13G2 and
+builds a trimmed, Q-enhanced third-order 1.55 GHz bandpass filter from them.
+It is meant for designers who tune receiver front ends on SG13G2 shuttles.
+Each generator call writes a layout through Magic, an xschem symbol and
+schematic, and the SPICE netlist that xschem makes from that schematic.
+
+```tcl
+package require tauvane
+tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
+```
+
+The design is described in `doc/`, and the filter's specification is
+`signoff/bpf3.limits.toml`, which is locked.
+
+## Primitives
+
+| Call | Cell | What it draws |
+|---|---|---|
+| `tauvane::pair` | xcp | Two matched `sg13_lv_nmos` devices in common-centroid or interdigitated order, with dummy fingers at both ends and a ptap guard ring; with `-cross` each drain is the other device's gate |
+
+The pair's options are below. Sizes are in um.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-dev` | `sg13_lv_nmos` | device model |
+| `-cross` | off | cross-couple the gates to the opposite drains |
+| `-style` | `centroid` | `centroid` (ABBA units) or `interdigit` (AB units) |
+| `-dummies` | 2 | dummy fingers at each end of the row, tied to vss |
+| `-ring` | `ptap` | `ptap` guard ring tied to vss, or `none` |
+| `-w` | 5 | finger width, at least 2 |
+| `-l` | 0.13 | gate length |
+| `-fingers` | 16 | fingers of each device, a multiple of 4 for `centroid` |
+
+The defaults give each device 80 um of width at L = 0.13 um, which suits the
+filter's pair, sized at ss and 80 C for a gm/ID of about 14.
+
+The views land in `build/`:
+
+| View | Path |
+|---|---|
+| layout | `build/gds/NAME.gds`, with the Magic script in `build/magic/NAME.tcl` and cells in `build/mag/` |
+| symbol and schematic | `build/xschem/NAME.sym`, `build/xschem/NAME.sch` |
+| netlist | `build/spice/NAME.spice` |
+
+A bad option stops the call with an error that names the option, and nothing
+is written to `build/`.
+
+## Use
+
+The package needs Tcl 8.6, Magic, xschem and the IHP SG13G2 kit under
+`PDK_ROOT`. Two commands cover the normal work.
+
+```sh
+make        # build every view of designs/*.tcl
+make test   # the unit tests, then the whole sign-off
+```
+
+`make drc`, `make lvs` and `make pex` run one check of the sign-off each, and
+`make clean` removes `build/`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has
+built: the kit's DRC, Magic and netgen LVS, extraction, the specification's
+benches and the planted faults in `tests/faults/`. Its configuration is
+`signoff/bpf3.toml`. Only a run whose last line is `SIGNOFF PASS` is signed
+off. Items not yet built stand in `signoff/pending`, and while it holds a row
+the run ends in `SIGNOFF OPEN` at best.
