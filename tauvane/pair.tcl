@@ -1,7 +1,7 @@
 # Matched transistor pair. The two devices A and B are split into units of
 # two fingers that share a drain, placed in one row in common-centroid
-# (ABBA) or interdigitated (AB) order, with dummy fingers at both ends and an
-# optional ptap guard ring. Drains and the common source run on Metal3 buses
+# (ABBA) or interdigitated (AB) order, with dummy fingers at both ends and a
+# ptap guard ring. Drains and the common source run on Metal3 buses
 # across the row, the gates on two Metal3 buses above it; with -cross each
 # gate bus is strapped on Metal4 to the other device's drain bus.
 
@@ -11,7 +11,7 @@ namespace eval tauvane::pair {
         -cross   {flag 0}
         -style   {{choice {centroid interdigit}} centroid}
         -dummies {count 2}
-        -ring    {{choice {ptap none}} ptap}
+        -ring    {{choice {ptap}} ptap}
         -w       {posreal 5}
         -l       {posreal 0.13}
         -fingers {posint 16}
@@ -243,6 +243,10 @@ proc tauvane::pair::layout {options} {
             rect metal1 [expr {$cx - 0.13}] $ring_bottom [expr {$cx + 0.13}] $strip_top
         }
         rect metal1 [expr {$centre - 0.13}] $bar_metal1 [expr {$centre + 0.13}] $ring_top
+
+        # The gate bar of a one-finger dummy is below the Metal2 area rule
+        set half [expr {max($dummies * $pitch / 2, 0.3)}]
+        rect metal2 [expr {$centre - $half}] $bar_bottom [expr {$centre + $half}] $height
     }
 
     # Cross-coupling straps on Metal4
@@ -252,9 +256,7 @@ proc tauvane::pair::layout {options} {
     }
 
     # Guard ring
-    if {$ring eq "ptap"} {
-        ring [expr {$left - 1.0}] $ring_bottom [expr {$right + 1.0}] $ring_top
-    }
+    ring [expr {$left - 1.0}] $ring_bottom [expr {$right + 1.0}] $ring_top
 
     # Ports on the buses and the ring
     set label_x [expr {$left + $strap + 0.3}]
@@ -268,14 +270,7 @@ proc tauvane::pair::layout {options} {
             pin $net metal3 $label_x $b1 [expr {$label_x + 0.2}] $b2
         }
     }
-    if {$ring eq "ptap"} {
-        pin vss metal1 $label_x [expr {$ring_bottom - 0.2}] [expr {$label_x + 0.2}] $ring_bottom
-    } else {
-        set centre [lindex $dummy_centres 0]
-        if {$centre ne ""} {
-            pin vss metal1 [expr {$centre - 0.13}] $ring_bottom [expr {$centre + 0.13}] [expr {$ring_bottom + 0.2}]
-        }
-    }
+    pin vss metal1 $label_x [expr {$ring_bottom - 0.2}] [expr {$label_x + 0.2}] $ring_bottom
 }
 
 # A Via2 of the given width centred on x, inside a bus's y range.
