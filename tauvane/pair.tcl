@@ -22,6 +22,21 @@ namespace eval tauvane::pair {
     variable unit_fingers 2
     variable min_width 2.0
     variable min_length 0.13
+
+    # Drawing choices, in um: extra space between units, the largest source
+    # and drain bus, the gate buses and their distance from the row, the
+    # cross straps, the ring and its distance, and the dummy ties
+    variable drawing {
+        unit_margin   0.09
+        bus_height    1.2
+        gate_bus      0.5
+        gate_bus_gap  0.3
+        strap         0.5
+        strap_margin  1.0
+        ring_width    0.5
+        ring_margin   1.2
+        tie           0.26
+    }
 }
 
 proc tauvane::pair {name args} {
@@ -105,18 +120,21 @@ proc tauvane::pair::netlist {name options} {
 # from the lower-left corner of its bounding box.
 proc tauvane::pair::device_geometry {options} {
     dict with options {}
-    set gate_extension 0.18
-    set contact_pitch [expr {$l + 2 * 0.19}]
+    set bottom [rule gate.extension]
+    set pitch [expr {$l + 2 * [rule gen.gate_to_contact]}]
     return [dict create \
-        pitch $contact_pitch \
-        gate_bottom $gate_extension \
-        gate_top [expr {$gate_extension + $w}] \
-        strip_bottom [expr {$gate_extension + 0.135}] \
-        strip_top [expr {$gate_extension + $w - 0.135}] \
-        bar_bottom [expr {$gate_extension + $w + 0.075}] \
-        bar_metal1 [expr {$gate_extension + $w + 0.115}] \
-        pad_half [expr {$contact_pitch / 2 + 0.1}] \
-        height [expr {$gate_extension + $w + 0.37}]]
+        pitch $pitch \
+        strip_bottom [expr {$bottom + [rule gen.strip_inset]}] \
+        strip_top [expr {$bottom + $w - [rule gen.strip_inset]}] \
+        bar_bottom [expr {$bottom + $w + [rule gen.bar_metal2]}] \
+        bar_metal1 [expr {$bottom + $w + [rule gen.bar_metal1]}] \
+        pad_half [expr {$pitch / 2 + [rule gen.pad_half]}] \
+        edge [rule gen.diff_edge] \
+        height [expr {$bottom + $w + [rule gen.top]}]]
+}
+
+proc tauvane::pair::rule {name} {
+    return [tauvane::rules::get $name]
 }
 
 proc tauvane::pair::make_device {options count} {
@@ -144,59 +162,53 @@ proc tauvane::pair::place {cell instance x y height} {
     identify $instance
     lassign [box values] x1 y1 x2 y2
     set drawn [expr {$y2 - $y1}]
-    if {abs($drawn - $height) > 0.006} {
+    if {abs($drawn - $height) > [rule grid]} {
         error "tauvane::pair: the kit generator drew $cell [format %.3f $drawn] um high, expected $height um"
     }
     return [expr {($x1 + $x2) / 2.0}]
 }
 
 proc tauvane::pair::layout {options} {
+    variable drawing
     dict with options {}
+    dict with drawing {}
     set geometry [device_geometry $options]
     dict with geometry {}
 
-    set space [tauvane::rules::get activ.space]
-    set unit_width [expr {2 * $pitch + 0.30}]
-    set unit_pitch [tauvane::rules::snap [expr {$unit_width + $space + 0.09}]]
-    set metal_space [tauvane::rules::get metal.wide.space]
-    set via [tauvane::rules::get via.size]
+    set gap [tauvane::rules::snap [expr {[rule activ.space] + $unit_margin}]]
+    set unit_width [expr {2 * $pitch + 2 * $edge}]
+    set dummy_width [expr {$dummies * $pitch + 2 * $edge}]
+    set metal_space [rule metal.wide.space]
 
     # Row of units with dummies at both ends
     set unit [make_device $options 2]
-    if {$dummies > 0} {
-        set dummy [make_device $options $dummies]
-        set dummy_width [expr {$dummies * $pitch + 0.30}]
-    } else {
-        set dummy_width 0
-    }
     set x 0.0
     set centres {}
     set dummy_centres {}
     if {$dummies > 0} {
+        set dummy [make_device $options $dummies]
         lappend dummy_centres [place $dummy DL $x 0 $height]
-        set x [expr {$x + $dummy_width + $space + 0.09}]
-        set x [tauvane::rules::snap $x]
+        set x [expr {$x + $dummy_width + $gap}]
     }
     set count {A 0 B 0}
     foreach device [order $options] {
         set index [dict get $count $device]
         dict incr count $device
         lappend centres [list $device [place $unit $device$index $x 0 $height]]
-        set x [expr {$x + $unit_pitch}]
+        set x [expr {$x + $unit_width + $gap}]
     }
     if {$dummies > 0} {
-        set x [tauvane::rules::snap [expr {$x - $unit_pitch + $unit_width + $space + 0.09}]]
         lappend dummy_centres [place $dummy DR $x 0 $height]
         set x [expr {$x + $dummy_width}]
     } else {
-        set x [expr {$x - $unit_pitch + $unit_width}]
+        set x [expr {$x - $gap}]
     }
     set row_right $x
 
     # Buses over the source and drain strips: s at the bottom, then d1, d2
-    set span [expr {$strip_top - $strip_bottom}]
-    set bus [expr {min(1.2, floor(($span - 2 * $metal_space - 0.2) / 3 / 0.005) * 0.005)}]
-    set y1 [expr {$strip_bottom + 0.1}]
+    set span [expr {$strip_top - $strip_bottom - 2 * [rule via.endcap]}]
+    set bus [expr {min($bus_height, [tauvane::rules::floor [expr {($span - 2 * $metal_space) / 3}]])}]
+    set y1 [expr {$strip_bottom + [rule via.endcap]}]
     set buses [dict create]
     foreach net {s d1 d2} {
         dict set buses $net [list $y1 [expr {$y1 + $bus}]]
@@ -204,8 +216,7 @@ proc tauvane::pair::layout {options} {
     }
 
     # Gate buses above the row: the gate of A, then the gate of B
-    set gate_bus 0.5
-    set y1 [expr {$height + 0.3}]
+    set y1 [expr {$height + $gate_bus_gap}]
     foreach net {ga gb} {
         dict set buses $net [list $y1 [expr {$y1 + $gate_bus}]]
         set y1 [expr {$y1 + $gate_bus + $metal_space}]
@@ -213,9 +224,8 @@ proc tauvane::pair::layout {options} {
     set top [expr {$y1 - $metal_space}]
 
     # Cross straps sit beyond the dummies, one at each end
-    set strap 0.5
-    set left [expr {-1.0 - $strap}]
-    set right [expr {$row_right + 1.0 + $strap}]
+    set left [expr {-$strap_margin - $strap}]
+    set right [expr {$row_right + $strap_margin + $strap}]
     dict for {net range} $buses {
         lassign $range b1 b2
         rect metal3 $left $b1 $right $b2
@@ -227,26 +237,27 @@ proc tauvane::pair::layout {options} {
         set drain [expr {$device eq "A" ? "d1" : "d2"}]
         set gate [expr {$device eq "A" ? "ga" : "gb"}]
         foreach {offset net} [list [expr {-$pitch}] $drain 0 s $pitch $drain] {
-            via2 [expr {$centre + $offset}] [dict get $buses $net] 0.2
+            via2 [expr {$centre + $offset}] [dict get $buses $net]
         }
         lassign [dict get $buses $gate] g1 g2
         rect metal2 [expr {$centre - $pad_half}] $bar_bottom [expr {$centre + $pad_half}] $g2
-        via2 $centre [list $g1 $g2] 0.2
+        via2 $centre [list $g1 $g2]
     }
 
     # Dummies: every terminal down or up to the ring on Metal1
-    set ring_bottom -1.2
-    set ring_top [expr {$top + 0.8}]
+    set ring_bottom [expr {-$ring_margin}]
+    set ring_top [expr {$top + $ring_margin}]
+    set half [expr {$tie / 2}]
     foreach centre $dummy_centres {
         for {set k 0} {$k <= $dummies} {incr k} {
             set cx [expr {$centre + ($k - $dummies / 2.0) * $pitch}]
-            rect metal1 [expr {$cx - 0.13}] $ring_bottom [expr {$cx + 0.13}] $strip_top
+            rect metal1 [expr {$cx - $half}] $ring_bottom [expr {$cx + $half}] $strip_top
         }
-        rect metal1 [expr {$centre - 0.13}] $bar_metal1 [expr {$centre + 0.13}] $ring_top
+        rect metal1 [expr {$centre - $half}] $bar_metal1 [expr {$centre + $half}] $ring_top
 
         # The gate bar of a one-finger dummy is below the Metal2 area rule
-        set half [expr {max($dummies * $pitch / 2, 0.3)}]
-        rect metal2 [expr {$centre - $half}] $bar_bottom [expr {$centre + $half}] $height
+        set bar [expr {max($dummies * $pitch, 2 * $pad_half) / 2}]
+        rect metal2 [expr {$centre - $bar}] $bar_bottom [expr {$centre + $bar}] $height
     }
 
     # Cross-coupling straps on Metal4
@@ -256,46 +267,47 @@ proc tauvane::pair::layout {options} {
     }
 
     # Guard ring
-    ring [expr {$left - 1.0}] $ring_bottom [expr {$right + 1.0}] $ring_top
+    ring [expr {$left - $ring_margin}] $ring_bottom [expr {$right + $ring_margin}] $ring_top $ring_width
 
     # Ports on the buses and the ring
-    set label_x [expr {$left + $strap + 0.3}]
-    foreach {net bus_net} {d1 d1 d2 d2 s s} {
-        lassign [dict get $buses $bus_net] b1 b2
-        pin $net metal3 $label_x $b1 [expr {$label_x + 0.2}] $b2
-    }
+    set label_x [expr {$left + $strap + $metal_space}]
+    set label_width [rule metal.width]
+    set labels {d1 d1 d2 d2 s s}
     if {!$cross} {
-        foreach {net bus_net} {g1 ga g2 gb} {
-            lassign [dict get $buses $bus_net] b1 b2
-            pin $net metal3 $label_x $b1 [expr {$label_x + 0.2}] $b2
-        }
+        lappend labels g1 ga g2 gb
     }
-    pin vss metal1 $label_x [expr {$ring_bottom - 0.2}] [expr {$label_x + 0.2}] $ring_bottom
+    foreach {net bus_net} $labels {
+        lassign [dict get $buses $bus_net] b1 b2
+        pin $net metal3 $label_x $b1 [expr {$label_x + $label_width}] $b2
+    }
+    pin vss metal1 $label_x [expr {$ring_bottom - $label_width}] [expr {$label_x + $label_width}] $ring_bottom
 }
 
-# A Via2 of the given width centred on x, inside a bus's y range.
-proc tauvane::pair::via2 {x range width} {
+# A Via2 on a Metal2 strip, centred on x, inside a bus's y range.
+proc tauvane::pair::via2 {x range} {
     lassign $range y1 y2
-    set half [expr {$width / 2.0}]
-    rect via2 [expr {$x - $half}] [expr {$y1 + 0.05}] [expr {$x + $half}] [expr {$y2 - 0.05}]
+    set half [expr {[rule via.size] / 2 + [rule via.enc]}]
+    set inset [rule via.endcap]
+    rect via2 [expr {$x - $half}] [expr {$y1 + $inset}] [expr {$x + $half}] [expr {$y2 - $inset}]
 }
 
 # A Metal4 strap from one bus to another, with a Via3 on each.
 proc tauvane::pair::strap {x from to width} {
     set half [expr {$width / 2.0}]
+    set inset [rule via.endcap]
     lassign $from f1 f2
     lassign $to t1 t2
     rect metal4 [expr {$x - $half}] [expr {min($f1, $t1)}] [expr {$x + $half}] [expr {max($f2, $t2)}]
     foreach range [list $from $to] {
         lassign $range y1 y2
-        rect via3 [expr {$x - $half + 0.05}] [expr {$y1 + 0.05}] [expr {$x + $half - 0.05}] [expr {$y2 - 0.05}]
+        rect via3 [expr {$x - $half + $inset}] [expr {$y1 + $inset}] [expr {$x + $half - $inset}] [expr {$y2 - $inset}]
     }
 }
 
-# A closed ptap ring whose inner edge is the given box.
-proc tauvane::pair::ring {x1 y1 x2 y2} {
-    set width 0.5
-    set contact 0.16
+# A closed ptap ring of the given width whose inner edge is the given box.
+# Magic fills the contact strips with cuts and adds the pSD implant.
+proc tauvane::pair::ring {x1 y1 x2 y2 width} {
+    set contact [rule cont.size]
     set inset [expr {($width - $contact) / 2}]
     set ox1 [expr {$x1 - $width}]
     set oy1 [expr {$y1 - $width}]
@@ -308,8 +320,12 @@ proc tauvane::pair::ring {x1 y1 x2 y2} {
         rect psd $a $b $c $d
         rect metal1 $a $b $c $d
     }
-    rect psc [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$oy1 + $inset + $contact}]
-    rect psc [expr {$ox1 + $inset}] [expr {$oy2 - $inset - $contact}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]
-    rect psc [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] [expr {$ox1 + $inset + $contact}] [expr {$oy2 - $inset}]
-    rect psc [expr {$ox2 - $inset - $contact}] [expr {$oy1 + $inset}] [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]
+    set cx1 [expr {$ox1 + $inset}]
+    set cy1 [expr {$oy1 + $inset}]
+    set cx2 [expr {$ox2 - $inset}]
+    set cy2 [expr {$oy2 - $inset}]
+    rect psc $cx1 $cy1 $cx2 [expr {$cy1 + $contact}]
+    rect psc $cx1 [expr {$cy2 - $contact}] $cx2 $cy2
+    rect psc $cx1 $cy1 [expr {$cx1 + $contact}] $cy2
+    rect psc [expr {$cx2 - $contact}] $cy1 $cx2 $cy2
 }

@@ -23,7 +23,7 @@ set errors {
     interdigit-odd      {-style interdigit -fingers 3} {*option -fingers must be a multiple of 2 for -style interdigit*}
     negative-dummies    {-dummies -1}                 {*option -dummies must be an integer of 0 or more*}
     unknown-style       {-style spiral}               {*option -style must be one of centroid, interdigit*}
-    unknown-ring        {-ring nokit}                 {*option -ring must be one of ptap, none, not 'nokit'*}
+    unknown-ring        {-ring nokit}                 {*option -ring must be one of ptap, not 'nokit'*}
 }
 foreach {name options pattern} $errors {
     test pair-error-$name "pair refuses $options and writes nothing" -body {

@@ -1,4 +1,4 @@
-* tauvane bpf3 ideal-element study of the shared vdd return
+* bpf3 ideal ladder with a shared vdd return
 
 * design targets
 .param f0 = 1.55e9
@@ -14,7 +14,7 @@
 .param kspiral = 0.8
 .param lhalf = {ldiff/(2*(1+kspiral))}
 
-* tank and inverters
+* inverters and tanks
 .param cres = {1/(w0*w0*ldiff)}
 .param bx = {4*w0*cres}
 .param j01 = {sqrt(bx*fbw/(z0*g1))}
@@ -73,7 +73,7 @@ cb3 y3 0 {cbal1}
 * supply return
 lrail vdd_rail 0 {lrail}
 
-* local decoupling
+* tap decoupling
 rd1 vdd_rail d1 {rdec}
 ld1 d1 e1 {ldec}
 cd1 e1 0 {cdec}
@@ -86,16 +86,106 @@ cd3 e3 0 {cdec}
 
 .control
 set num_threads=1
-ac lin 3001 775e6 5425e6
-let s21 = db(v(rfout))
-meas ac pk max s21 from=1.3e9 to=1.8e9
-let lvl = pk - 3
-meas ac flo when s21=lvl rise=last from=775e6 to=1.55e9
-meas ac fhi when s21=lvl fall=1 from=1.55e9 to=2.3e9
-alterparam ctrim = 0.97
+let fstart = 0.5*1.55e9
+let fstop = 3.5*1.55e9
+let plo = 0.85*1.55e9
+let phi = 1.15*1.55e9
+
+* trim f0 with the rail grounded
+let trim = 1
+repeat 3
+  alterparam ctrim = $&trim
+  reset
+  ac lin 3001 $&fstart $&fstop
+  let s21 = db(v(rfout))
+  meas ac pk max s21 from=$&plo to=$&phi
+  let level = pk - 3
+  let near = pk - 1e-3
+  meas ac fpk when s21=$&near rise=1 from=$&plo to=$&phi
+  meas ac flo when s21=$&level rise=last from=$&fstart to=$&fpk
+  meas ac fhi when s21=$&level fall=1 from=$&fpk to=$&fstop
+  let trim = trim*((flo+fhi)/2/1.55e9)^2
+end
+alterparam ctrim = $&trim
 reset
-ac lin 3001 775e6 5425e6
-let s21 = db(v(rfout))
-meas ac pk max s21 from=1.3e9 to=1.8e9
+
+* elements used
+let c01_pf = @c01a[capacitance]*1e12
+let c01p_pf = c01_pf/(1+(2*pi*1.55e9*c01_pf*1e-12*50)^2)
+let c12_pf = @c12a[capacitance]*1e12
+let ct1_pf = @ct1[capacitance]*1e12
+let ct2_pf = @ct2[capacitance]*1e12
+let cbal1_pf = @cb1[capacitance]*1e12
+let cbal2_pf = @cb2[capacitance]*1e12
+let lhalf_nh = @l1x[inductance]*1e9
+let kspiral = @k1[coefficient]
+let rloss_ohm = @rq1[resistance]
+echo "ctrim = $&trim"
+echo "c01_pf = $&c01_pf"
+echo "c01p_pf = $&c01p_pf"
+echo "c12_pf = $&c12_pf"
+echo "ct1_pf = $&ct1_pf"
+echo "ct2_pf = $&ct2_pf"
+echo "cbal1_pf = $&cbal1_pf"
+echo "cbal2_pf = $&cbal2_pf"
+echo "lhalf_nh = $&lhalf_nh"
+echo "kspiral = $&kspiral"
+echo "rloss_ohm = $&rloss_ohm"
+
+* rail and decoupling sweep
+foreach cdec_pf 0 5 20 50 100
+  foreach lrail_nh 0 0.07 0.2 0.5 1
+    let cdec = $cdec_pf*1e-12
+    let lrail = $lrail_nh*1e-9
+    alterparam cdec = $&cdec
+    alterparam lrail = $&lrail
+    reset
+    ac lin 3001 $&fstart $&fstop
+    let s21 = db(v(rfout))
+    meas ac pk max s21 from=$&plo to=$&phi
+    let level = pk - 3
+    let near = pk - 1e-3
+    meas ac fpk when s21=$&near rise=1 from=$&plo to=$&phi
+    meas ac flo when s21=$&level rise=last from=$&fstart to=$&fpk
+    meas ac fhi when s21=$&level fall=1 from=$&fpk to=$&fstop
+    let fc = (flo+fhi)/2
+    let f2 = 2*fc
+    let w1 = 1.1*fc
+    let w3 = 3*fc
+    let l9 = 0.9*fc
+    meas ac s2 find s21 at=$&f2
+    meas ac wide max s21 from=$&w1 to=$&w3
+    meas ac low max s21 from=$&fstart to=$&l9
+    let f0_mhz = fc/1e6
+    let fbw_pct = 100*(fhi-flo)/fc
+    let ref = min(pk, 0)
+    let rej_2f0_db = ref - s2
+    let rej_wide_db = ref - wide
+    let rej_low_db = ref - low
+    echo "lrail_nh = $lrail_nh cdec_pf = $cdec_pf f0_mhz = $&f0_mhz fbw_pct = $&fbw_pct s21_db = $&pk rej_2f0_db = $&rej_2f0_db rej_wide_db = $&rej_wide_db rej_low_db = $&rej_low_db"
+  end
+end
+
+* leak path at 2f0
+alterparam cdec = 0
+alterparam lrail = 0.07e-9
+reset
+ac lin 1 3.1e9 3.1e9
+let iin = (v(src)-v(rfin))/50
+let tap_gain = mag(i(lrail)/iin)
+let x3_gain = mag(v(x3)/v(vdd_rail))
+let leak_db = db(v(rfout))
+echo "tap_gain = $&tap_gain"
+echo "x3_gain = $&x3_gain"
+echo "leak_db = $&leak_db"
+
+* same without balancing capacitors
+alter cb1 1e-18
+alter cb2 1e-18
+alter cb3 1e-18
+ac lin 1 3.1e9 3.1e9
+let leak_nobal_db = db(v(rfout))
+echo "leak_nobal_db = $&leak_nobal_db"
 .endc
+
 .end

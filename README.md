@@ -28,7 +28,7 @@ The pair's options are below. Sizes are in um.
 | `-cross` | off | cross-couple the gates to the opposite drains |
 | `-style` | `centroid` | `centroid` (ABBA units) or `interdigit` (AB units) |
 | `-dummies` | 2 | dummy fingers at each end of the row, tied to vss |
-| `-ring` | `ptap` | `ptap` guard ring tied to vss, or `none` |
+| `-ring` | `ptap` | guard ring; `ptap`, tied to vss, is the only one |
 | `-w` | 5 | finger width, at least 2 |
 | `-l` | 0.13 | gate length |
 | `-fingers` | 16 | fingers of each device, a multiple of 4 for `centroid` |
