@@ -109,6 +109,26 @@ end
 alterparam ctrim = $&trim
 reset
 
+* lossless ladder
+alterparam qu = 1e9
+reset
+ac lin 3001 1.4e9 1.7e9
+let s21 = db(v(rfout))
+meas ac top max s21
+meas ac r1 when s21=-0.1 rise=1
+meas ac r2 when s21=-0.1 fall=last
+meas ac dip min s21 from=$&r1 to=$&r2
+meas ac e1 when s21=-3 rise=1
+meas ac e2 when s21=-3 fall=last
+let ripple_db = top - dip
+let ripple_bw_pct = 200*(r2-r1)/(r1+r2)
+let lossless_fbw_pct = 200*(e2-e1)/(e1+e2)
+echo "ripple_db = $&ripple_db"
+echo "ripple_bw_pct = $&ripple_bw_pct"
+echo "lossless_fbw_pct = $&lossless_fbw_pct"
+alterparam qu = 95
+reset
+
 * elements used
 let c01_pf = @c01a[capacitance]*1e12
 let c01p_pf = c01_pf/(1+(2*pi*1.55e9*c01_pf*1e-12*50)^2)
@@ -118,7 +138,6 @@ let ct2_pf = @ct2[capacitance]*1e12
 let cbal1_pf = @cb1[capacitance]*1e12
 let cbal2_pf = @cb2[capacitance]*1e12
 let lhalf_nh = @l1x[inductance]*1e9
-let kspiral = @k1[coefficient]
 let rloss_ohm = @rq1[resistance]
 echo "ctrim = $&trim"
 echo "c01_pf = $&c01_pf"
@@ -129,7 +148,6 @@ echo "ct2_pf = $&ct2_pf"
 echo "cbal1_pf = $&cbal1_pf"
 echo "cbal2_pf = $&cbal2_pf"
 echo "lhalf_nh = $&lhalf_nh"
-echo "kspiral = $&kspiral"
 echo "rloss_ohm = $&rloss_ohm"
 
 * rail and decoupling sweep
@@ -156,13 +174,16 @@ foreach cdec_pf 0 5 20 50 100
     meas ac s2 find s21 at=$&f2
     meas ac wide max s21 from=$&w1 to=$&w3
     meas ac low max s21 from=$&fstart to=$&l9
+    let freq = real(frequency)
+    let wide_mhz = vecmax(freq*(s21 ge wide-1e-4)*(freq ge w1)*(freq le w3))/1e6
+    let low_mhz = vecmax(freq*(s21 ge low-1e-4)*(freq le l9))/1e6
     let f0_mhz = fc/1e6
     let fbw_pct = 100*(fhi-flo)/fc
     let ref = min(pk, 0)
     let rej_2f0_db = ref - s2
     let rej_wide_db = ref - wide
     let rej_low_db = ref - low
-    echo "lrail_nh = $lrail_nh cdec_pf = $cdec_pf f0_mhz = $&f0_mhz fbw_pct = $&fbw_pct s21_db = $&pk rej_2f0_db = $&rej_2f0_db rej_wide_db = $&rej_wide_db rej_low_db = $&rej_low_db"
+    echo "lrail_nh = $lrail_nh cdec_pf = $cdec_pf f0_mhz = $&f0_mhz fbw_pct = $&fbw_pct s21_db = $&pk rej_2f0_db = $&rej_2f0_db rej_wide_db = $&rej_wide_db wide_mhz = $&wide_mhz rej_low_db = $&rej_low_db low_mhz = $&low_mhz"
   end
 end
 
