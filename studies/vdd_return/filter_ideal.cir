@@ -92,6 +92,8 @@ let plo = 0.85*1.55e9
 let phi = 1.15*1.55e9
 
 * trim f0 with the rail grounded
+* The -3 dB edges are searched outward from the passband peak, so that
+* a rail spur in the stopband cannot be taken for an edge.
 let trim = 1
 repeat 3
   alterparam ctrim = $&trim
@@ -174,6 +176,7 @@ foreach cdec_pf 0 5 20 50 100
     meas ac s2 find s21 at=$&f2
     meas ac wide max s21 from=$&w1 to=$&w3
     meas ac low max s21 from=$&fstart to=$&l9
+    * meas keeps about six digits, so each worst point is located within 1e-4 dB
     let freq = real(frequency)
     let wide_mhz = vecmax(freq*(s21 ge wide-1e-4)*(freq ge w1)*(freq le w3))/1e6
     let low_mhz = vecmax(freq*(s21 ge low-1e-4)*(freq le l9))/1e6
@@ -201,6 +204,7 @@ echo "x3_gain = $&x3_gain"
 echo "leak_db = $&leak_db"
 
 * same without balancing capacitors
+* They are altered as instances, because cbal1 and cbal2 also set the tanks.
 alter cb1 1e-18
 alter cb2 1e-18
 alter cb3 1e-18
