@@ -186,8 +186,12 @@ First review
 Second review
 =============
 
-A second review read the plan again; its case 1 was found by reading alone,
-and nothing was simulated for it. The fix is planned and not built yet.
+A second review read the plan again and found case 1 by reading alone. We
+then ran the shortest simulation that shows it, an ideal-element model of
+the planned ladder in ``studies/vdd_return/`` (``ngspice -b
+filter_ideal.cir``), because the filter itself is not built yet. The case
+holds, and the leak is worse than the review's estimate. The fix is planned
+and not built yet, and its rule stands in ``doc/filter.md``.
 
 .. list-table::
    :header-rows: 1
@@ -210,12 +214,18 @@ and nothing was simulated for it. The fix is planned and not built yet.
        the whole 30 dB of rej_2f0; 0.5 nH gives about -12 dB. The centre taps
        are up to 460 um apart, so the rail is above 0.07 nH. Extraction adds
        only capacitance, so rej_2f0 would pass in simulation and fail on
-       silicon.
-     - not rated
+       silicon. The study measures -25.7 dB at 0.07 nH (rej_2f0 of
+       22.8 dB), because the balancing capacitor's current also returns
+       through the tap, and about 0 dB at 0.5 nH, where the rail resonates
+       with the node capacitance near 2f0.
+     - high
      - Planned: decouple each centre tap locally to the RF ground (a MIM
        from VDD to VSS beside each spiral), run the filter benches with
        estimated rail and supply-lead inductance in VDD and VSS, and size
-       the decoupling so that every row holds.
+       the decoupling so that every row holds. In the study, 100 pF at each
+       tap with a 20 pH connection holds rej_2f0 at 48 dB for rails from
+       0.07 to 1 nH, while 5 and 20 pF miss it and resonate with the rail
+       near the passband.
      - Not built yet. Step 5: the rule in the filter's description and the
        benches with the rail and lead inductance. Step 6: the decoupling in
        the layout. Until then bpf3:spec:rej_2f0 and bpf3:spec:rej_2f0_mc

@@ -11,8 +11,9 @@ package require tauvane
 tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 ```
 
-The design is described in `doc/`, and the filter's specification is
-`signoff/bpf3.limits.toml`, which is locked.
+The pair is described in `doc/pair.md`, the filter's rules found so far in
+`doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The
+filter's specification is `signoff/bpf3.limits.toml`, which is locked.
 
 ## Primitives
 
