@@ -1,7 +1,6 @@
 # tauvane: views, checks and tests
 
 TCLSH   ?= tclsh
-SIGNOFF ?= signoff
 CONFIG  := signoff/bpf3.toml
 DESIGNS := $(wildcard designs/*.tcl)
 
@@ -20,13 +19,13 @@ views:
 	done
 
 drc lvs pex:
-	$(SIGNOFF) run $(CONFIG) --only $@
+	signoff run $(CONFIG) --only $@
 
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit
-	$(SIGNOFF) run $(CONFIG)
+test: views unit
+	signoff run signoff/bpf3.toml
 
 clean:
 	rm -rf build .tauvane-stage-*
