@@ -144,5 +144,17 @@ test pair-inside-magic {the package loads and draws inside Magic with the kit's 
     list [regexp -line {^drawn inside.gds$} $output] [lmap view {gds/inside.gds spice/inside.spice} {expr {$view in [written $build]}}]
 } -result {1 {1 1}}
 
+test pair-magic-script-reruns {the kept Magic script draws the same cell again} -body {
+    set build [scratch]
+    tauvane::pair again -cross -fingers 4
+    set out [file join [file dirname $build] rerun]
+    set rcfile [file join [tauvane::kit_dir] libs.tech magic ihp-sg13g2.magicrc]
+    exec env TAUVANE_LAYOUT_OUT=$out magic -dnull -noconsole -rcfile $rcfile \
+        [file join $build magic again.tcl] < /dev/null >& [file join [file dirname $build] rerun.log]
+    set first [regsub -all -line {^timestamp .*$} [read_text [file join $build mag again.mag]] {}]
+    set second [regsub -all -line {^timestamp .*$} [read_text [file join $out mag again.mag]] {}]
+    expr {$first eq $second}
+} -result 1
+
 file delete -force $scratch_root
 cleanupTests
