@@ -3,6 +3,8 @@
 TCLSH   ?= tclsh
 CONFIG  := signoff/bpf3.toml
 DESIGNS := $(wildcard designs/*.tcl)
+SOURCES := $(wildcard tauvane/*.tcl) $(DESIGNS)
+VIEWS   := build/views.done
 
 export TCLLIBPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
@@ -12,11 +14,15 @@ export PDK := ihp-sg13g2
 
 all: views
 
-views:
+views: $(VIEWS)
+
+$(VIEWS): $(SOURCES)
+	@rm -f $@
 	@for design in $(DESIGNS); do \
 	    echo "tauvane: $$design"; \
 	    $(TCLSH) $$design || exit 1; \
 	done
+	@touch $@
 
 drc lvs pex:
 	signoff run $(CONFIG) --only $@

@@ -12,7 +12,6 @@ proc tauvane::magic::inside {} {
 # and can be run again on its own; it writes into the build folder unless
 # TAUVANE_LAYOUT_OUT names another, as it does while the views are staged.
 proc tauvane::magic::write {name layout_command stage} {
-    global env
     set script [file join $stage magic $name.tcl]
     set done [file join $stage magic $name.done]
     set library [file dirname $tauvane::home]

@@ -63,8 +63,9 @@ proc tauvane::pair::check {command options} {
         error "$command: option -l must be at least $min_length um, not '$l'"
     }
     foreach {option value} [list -w $w -l $l] {
-        if {abs($value / 0.005 - round($value / 0.005)) > 1e-6} {
-            error "$command: option $option must be a multiple of 0.005 um, not '$value'"
+        set grid [rule grid]
+        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+            error "$command: option $option must be a multiple of $grid um, not '$value'"
         }
     }
     set step [expr {$style eq "centroid" ? 2 * $unit_fingers : $unit_fingers}]
@@ -170,6 +171,7 @@ proc tauvane::pair::place {cell instance x y height} {
 
 proc tauvane::pair::layout {options} {
     variable drawing
+    variable unit_fingers
     dict with options {}
     dict with drawing {}
     set geometry [device_geometry $options]
@@ -181,7 +183,7 @@ proc tauvane::pair::layout {options} {
     set metal_space [rule metal.wide.space]
 
     # Row of units with dummies at both ends
-    set unit [make_device $options 2]
+    set unit [make_device $options $unit_fingers]
     set x 0.0
     set centres {}
     set dummy_centres {}
