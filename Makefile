@@ -9,8 +9,18 @@ VIEWS   := build/views.done
 export TCLLIBPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all views drc lvs pex unit test clean
+# Pair cells by the matching their checks expect
+CENTROID_PAIRS   := xcp pair_open pair_least pair_bare
+INTERDIGIT_PAIRS := pair_interdigit
+CROSS_PAIRS      := xcp pair_least pair_interdigit pair_bare
+
+# A single A B B A block puts A at both ends of the row, beside the dummies,
+# and misses the drain balance; doc/pair.md gives the figures
+BALANCE_MISSES   := pair_least
+
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance test clean
 
 all: views
 
@@ -27,10 +37,40 @@ $(VIEWS): $(SOURCES)
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
 
-unit:
+unit: $(VIEWS)
 	$(TCLSH) tests/all.tcl
 
-test: views unit
+checks: check-centroid check-balance
+
+check-centroid: $(VIEWS)
+	@status=0; \
+	for cell in $(CENTROID_PAIRS); do \
+	    $(PYTHON_EXE) checks/centroid.py build/gds/$$cell.gds --cell $$cell --style centroid || status=1; \
+	done; \
+	for cell in $(INTERDIGIT_PAIRS); do \
+	    $(PYTHON_EXE) checks/centroid.py build/gds/$$cell.gds --cell $$cell --style interdigit || status=1; \
+	done; \
+	exit $$status
+
+check-balance: $(VIEWS)
+	@rm -f $(CROSS_PAIRS:%=build/extracted/%.spice)
+	signoff extract $(CONFIG) $(CROSS_PAIRS)
+	@status=0; \
+	for cell in $(CROSS_PAIRS); do \
+	    if $(PYTHON_EXE) checks/balance.py build/extracted/$$cell.spice; then \
+	        case " $(BALANCE_MISSES) " in *" $$cell "*) \
+	            echo "balance: $$cell passes but is listed as a miss; remove it from BALANCE_MISSES"; status=1;; \
+	        esac; \
+	    else \
+	        case " $(BALANCE_MISSES) " in \
+	            *" $$cell "*) echo "listed miss: balance of $$cell";; \
+	            *) status=1;; \
+	        esac; \
+	    fi; \
+	done; \
+	exit $$status
+
+test: views unit checks
 	signoff run signoff/bpf3.toml
 
 clean:

@@ -230,3 +230,83 @@ and not built yet, and its rule stands in ``doc/filter.md``.
        benches with the rail and lead inductance. Step 6: the decoupling in
        the layout. Until then bpf3:spec:rej_2f0 and bpf3:spec:rej_2f0_mc
        stay pending.
+
+Review of the pair as landed
+============================
+
+A review of the landed pair found faults that DRC and LVS cannot see. Each
+row names the case that showed it and the test that now holds it. The
+figures are from ``signoff extract signoff/bpf3.toml xcp`` on the first
+layout and from the ``make test`` run of the repaired one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 32 6 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The units put both drains on the outer strips
+     - Each two-finger unit shared its source, so the extracted xcp gave
+       every finger ad = 1.7p and pd = 10.68u against as = 0.95p and
+       ps = 5.38u. Each drain carried 27.2 um2 and 170.88 um of diffusion,
+       about 1.8 times the area and twice the perimeter of a shared drain,
+       all of it on the tank nodes.
+     - medium
+     - The middle strip of each unit is its drain and the outer strips are
+       s (S D S). Each drain of xcp now carries 15.2 um2 and 86.08 um.
+     - ``extracted-shared-drain`` in ``tests/extracted.test``, which
+       extracts xcp and compares the drain diffusion with the strip
+       geometry. It fails on the first layout.
+   * - 2
+     - d1 and d2 did not see the same surroundings
+     - The d1 bus lay beside the s bus and d2 did not, and the cross straps
+       were 3.105 um and 5.285 um long, the longer crossing the d2 and gate
+       buses. xcp gave d1 40.5 fF and d2 31.4 fF to s and vss, 25.5 % apart,
+       and 26.6 fF between them.
+     - high
+     - The s bus lies on the row's centre line between d1 below and d2
+       above, the gate bus of M1 runs above the row and that of M2 below
+       it, so the two straps join neighbouring buses and are equally long.
+       The row runs A B B A in its left half and B A A B in its right half,
+       so that each device has one unit beside a dummy. xcp now gives
+       39.87 fF on each drain and 6.88 fF between them. pair_least, a
+       single A B B A block, stays 3.1 % apart and is a listed miss.
+     - ``checks/balance.py``, run by ``make check-balance`` on every
+       cross-coupled pair, with its tests in ``tests/balance.test``;
+       ``extracted-balance-xcp``; the fault ``pair_buses_unbalanced``.
+   * - 3
+     - The centroid tests read the names, not the wiring
+     - The two tests read the first letter of the instance names, which
+       come from the same list they checked. A patch that wires the units
+       A B A B under their A B B A names passed all 34 tests and LVS,
+       because LVS merges parallel fingers, while the drains' centroids lay
+       at 13.62 um and 15.24 um.
+     - high
+     - ``checks/centroid.py`` reads the GDS, gives each finger to the drain
+       bus that its diffusion reaches through the metal and vias, and fails
+       when the centroids differ by more than a tenth of the finger pitch.
+       Its reading code, ``checks/layout.py``, is shared with the
+       ring-enclosure check to come.
+     - ``make check-centroid`` on every pair cell, ``tests/centroid.test``
+       with synthetic pairs one grid step past the limit in both orders and
+       a hand calculation of xcp's 14.43 um, and the fault
+       ``pair_wired_abab``.
+   * - 4
+     - Integer and number options were read as Tcl reads them
+     - ``-fingers 010`` drew 8 fingers (octal) while the netlist said
+       ng=010, which SPICE reads as 10, and LVS passed. ``0x10`` was
+       accepted. ``-w NaN``, ``Inf`` and ``1e400`` failed with a message
+       that did not name ``-w``, and ``-w " 5"`` reached the kit generator
+       unchanged. A cell named ``sg13_lv_nmos_6QPYAN`` failed later with
+       "drew 0.000 um high".
+     - medium
+     - Only plain decimal integers and numbers are taken, and the
+       normalised value is written into every view. A cell named after a
+       kit device is refused at the top of the call.
+     - The option-error table and the ``pair-views-*`` tests in
+       ``tests/pair.test``.

@@ -1,9 +1,10 @@
 # Matched transistor pair. The two devices A and B are split into units of
 # two fingers that share a drain, placed in one row in common-centroid
 # (ABBA) or interdigitated (AB) order, with dummy fingers at both ends and a
-# ptap guard ring. Drains and the common source run on Metal3 buses
-# across the row, the gates on two Metal3 buses above it; with -cross each
-# gate bus is strapped on Metal4 to the other device's drain bus.
+# ptap guard ring. The source bus runs along the row's centre line on Metal3
+# between the drain buses, d1 below and d2 above, and the gate buses run
+# above the row for A and below it for B; with -cross each gate bus is
+# strapped on Metal4 to the neighbouring drain bus.
 
 namespace eval tauvane::pair {
     variable spec {
@@ -17,15 +18,18 @@ namespace eval tauvane::pair {
         -fingers {posint 16}
     }
 
-    # Fingers in one unit, and the least finger width that leaves room for
-    # the three buses over the source and drain strips.
+    # Fingers in one unit, the least finger width that leaves room for the
+    # three buses over the source and drain strips, and the most fingers of
+    # a device, which keeps the row under about 110 um
     variable unit_fingers 2
     variable min_width 2.0
     variable min_length 0.13
+    variable max_fingers 128
 
     # Drawing choices, in um: extra space between units, the largest source
     # and drain bus, the gate buses and their distance from the row, the
-    # cross straps, the ring and its distance, and the dummy ties
+    # cross straps and their distance from the row, the ring and its
+    # distance from the buses, and the dummy ties
     variable drawing {
         unit_margin   0.09
         bus_height    1.2
@@ -54,6 +58,7 @@ proc tauvane::pair::check {command options} {
     variable unit_fingers
     variable min_width
     variable min_length
+    variable max_fingers
     dict with options {}
 
     if {$w < $min_width} {
@@ -68,6 +73,9 @@ proc tauvane::pair::check {command options} {
             error "$command: option $option must be a multiple of $grid um, not '$value'"
         }
     }
+    if {$fingers > $max_fingers} {
+        error "$command: option -fingers must be at most $max_fingers, not '$fingers'"
+    }
     set step [expr {$style eq "centroid" ? 2 * $unit_fingers : $unit_fingers}]
     if {$fingers % $step != 0} {
         error "$command: option -fingers must be a multiple of $step for -style $style, not '$fingers'"
@@ -75,13 +83,19 @@ proc tauvane::pair::check {command options} {
 }
 
 # Unit order along the row, A for the first device and B for the second.
+# In common-centroid order the left half of the row repeats A B B A and the
+# right half B A A B, so that a row of two or more blocks starts with A and
+# ends with B and each device has one unit beside a dummy.
 proc tauvane::pair::order {options} {
     variable unit_fingers
     set units [expr {[dict get $options fingers] / $unit_fingers}]
-    set pattern [expr {[dict get $options style] eq "centroid" ? {A B B A} : {A B}}]
+    if {[dict get $options style] ne "centroid"} {
+        return [lrepeat $units A B]
+    }
+    set blocks [expr {$units / 2}]
     set order {}
-    while {[llength $order] < 2 * $units} {
-        lappend order {*}$pattern
+    for {set k 0} {$k < $blocks} {incr k} {
+        lappend order {*}[expr {2 * $k < $blocks ? {A B B A} : {B A A B}}]
     }
     return $order
 }
@@ -116,32 +130,83 @@ proc tauvane::pair::netlist {name options} {
 }
 
 # Layout
+#
+# The layout is drawn in steps that share one plan: place the row, draw the
+# buses, connect the units, tie the dummies, strap the gates and close the
+# ring. The plan holds every coordinate, with the units' lower edge at y = 0.
 
-# Geometry of the kit's MOS generator with a top gate contact, measured
-# from the lower-left corner of its bounding box.
-proc tauvane::pair::device_geometry {options} {
-    dict with options {}
-    set bottom [rule gate.extension]
-    set pitch [expr {$l + 2 * [rule gen.gate_to_contact]}]
-    return [dict create \
-        pitch $pitch \
-        strip_bottom [expr {$bottom + [rule gen.strip_inset]}] \
-        strip_top [expr {$bottom + $w - [rule gen.strip_inset]}] \
-        bar_bottom [expr {$bottom + $w + [rule gen.bar_metal2]}] \
-        bar_metal1 [expr {$bottom + $w + [rule gen.bar_metal1]}] \
-        pad_half [expr {$pitch / 2 + [rule gen.pad_half]}] \
-        edge [rule gen.diff_edge] \
-        height [expr {$bottom + $w + [rule gen.top]}]]
+proc tauvane::pair::layout {options} {
+    set plan [plan $options]
+    set plan [place_row $options $plan]
+    draw_buses $plan
+    connect_units $plan
+    tie_dummies $options $plan
+    if {[dict get $options cross]} {
+        draw_straps $plan
+    }
+    draw_ring $plan
+    draw_pins $options $plan
 }
 
 proc tauvane::pair::rule {name} {
     return [tauvane::rules::get $name]
 }
 
+# Geometry of the kit's MOS generator and of the pair around it. Units and
+# dummies have gate contacts at both ends, so that the gate of A can leave
+# upwards and the gate of B downwards from identical cells, and so that the
+# row looks the same from d1 below as from d2 above.
+proc tauvane::pair::plan {options} {
+    variable drawing
+    dict with options {}
+    dict with drawing {}
+
+    set contact [rule gen.top]
+    set pitch [expr {$l + 2 * [rule gen.gate_to_contact]}]
+    set edge [rule gen.diff_edge]
+    set active_bottom $contact
+    set active_top [expr {$contact + $w}]
+    set plan [dict create \
+        pitch $pitch \
+        pad_half [expr {$pitch / 2 + [rule gen.pad_half]}] \
+        height [expr {$w + 2 * $contact}] \
+        strip_bottom [expr {$active_bottom + [rule gen.strip_inset]}] \
+        strip_top [expr {$active_top - [rule gen.strip_inset]}] \
+        top_bar_metal2 [expr {$active_top + [rule gen.bar_metal2]}] \
+        top_bar_metal1 [expr {$active_top + [rule gen.bar_metal1]}] \
+        bottom_bar_metal2 [expr {$active_bottom - [rule gen.bar_metal2]}] \
+        bottom_bar_metal1 [expr {$active_bottom - [rule gen.bar_metal1]}] \
+        unit_width [expr {2 * $pitch + 2 * $edge}] \
+        dummy_width [expr {$dummies * $pitch + 2 * $edge}] \
+        gap [tauvane::rules::snap [expr {[rule activ.space] + $unit_margin}]] \
+        space [rule metal.wide.space]]
+    dict with plan {}
+
+    # Drain buses mirrored about the source bus, which sits on the row's
+    # centre line, so that d1 and d2 see the same neighbours
+    set inset [rule via.endcap]
+    set span [expr {$strip_top - $strip_bottom - 2 * $inset}]
+    set bus [tauvane::rules::floor [expr {min($bus_height, ($span - 2 * $space) / 3)}]]
+    set bus [expr {2 * [tauvane::rules::floor [expr {$bus / 2}]]}]
+    set centre [tauvane::rules::floor [expr {$height / 2}]]
+    set s1 [expr {$centre - $bus / 2}]
+    set s2 [expr {$centre + $bus / 2}]
+    dict set plan buses s [list $s1 $s2]
+    dict set plan buses d1 [list [expr {$s1 - $space - $bus}] [expr {$s1 - $space}]]
+    dict set plan buses d2 [list [expr {$s2 + $space}] [expr {$s2 + $space + $bus}]]
+
+    # Gate of A above the row, gate of B below it
+    dict set plan buses ga [list [expr {$height + $gate_bus_gap}] [expr {$height + $gate_bus_gap + $gate_bus}]]
+    dict set plan buses gb [list [expr {-$gate_bus_gap - $gate_bus}] [expr {-$gate_bus_gap}]]
+    dict set plan ring_bottom [expr {-$gate_bus_gap - $gate_bus - $ring_margin}]
+    dict set plan ring_top [expr {$height + $gate_bus_gap + $gate_bus + $ring_margin}]
+    return $plan
+}
+
 proc tauvane::pair::make_device {options count} {
     dict with options {}
     return [magic::gencell_makecell sg13g2::$dev w $w l $l nf $count m 1 \
-        guard 0 topc 1 botc 0 conn_gates 1 doports 0]
+        guard 0 topc 1 botc 1 conn_gates 1 doports 0]
 }
 
 proc tauvane::pair::rect {layer x1 y1 x2 y2} {
@@ -169,20 +234,16 @@ proc tauvane::pair::place {cell instance x y height} {
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-proc tauvane::pair::layout {options} {
+# Row of units with a dummy at each end; adds the centres of the units and
+# dummies and the row's extent to the plan
+proc tauvane::pair::place_row {options plan} {
     variable drawing
     variable unit_fingers
-    dict with options {}
-    dict with drawing {}
-    set geometry [device_geometry $options]
-    dict with geometry {}
+    dict with plan {}
+    set strap [dict get $drawing strap]
+    set strap_margin [dict get $drawing strap_margin]
+    set dummies [dict get $options dummies]
 
-    set gap [tauvane::rules::snap [expr {[rule activ.space] + $unit_margin}]]
-    set unit_width [expr {2 * $pitch + 2 * $edge}]
-    set dummy_width [expr {$dummies * $pitch + 2 * $edge}]
-    set metal_space [rule metal.wide.space]
-
-    # Row of units with dummies at both ends
     set unit [make_device $options $unit_fingers]
     set x 0.0
     set centres {}
@@ -205,84 +266,101 @@ proc tauvane::pair::layout {options} {
     } else {
         set x [expr {$x - $gap}]
     }
-    set row_right $x
 
-    # Buses over the source and drain strips: s at the bottom, then d1, d2
-    set span [expr {$strip_top - $strip_bottom - 2 * [rule via.endcap]}]
-    set bus [expr {min($bus_height, [tauvane::rules::floor [expr {($span - 2 * $metal_space) / 3}]])}]
-    set y1 [expr {$strip_bottom + [rule via.endcap]}]
-    set buses [dict create]
-    foreach net {s d1 d2} {
-        dict set buses $net [list $y1 [expr {$y1 + $bus}]]
-        set y1 [expr {$y1 + $bus + $metal_space}]
+    # Cross straps sit beyond the row, one at each end
+    dict set plan centres $centres
+    dict set plan dummy_centres $dummy_centres
+    dict set plan left [expr {-$strap_margin - $strap}]
+    dict set plan right [expr {$x + $strap_margin + $strap}]
+    return $plan
+}
+
+proc tauvane::pair::draw_buses {plan} {
+    dict for {net range} [dict get $plan buses] {
+        lassign $range y1 y2
+        rect metal3 [dict get $plan left] $y1 [dict get $plan right] $y2
     }
+}
 
-    # Gate buses above the row: the gate of A, then the gate of B
-    set y1 [expr {$height + $gate_bus_gap}]
-    foreach net {ga gb} {
-        dict set buses $net [list $y1 [expr {$y1 + $gate_bus}]]
-        set y1 [expr {$y1 + $gate_bus + $metal_space}]
-    }
-    set top [expr {$y1 - $metal_space}]
-
-    # Cross straps sit beyond the dummies, one at each end
-    set left [expr {-$strap_margin - $strap}]
-    set right [expr {$row_right + $strap_margin + $strap}]
-    dict for {net range} $buses {
-        lassign $range b1 b2
-        rect metal3 $left $b1 $right $b2
-    }
-
-    # Source and drain strips to their buses, gates up to their bus
+# Each unit shares its drain: the middle strip goes to the device's drain
+# bus, the outer strips to s, and the gate leaves through the unit's top
+# contact for A and its bottom contact for B
+proc tauvane::pair::connect_units {plan} {
+    dict with plan {}
     foreach entry $centres {
         lassign $entry device centre
         set drain [expr {$device eq "A" ? "d1" : "d2"}]
-        set gate [expr {$device eq "A" ? "ga" : "gb"}]
-        foreach {offset net} [list [expr {-$pitch}] $drain 0 s $pitch $drain] {
+        foreach {offset net} [list [expr {-$pitch}] s 0 $drain $pitch s] {
             via2 [expr {$centre + $offset}] [dict get $buses $net]
         }
-        lassign [dict get $buses $gate] g1 g2
-        rect metal2 [expr {$centre - $pad_half}] $bar_bottom [expr {$centre + $pad_half}] $g2
+        if {$device eq "A"} {
+            lassign [dict get $buses ga] g1 g2
+            rect metal2 [expr {$centre - $pad_half}] $top_bar_metal2 [expr {$centre + $pad_half}] $g2
+        } else {
+            lassign [dict get $buses gb] g1 g2
+            rect metal2 [expr {$centre - $pad_half}] $g1 [expr {$centre + $pad_half}] $bottom_bar_metal2
+        }
         via2 $centre [list $g1 $g2]
     }
+}
 
-    # Dummies: every terminal down or up to the ring on Metal1
-    set ring_bottom [expr {-$ring_margin}]
-    set ring_top [expr {$top + $ring_margin}]
-    set half [expr {$tie / 2}]
+# Every strip of a dummy runs on Metal1 across both of its gate bars, and
+# each bar goes straight to the ring, up from the top and down from the
+# bottom
+proc tauvane::pair::tie_dummies {options plan} {
+    variable drawing
+    dict with plan {}
+    set dummies [dict get $options dummies]
+    set half [expr {[dict get $drawing tie] / 2}]
     foreach centre $dummy_centres {
         for {set k 0} {$k <= $dummies} {incr k} {
             set cx [expr {$centre + ($k - $dummies / 2.0) * $pitch}]
-            rect metal1 [expr {$cx - $half}] $ring_bottom [expr {$cx + $half}] $strip_top
+            rect metal1 [expr {$cx - $half}] 0 [expr {$cx + $half}] $height
         }
-        rect metal1 [expr {$centre - $half}] $bar_metal1 [expr {$centre + $half}] $ring_top
+        rect metal1 [expr {$centre - $half}] $ring_bottom [expr {$centre + $half}] $bottom_bar_metal1
+        rect metal1 [expr {$centre - $half}] $top_bar_metal1 [expr {$centre + $half}] $ring_top
 
-        # The gate bar of a one-finger dummy is below the Metal2 area rule
+        # The gate bars of a one-finger dummy are below the Metal2 area rule
         set bar [expr {max($dummies * $pitch, 2 * $pad_half) / 2}]
-        rect metal2 [expr {$centre - $bar}] $bar_bottom [expr {$centre + $bar}] $height
+        rect metal2 [expr {$centre - $bar}] $top_bar_metal2 [expr {$centre + $bar}] $height
+        rect metal2 [expr {$centre - $bar}] 0 [expr {$centre + $bar}] $bottom_bar_metal2
     }
+}
 
-    # Cross-coupling straps on Metal4
-    if {$cross} {
-        strap [expr {$left + $strap / 2}] [dict get $buses d2] [dict get $buses ga] $strap
-        strap [expr {$right - $strap / 2}] [dict get $buses d1] [dict get $buses gb] $strap
-    }
+# Cross-coupling straps on Metal4: d2 to the gate of A at the left end, d1
+# to the gate of B at the right end. Each joins neighbouring buses, so the
+# two are equally long and cross no other bus.
+proc tauvane::pair::draw_straps {plan} {
+    variable drawing
+    set width [dict get $drawing strap]
+    set buses [dict get $plan buses]
+    strap [expr {[dict get $plan left] + $width / 2}] [dict get $buses d2] [dict get $buses ga] $width
+    strap [expr {[dict get $plan right] - $width / 2}] [dict get $buses d1] [dict get $buses gb] $width
+}
 
-    # Guard ring
-    ring [expr {$left - $ring_margin}] $ring_bottom [expr {$right + $ring_margin}] $ring_top $ring_width
+proc tauvane::pair::draw_ring {plan} {
+    variable drawing
+    set margin [dict get $drawing ring_margin]
+    ring [expr {[dict get $plan left] - $margin}] [dict get $plan ring_bottom] \
+        [expr {[dict get $plan right] + $margin}] [dict get $plan ring_top] \
+        [dict get $drawing ring_width]
+}
 
-    # Ports on the buses and the ring
-    set label_x [expr {$left + $strap + $metal_space}]
-    set label_width [rule metal.width]
+# Ports on the buses and the ring
+proc tauvane::pair::draw_pins {options plan} {
+    variable drawing
+    dict with plan {}
+    set x1 [expr {$left + [dict get $drawing strap] + $space}]
+    set x2 [expr {$x1 + [rule metal.width]}]
     set labels {d1 d1 d2 d2 s s}
-    if {!$cross} {
+    if {![dict get $options cross]} {
         lappend labels g1 ga g2 gb
     }
     foreach {net bus_net} $labels {
-        lassign [dict get $buses $bus_net] b1 b2
-        pin $net metal3 $label_x $b1 [expr {$label_x + $label_width}] $b2
+        lassign [dict get $buses $bus_net] y1 y2
+        pin $net metal3 $x1 $y1 $x2 $y2
     }
-    pin vss metal1 $label_x [expr {$ring_bottom - $label_width}] [expr {$label_x + $label_width}] $ring_bottom
+    pin vss metal1 $x1 [expr {$ring_bottom - [rule metal.width]}] $x2 $ring_bottom
 }
 
 # A Via2 on a Metal2 strip, centred on x, inside a bus's y range.

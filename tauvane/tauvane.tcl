@@ -10,6 +10,21 @@ namespace eval tauvane {
     variable home [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
     namespace export pair
+
+    # Devices that the kit's Magic generators draw. Magic names each cell it
+    # generates after its device, as in sg13_lv_nmos_6QPYAN, and the fixed
+    # devices and their parts keep the device name, as in npn13g2_base.
+    variable kit_devices {
+        sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
+        sg13_lv_rfnmos sg13_lv_rfpmos sg13_hv_rfnmos sg13_hv_rfpmos
+        npn13g2 npn13g2l npn13g2v pnpMPA
+        cap_cmim cap_rfcmim SVaricap
+        dantenna dpantenna schottky_nbl1
+        diodevdd_2kv diodevdd_4kv diodevss_2kv diodevss_4kv
+        nmoscl_2 nmoscl_4 scr1
+        rsil rppd rhigh rm1 rm2 rm3 rm4 rm5 rm6 rm7
+        inductor2 inductor3 bondpad via
+    }
 }
 
 # Build folder
@@ -67,19 +82,25 @@ proc tauvane::parse_options {command spec argv} {
 proc tauvane::check_value {command option kind value} {
     switch -- [lindex $kind 0] {
         posreal {
-            if {![string is double -strict $value] || $value <= 0} {
+            set number [decimal $value]
+            if {$number eq "" || !(double($number) > 0 && double($number) < Inf)} {
                 error "$command: option $option must be a positive number, not '$value'"
             }
+            return $number
         }
         posint {
-            if {![string is integer -strict $value] || $value <= 0} {
+            set number [integer $value]
+            if {$number eq "" || $number == 0} {
                 error "$command: option $option must be a positive integer, not '$value'"
             }
+            return $number
         }
         count {
-            if {![string is integer -strict $value] || $value < 0} {
+            set number [integer $value]
+            if {$number eq ""} {
                 error "$command: option $option must be an integer of 0 or more, not '$value'"
             }
+            return $number
         }
         choice {
             set allowed [lindex $kind 1]
@@ -99,9 +120,49 @@ proc tauvane::check_value {command option kind value} {
     return $value
 }
 
+# Plain decimal numbers
+#
+# Tcl reads 010 as octal 8 and takes 0x10, 1e3, Inf and padded text for
+# numbers, where SPICE reads 010 as 10. We take digits with at most one
+# decimal point, read them as decimal and drop the extra zeros, so that
+# every view gets the same text. Anything else gives an empty string.
+proc tauvane::integer {text} {
+    if {![regexp {^[0-9]+$} $text]} {
+        return ""
+    }
+    set digits [string trimleft $text 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    return $digits
+}
+
+proc tauvane::decimal {text} {
+    if {![regexp {^([0-9]*)(?:\.([0-9]*))?$} $text - whole fraction] || "$whole$fraction" eq ""} {
+        return ""
+    }
+    set whole [string trimleft $whole 0]
+    set fraction [string trimright $fraction 0]
+    if {$whole eq ""} {
+        set whole 0
+    }
+    if {$fraction eq ""} {
+        return $whole
+    }
+    return $whole.$fraction
+}
+
+# A cell named like a kit device, or like a cell that Magic generates for
+# one, would be mixed up with the kit's own cell in the layout.
 proc tauvane::check_cell_name {command name} {
+    variable kit_devices
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "$command: cell name must be a plain name, not '$name'"
+    }
+    foreach device $kit_devices {
+        if {$name eq $device || [string match ${device}_* $name]} {
+            error "$command: cell name '$name' is reserved for the kit device $device, whose cells Magic names $device or ${device}_XXXXXX"
+        }
     }
 }
 

@@ -100,7 +100,7 @@ proc tauvane::xschem::write_schematic {cell path} {
         set y [expr {$row * 200}]
         set attributes "name=[dict get $device name]\nmodel=$model"
         foreach key {w l} {
-            append attributes "\n$key=[format %g [dict get $device $key]]u"
+            append attributes "\n$key=[format %.10g [dict get $device $key]]u"
         }
         if {[dict exists $device ng]} {
             append attributes "\nng=[dict get $device ng]"

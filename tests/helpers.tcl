@@ -93,68 +93,78 @@ proc units {row} {
     return [lmap entry $row {string index [lindex $entry 0] 0}]
 }
 
-proc centroid {row device} {
-    set sum 0.0
-    set count 0
-    foreach entry $row {
-        if {[string index [lindex $entry 0] 0] eq $device} {
-            set sum [expr {$sum + [lindex $entry 1]}]
-            incr count
-        }
+# The string parameters of a kit device cell, as a dict
+proc cell_parameters {build cell} {
+    set text [read_text [file join $build mag $cell.mag]]
+    if {![regexp -line {^string parameters (.*)$} $text - parameters]} {
+        error "no string parameters in $cell.mag"
     }
-    if {$count == 0} {
-        error "no unit of device $device in the row"
-    }
-    return [expr {$sum / $count}]
+    return $parameters
 }
 
 proc dummy_fingers {build row} {
     set result {}
     foreach entry $row {
         lassign $entry instance x cell
-        if {[string index $instance 0] ne "D"} {
-            continue
+        if {[string index $instance 0] eq "D"} {
+            lappend result [dict get [cell_parameters $build $cell] nf]
         }
-        set text [read_text [file join $build mag $cell.mag]]
-        if {![regexp -line {^string parameters .*\ynf (\d+)} $text - fingers]} {
-            error "no nf parameter in $cell.mag"
-        }
-        lappend result $fingers
     }
     return $result
 }
 
-# Ports of a cell in the symbol, schematic, netlist, .mag and GDS, the last
-# two sorted because a layout has no port order
-proc ports {build name} {
-    set symbol [regexp -all -inline -line {^B 5 .*\{name=(\S+) dir=} [read_text [file join $build xschem $name.sym]]]
-    set symbol [lmap {- port} $symbol {set port}]
-
-    set schematic {}
-    foreach {- port} [regexp -all -inline -line {^C \{(?:i|o|io)pin\.sym\} .*\ylab=(\S+)\}} \
-            [read_text [file join $build xschem $name.sch]]] {
-        lappend schematic $port
+# Finger width and finger count of devices A and B in the layout, as the
+# w of their units and the sum of the units' nf
+proc layout_sizes {build row} {
+    set result {}
+    foreach device {A B} {
+        set widths {}
+        set fingers 0
+        foreach entry $row {
+            lassign $entry instance x cell
+            if {[string index $instance 0] ne $device} {
+                continue
+            }
+            set parameters [cell_parameters $build $cell]
+            lappend widths [dict get $parameters w]
+            incr fingers [dict get $parameters nf]
+        }
+        lappend result $device [list w [lsort -unique $widths] fingers $fingers]
     }
-
-    if {![regexp -line "^\\.subckt $name (.*)$" [read_text [file join $build spice $name.spice]] - netlist]} {
-        error "no .subckt $name line"
-    }
-
-    set layout {}
-    foreach {- port} [regexp -all -inline -line {^rlabel \S+ .* (\S+)\nport \d+} \
-            [read_text [file join $build mag $name.mag]]] {
-        lappend layout $port
-    }
-
-    return [list $symbol $schematic [string trim $netlist] [lsort $layout] [gds_labels $build $name]]
+    return $result
 }
 
-proc gds_labels {build name} {
-    global env root
-    if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
-        error "PYTHON_EXE is not set; the GDS labels need its klayout module"
+# Finger width and finger count of M1 and M2 in the netlist, from their
+# total width w and their ng
+proc netlist_sizes {path} {
+    set result {}
+    foreach {name fields} [devices $path] {
+        if {$name ni {XM1 XM2}} {
+            continue
+        }
+        if {![regexp {\yw=(\S+)u\y} $fields - total] || ![regexp {\yng=(\S+)} $fields - fingers]} {
+            error "no w and ng of $name in $path"
+        }
+        lappend result [string range $name 1 end] [finger_size $total $fingers]
     }
-    set labels [exec $env(PYTHON_EXE) [file join $root tests gds_labels.py] \
-        [file join $build gds $name.gds] $name]
-    return [lsort -unique $labels]
+    return $result
+}
+
+# The same from the device attributes in the schematic
+proc schematic_sizes {path} {
+    set text [read_text $path]
+    set result {}
+    foreach device {M1 M2} {
+        if {![regexp [format {\{name=%s\n([^\}]*)\}} $device] $text - attributes]
+                || ![regexp -line {^w=(\S+)u$} $attributes - total]
+                || ![regexp -line {^ng=(\S+)$} $attributes - fingers]} {
+            error "no w and ng of $device in $path"
+        }
+        lappend result $device [finger_size $total $fingers]
+    }
+    return $result
+}
+
+proc finger_size {total fingers} {
+    return [list w [format %g [expr {double($total) / $fingers}]] fingers $fingers]
 }

@@ -1,0 +1,2 @@
+* xcp, extracted by Magic
+* Nothing but comments

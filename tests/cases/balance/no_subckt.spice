@@ -1,0 +1,4 @@
+* Capacitors with no .subckt around them
+Cw0 d1 d2 5e-15
+Cw1 d1 s 10e-15
+Cw2 d2 s 10e-15

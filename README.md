@@ -27,12 +27,12 @@ The pair's options are below. Sizes are in um.
 |---|---|---|
 | `-dev` | `sg13_lv_nmos` | device model |
 | `-cross` | off | cross-couple the gates to the opposite drains |
-| `-style` | `centroid` | `centroid` (ABBA units) or `interdigit` (AB units) |
+| `-style` | `centroid` | `centroid` (A B B A blocks, matched) or `interdigit` (A B units, not matched) |
 | `-dummies` | 2 | dummy fingers at each end of the row, tied to vss |
 | `-ring` | `ptap` | guard ring; `ptap`, tied to vss, is the only one |
 | `-w` | 5 | finger width, at least 2 |
 | `-l` | 0.13 | gate length |
-| `-fingers` | 16 | fingers of each device, a multiple of 4 for `centroid` |
+| `-fingers` | 16 | fingers of each device, a multiple of 4 for `centroid`, at most 128 |
 
 The defaults give each device 80 um of width at L = 0.13 um, which suits the
 filter's pair, sized at ss and 80 C for a gm/ID of about 14.
@@ -45,21 +45,28 @@ The views land in `build/`:
 | symbol and schematic | `build/xschem/NAME.sym`, `build/xschem/NAME.sch` |
 | netlist | `build/spice/NAME.spice` |
 
-A bad option stops the call with an error that names the option, and nothing
-is written to `build/`.
+Integers are plain decimal digits and numbers plain decimals, so `010`
+means 10 and `0x10` or `1e2` is refused. A bad option stops the call with an
+error that names the option, and nothing is written to `build/`. Note that
+interdigitated order puts the two centroids one unit apart, so only
+`-style centroid` gives a matched pair.
 
 ## Use
 
 The package needs Tcl 8.6, Magic, xschem and the IHP SG13G2 kit under
-`PDK_ROOT`. Two commands cover the normal work.
+`PDK_ROOT` (default `/opt/pdk`). The checks of our own need a Python with
+KLayout's `klayout` module in `PYTHON_EXE` (default `/opt/eda/bin/python`).
+Two commands cover the normal work.
 
 ```sh
 make        # build every view of designs/*.tcl
-make test   # the unit tests, then the whole sign-off
+make test   # the unit tests, our own checks, then the whole sign-off
 ```
 
-`make drc`, `make lvs` and `make pex` run one check of the sign-off each, and
-`make clean` removes `build/`.
+`make checks` runs our own checks of the built pairs, the centroid check
+(`make check-centroid`) and the drain balance (`make check-balance`), which
+`doc/pair.md` describes. `make drc`, `make lvs` and `make pex` run one check
+of the sign-off each, and `make clean` removes `build/`.
 
 ## Sign-off
 

@@ -24,33 +24,89 @@ tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 
 Each device is split into units of two fingers that share a drain. The kit's
 Magic generator draws each unit as a single `sg13_lv_nmos` with `nf = 2`,
-and tauvane places the units in one row. In common-centroid order the units
-repeat ABBA, so the two devices have the same centroid along the row. This
-is why the finger count must be a multiple of 4. In interdigitated order
-they repeat AB. One dummy device with the asked number of fingers sits at
-each end of the row, and its gate, source and drain are tied to the ring on
-Metal1.
+and tauvane wires its middle strip to the drain and its two outer strips to
+s, so that a unit reads S D S. Each finger of xcp then carries 0.95 um2 of
+drain diffusion and 5.38 um of perimeter, half of the shared strip, where
+the first layout, with the drains on the outer strips, gave 1.7 um2 and
+10.68 um. The units sit in one row. In common-centroid order the left half
+of the row repeats A B B A and the right half B A A B, so both devices have
+the same centroid and the row starts with A and ends with B. This is why
+the finger count must be a multiple of 4. A pair of 4 fingers has a single
+A B B A block. In interdigitated order the units repeat A B, and the two
+centroids are one unit apart, so interdigitated order is not matched.
 
-Three Metal3 buses run along the row over the source and drain strips, with
-s at the bottom, then d1 and d2. Each strip reaches its own bus through a
-Via2. Two Metal3 gate buses run above the row, one for the units of each
-device. With `-cross` a Metal4 strap at the left end joins the gate bus of
-M1 to d2, and one at the right end joins the gate bus of M2 to d1, so that
-both cross connections have the same length. A closed ptap ring with
+A dummy device with the asked number of fingers sits at each end of the
+row. Units and dummies are drawn with gate contacts at both ends. Every
+strip of a dummy runs on Metal1 across both of its gate bars, and the bars
+are tied to the ring on Metal1, up from the top and down from the bottom.
+
+Three Metal3 buses run along the row over the source and drain strips. The
+s bus lies on the row's centre line, with d1 below it and d2 above it, and
+each strip reaches its own bus through a Via2. The gate bus of M1 runs
+above the row and is reached from the top contact of each A unit, and the
+gate bus of M2 runs below the row and is reached from the bottom contact of
+each B unit. With `-cross` a Metal4 strap at the left end joins d2 to the
+gate bus of M1 above it, and one at the right end joins d1 to the gate bus
+of M2 below it. The two straps are equally long and cross no other bus, and
+the whole pair looks the same from d1 as from d2. A closed ptap ring with
 contacts all round encloses the pair and carries `vss`. Every port is
 labelled in the top cell, the buses on Metal3 and `vss` on the ring's
 Metal1.
 
 Every rule and every offset of the kit's generator that the layout uses is
 read from `tauvane/rules.tcl`, and the pair's own drawing choices, such as
-the bus heights and the ring width, are named in `tauvane/pair.tcl`. A
-change in the generator's drawing is caught when a unit is placed, because
-its height is compared with the height that those offsets give.
+the bus heights and the ring width, are named in `tauvane/pair.tcl`. When a
+unit is placed, its drawn height is compared with the height that those
+offsets give. Only a change of the unit's height is caught that way. A
+change in the generator's drawing that keeps the height is left to DRC and
+LVS.
+
+## The drains as a tank
+
+In the filter, d1 and d2 are the X and Y nodes of a resonator, so their
+capacitance is part of the tank, and it must be the same on both. In the
+extraction of xcp each drain has 39.87 fF to s and vss, and 6.88 fF lies
+between d1 and d2 across the tank. Note that this wiring capacitance comes
+on top of the devices' own junction and gate capacitance. The first layout,
+with s below d1 and d2 and straps of 3.105 um and 5.285 um, gave d1
+40.5 fF, d2 31.4 fF and 26.6 fF between them.
+
+## Checks of our own
+
+Two properties of the pair are invisible to DRC and LVS, because LVS merges
+parallel fingers and extraction only reports capacitance. `make test`
+therefore runs two checks of our own on the built cells.
+
+| Check | Reads | Fails when |
+|---|---|---|
+| `checks/centroid.py` | the GDS; each finger is given to the device whose drain bus its diffusion reaches through the metal and vias | the two centroids along the row differ by more than a tenth of the finger pitch, for `-style centroid` |
+| `checks/balance.py` | the netlist that `signoff extract` writes | the capacitance of d1 and of d2 to all nets but each other differs by more than 2 % of their mean |
+
+Both fail on a missing or garbled input. For `-style interdigit` the
+centroid check prints the offset of one unit as a figure and does not fail.
+The sign-off plants two faults for them. One wires the units A B A B under
+their A B B A names, which LVS passes and which puts the centroids of xcp at
+13.62 um and 15.24 um against 14.43 um for both. The other moves d1 into the
+middle of the bus stack beside d2.
+
+A single A B B A block puts A at both ends of the row, next to the dummies,
+and the gate bars of those two A units couple to the dummies' metal. In
+pair_least this gives d1 6.746 fF and d2 6.958 fF, 3.1 % apart, so
+pair_least is a listed miss of the balance check (`BALANCE_MISSES` in the
+Makefile). Three drawings of the dummy ties were tried on it. Ties from
+the strips down to the ring with the gate contact at the top only gave
+3.0 %, strips run across both gate bars gave 3.1 %, and a Metal1 link
+across the middle of the dummy with one tie at its centre gave 2.9 %.
+Ordering the block B A A B gives the same figure with d1 as the larger, so
+the miss comes from the ends of the row. Pairs of two or more blocks end in
+A at one side and B at the other, and xcp, pair_interdigit and pair_bare
+show no difference.
 
 ## Sizes that are checked
 
 `make test` runs the sign-off over these cells, which must be clean in DRC,
-LVS and extraction.
+LVS and extraction, and runs the centroid check on every one and the
+balance check on each cross-coupled one.
 
 | Cell | Made by | What it exercises |
 |---|---|---|
@@ -60,14 +116,19 @@ LVS and extraction.
 | pair_interdigit | `designs/pair_sizes.tcl` | interdigitated order, 6 fingers, three-finger dummies |
 | pair_bare | `designs/pair_sizes.tcl` | no dummies, L = 0.2 um |
 
-The `make test` run that landed with the pair gave xcp an area of
-372.6 um2, which is the 35.32 um by 10.55 um bounding box of its GDS, and
-100.5 fF of wiring capacitance in Magic's extraction.
+The `make test` run of the shared-drain layout gave xcp an area of
+381.5 um2, which is the 35.32 um by 10.80 um bounding box of its GDS, and
+91.0 fF of wiring capacitance in Magic's extraction. The layout before it
+gave 372.6 um2 and 100.5 fF.
 
 ## Limits of the generator
 
 Only `sg13_lv_nmos` and the ptap ring are offered. A ring is always drawn,
 because a pair without a substrate tie of its own fails the kit's latch-up
-rule LU.b and leaves the body open in LVS. The guard ring is not yet proved
-closed by a check of its own. That check, the ring-enclosure check, comes
-with the Q mirror.
+rule LU.b and leaves the body open in LVS. A device has at most 128
+fingers. Integer options take plain decimal digits and number options
+plain decimal numbers, so `-fingers 012` means 12 fingers in every view and
+`0x10`, `1e2` or `NaN` are refused. A cell may not be named after a kit
+device, because Magic names its generated cells that way, as in
+`sg13_lv_nmos_6QPYAN`. The guard ring is not yet proved closed by a check
+of its own. That check, the ring-enclosure check, comes with the Q mirror.
