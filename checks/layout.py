@@ -168,18 +168,22 @@ class Cell:
         layer, datatype = self.table[name]
         return self.layout.find_layer(layer, datatype)
 
+    def _indexes(self, layer, purposes):
+        """Layer indexes of the purposes that the kit has and the file holds."""
+        for purpose in purposes:
+            name = f"{layer}.{purpose}"
+            if name in self.table:
+                index = self._index(name)
+                if index is not None:
+                    yield index
+
     def region(self, layer, purposes=("drawing",)):
         """Flat, merged shapes of a layer on the purposes that the kit has."""
         key = (layer, tuple(purposes))
         if key not in self._regions:
             region = db.Region()
-            for purpose in purposes:
-                name = f"{layer}.{purpose}"
-                if name not in self.table:
-                    continue
-                index = self._index(name)
-                if index is not None:
-                    region += db.Region(self.cell.begin_shapes_rec(index))
+            for index in self._indexes(layer, purposes):
+                region += db.Region(self.cell.begin_shapes_rec(index))
             self._regions[key] = region.merged()
         return self._regions[key]
 
@@ -187,13 +191,8 @@ class Cell:
         key = (layer, tuple(purposes))
         if key not in self._texts:
             texts = db.Texts()
-            for purpose in purposes:
-                name = f"{layer}.{purpose}"
-                if name not in self.table:
-                    continue
-                index = self._index(name)
-                if index is not None:
-                    texts += db.Texts(self.cell.begin_shapes_rec(index))
+            for index in self._indexes(layer, purposes):
+                texts += db.Texts(self.cell.begin_shapes_rec(index))
             self._texts[key] = texts
         return self._texts[key]
 

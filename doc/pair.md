@@ -66,7 +66,8 @@ LVS.
 In the filter, d1 and d2 are the X and Y nodes of a resonator, so their
 capacitance is part of the tank, and it must be the same on both. In the
 extraction of xcp each drain has 39.87 fF to s and vss, and 6.88 fF lies
-between d1 and d2 across the tank. Note that this wiring capacitance comes
+between d1 and d2, directly across the tank, where it adds to the tank
+capacitance. Note that this wiring capacitance comes
 on top of the devices' own junction and gate capacitance. The first layout,
 with s below d1 and d2 and straps of 3.105 um and 5.285 um, gave d1
 40.5 fF, d2 31.4 fF and 26.6 fF between them.
