@@ -2,22 +2,10 @@
 
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases balance]
 set check [file join $root checks balance.py]
-
-proc python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        return $env(PYTHON_EXE)
-    }
-    set found [auto_execok python3]
-    if {$found eq ""} {
-        error "PYTHON_EXE is not set and there is no python3 on the path"
-    }
-    return [lindex $found 0]
-}
 
 # Exit status and output of one run; a run that does not start is an error
 proc balance {args} {

@@ -2,23 +2,12 @@
 
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set check [file join $root checks centroid.py]
 set built [file join $root build gds]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tauvane-centroid-[pid]]
 set cases [file join $scratch cases]
-
-proc python {} {
-    global env
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        return $env(PYTHON_EXE)
-    }
-    if {![file executable /opt/eda/bin/python]} {
-        error "PYTHON_EXE is not set and /opt/eda/bin/python is missing; the check needs a Python with klayout"
-    }
-    return /opt/eda/bin/python
-}
 
 # The synthetic pairs are drawn once. A failure here stops the file before
 # its summary line, so that no expected failure can pass on a missing case.

@@ -29,9 +29,8 @@ proc extracted {name args} {
 
 # Exit status and output of the balance check
 proc balance {netlist} {
-    global env root
-    set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "/opt/eda/bin/python"}]
-    set status [catch {exec $python [file join $root checks balance.py] $netlist 2>@1} output]
+    global root
+    set status [catch {exec [python] [file join $root checks balance.py] $netlist 2>@1} output]
     return [list $status $output]
 }
 

@@ -168,3 +168,17 @@ proc schematic_sizes {path} {
 proc finger_size {total fingers} {
     return [list w [format %g [expr {double($total) / $fingers}]] fingers $fingers]
 }
+
+# The Python that runs the layout and netlist checks; the Makefile gives
+# the same default
+proc python {} {
+    global env
+    set path /opt/eda/bin/python
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set path $env(PYTHON_EXE)
+    }
+    if {![file executable $path]} {
+        error "no Python at $path; set PYTHON_EXE to a Python with the klayout module"
+    }
+    return $path
+}
