@@ -7,7 +7,6 @@ namespace eval tauvane::rules {
     variable table [dict create \
         grid              0.005 \
         activ.space       0.21 \
-        gate.extension    0.18 \
         cont.size         0.16 \
         metal.width       0.20 \
         metal.wide.space  0.24 \
