@@ -1,7 +1,8 @@
 # SG13G2 values used by the tauvane generators, in um. The layout rules come
 # from the kit's KLayout deck (sg13g2_tech_default.json); the gen.* entries
-# are offsets that the kit's Magic MOS generator draws with a top gate
-# contact, from its bounding box and its contact centres.
+# are offsets that the kit's Magic MOS generator draws with gate contacts at
+# top and bottom, from its bounding box and its contact centres; gen.top is
+# the same at both ends.
 
 namespace eval tauvane::rules {
     variable table [dict create \
