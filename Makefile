@@ -16,11 +16,15 @@ CENTROID_PAIRS   := xcp pair_open pair_least pair_bare
 INTERDIGIT_PAIRS := pair_interdigit
 CROSS_PAIRS      := xcp pair_least pair_interdigit pair_bare
 
+# Cells whose device groups must each be enclosed by a closed ptap ring
+RING_PAIRS       := xcp pair_open pair_least pair_interdigit pair_bare
+RING_MIRRORS     := qdac mirror_wide_ref mirror_narrow_ref mirror_least
+
 # A single A B B A block puts A at both ends of the row, beside the dummies,
 # and misses the drain balance; doc/pair.md gives the figures
 BALANCE_MISSES   := pair_least
 
-.PHONY: all views drc lvs pex unit checks check-centroid check-balance test clean
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings test clean mirror-table
 
 all: views
 
@@ -40,7 +44,7 @@ drc lvs pex:
 unit: $(VIEWS)
 	$(TCLSH) tests/all.tcl
 
-checks: check-centroid check-balance
+checks: check-centroid check-balance check-rings
 
 check-centroid: $(VIEWS)
 	@status=0; \
@@ -69,6 +73,19 @@ check-balance: $(VIEWS)
 	    fi; \
 	done; \
 	exit $$status
+
+check-rings: $(VIEWS)
+	@status=0; \
+	for cell in $(RING_PAIRS); do \
+	    $(PYTHON_EXE) checks/rings.py build/gds/$$cell.gds --cell $$cell --kind pair || status=1; \
+	done; \
+	for cell in $(RING_MIRRORS); do \
+	    $(PYTHON_EXE) checks/rings.py build/gds/$$cell.gds --cell $$cell --kind mirror || status=1; \
+	done; \
+	exit $$status
+
+mirror-table: $(VIEWS)
+	$(TCLSH) benches/mirror_table.tcl
 
 test: views unit checks
 	signoff run signoff/bpf3.toml

@@ -7,6 +7,7 @@ with every finger kept as a device of its own and every net named by the text
 labels that lie on it.
 """
 
+import json
 import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -17,6 +18,7 @@ import klayout.db as db
 
 KIT = "ihp-sg13g2"
 LAYER_PROPERTIES = Path("libs.tech", "klayout", "tech", "sg13g2.lyp")
+RULE_VALUES = Path("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 
 # Cuts from the diffusion up, each with the conductors below and above it
 CUTS = (
@@ -93,6 +95,25 @@ class LayerTable:
     @staticmethod
     def full_name(name):
         return name if "." in name else name + ".drawing"
+
+
+def drc_rules(names):
+    """Lengths in um of the kit's DRC rules, by their names in the KLayout deck, as in Act_b."""
+    path = kit_dir() / RULE_VALUES
+    try:
+        values = json.loads(path.read_text())["drc_rules"]
+    except OSError as error:
+        raise LayoutError(f"cannot read the kit's rule values {path} ({error.strerror or error})")
+    except (ValueError, KeyError, TypeError) as error:
+        raise LayoutError(f"the kit's rule values {path} are garbled ({type(error).__name__}: {error})")
+
+    lengths = {}
+    for name in names:
+        value = values.get(name) if isinstance(values, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise LayoutError(f"the kit's rule values {path} give no length for {name}")
+        lengths[name] = Fraction(repr(value))
+    return lengths
 
 
 # GDS files and cells
@@ -204,6 +225,13 @@ class Cell:
     def microns(self, value):
         """A length in database units as an exact number of um."""
         return Fraction(value) * self.dbu
+
+    def units(self, microns):
+        """A length in um as a whole number of database units."""
+        units = Fraction(microns) / self.dbu
+        if units.denominator != 1:
+            raise LayoutError(f"{self.where()}: {float(microns)} um is not a whole number of database units of {float(self.dbu)} um")
+        return int(units)
 
 
 # Connectivity

@@ -136,9 +136,13 @@ First review
      - The sizing code chooses the reference (plain, or constant-gm with a
        start-up path) and the base so that at least three codes of range
        remain at both ends after 3-sigma mismatch.
-     - Step 2: the mirror bench over corners and temperature. Step 4: a
-       sizing test of the range. Step 6: the 40 samples of the mismatch
-       rows.
+     - Step 2, built: the mirror bench ``benches/mirror.spice`` runs on the
+       extracted qdac, fed through the plain rppd reference, at tt, ss and
+       ff, each at -40, 27 and 80 C. The row mirror_step holds every code
+       step above zero. In that run Iref spans 170.2 to 233.3 uA (1.37 to 1)
+       and rises with temperature, so the review's temperature direction is
+       not reproduced; ``doc/mirror.md`` gives the figures. Step 4: a sizing
+       test of the range. Step 6: the 40 samples of the mismatch rows.
    * - 9
      - Two planted faults fail elsewhere than first stated
      - cap_wcs is +10 %, so ss at 80 C needs the least bank capacitance and
@@ -151,10 +155,13 @@ First review
        the tail. The fault table names where each fault fails: f0 at ff and
        -40 C for the MSB; s21 at tt and ss, and at 80 C everywhere, for the
        quarter unit. The design is not moved to make ss at 80 C fail.
-     - Step 6: the two ``[[fault]]`` entries in ``signoff`` (mirror unit,
-       bank MSB), each with its expected failing row; the separate diode is
-       drawn with the mirror in step 2. Step 1's layout faults (shorted
-       drains, spacing) are different faults.
+     - Step 2, built: the reference diode MR is a device of its own, with
+       its own ``-refw`` and ``-reffingers``, and the test
+       mirror-netlist-unit in ``tests/mirror_cell.test`` shows that a change
+       of the unit width leaves MR as it is. Step 6: the two ``[[fault]]``
+       entries in ``signoff`` (mirror unit, bank MSB), each with its
+       expected failing row. Step 1's layout faults (shorted drains,
+       spacing) are different faults.
    * - 10
      - Rejection at 1.1f0 and the noise figure miss their stretch rows
      - With top-capacitor coupling at 5 % ripple bandwidth (6.6 % at 3 dB),

@@ -7,6 +7,7 @@
 # strapped on Metal4 to the neighbouring drain bus.
 
 namespace eval tauvane::pair {
+    namespace path ::tauvane::draw
     variable spec {
         -dev     {{choice {sg13_lv_nmos}} sg13_lv_nmos}
         -cross   {flag 0}
@@ -148,10 +149,6 @@ proc tauvane::pair::layout {options} {
     draw_pins $options $plan
 }
 
-proc tauvane::pair::rule {name} {
-    return [tauvane::rules::get $name]
-}
-
 # Geometry of the kit's MOS generator and of the pair around it. Units and
 # dummies have gate contacts at both ends, so that the gate of A can leave
 # upwards and the gate of B downwards from identical cells, and so that the
@@ -205,33 +202,7 @@ proc tauvane::pair::plan {options} {
 
 proc tauvane::pair::make_device {options count} {
     dict with options {}
-    return [magic::gencell_makecell sg13g2::$dev w $w l $l nf $count m 1 \
-        guard 0 topc 1 botc 1 conn_gates 1 doports 0]
-}
-
-proc tauvane::pair::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc tauvane::pair::pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# Place a device cell with its lower-left corner at x, y; return the x of
-# its centre line.
-proc tauvane::pair::place {cell instance x y height} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell
-    identify $instance
-    lassign [box values] x1 y1 x2 y2
-    set drawn [expr {$y2 - $y1}]
-    if {abs($drawn - $height) > [rule grid]} {
-        error "tauvane::pair: the kit generator drew $cell [format %.3f $drawn] um high, expected $height um"
-    }
-    return [expr {($x1 + $x2) / 2.0}]
+    return [device $dev $w $l $count]
 }
 
 # Row of units with a dummy at each end; adds the centres of the units and
@@ -361,51 +332,4 @@ proc tauvane::pair::draw_pins {options plan} {
         pin $net metal3 $x1 $y1 $x2 $y2
     }
     pin vss metal1 $x1 [expr {$ring_bottom - [rule metal.width]}] $x2 $ring_bottom
-}
-
-# A Via2 on a Metal2 strip, centred on x, inside a bus's y range.
-proc tauvane::pair::via2 {x range} {
-    lassign $range y1 y2
-    set half [expr {[rule via.size] / 2 + [rule via.enc]}]
-    set inset [rule via.endcap]
-    rect via2 [expr {$x - $half}] [expr {$y1 + $inset}] [expr {$x + $half}] [expr {$y2 - $inset}]
-}
-
-# A Metal4 strap from one bus to another, with a Via3 on each.
-proc tauvane::pair::strap {x from to width} {
-    set half [expr {$width / 2.0}]
-    set inset [rule via.endcap]
-    lassign $from f1 f2
-    lassign $to t1 t2
-    rect metal4 [expr {$x - $half}] [expr {min($f1, $t1)}] [expr {$x + $half}] [expr {max($f2, $t2)}]
-    foreach range [list $from $to] {
-        lassign $range y1 y2
-        rect via3 [expr {$x - $half + $inset}] [expr {$y1 + $inset}] [expr {$x + $half - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-# A closed ptap ring of the given width whose inner edge is the given box.
-# Magic fills the contact strips with cuts and adds the pSD implant.
-proc tauvane::pair::ring {x1 y1 x2 y2 width} {
-    set contact [rule cont.size]
-    set inset [expr {($width - $contact) / 2}]
-    set ox1 [expr {$x1 - $width}]
-    set oy1 [expr {$y1 - $width}]
-    set ox2 [expr {$x2 + $width}]
-    set oy2 [expr {$y2 + $width}]
-    foreach side [list \
-        [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
-        [list $ox1 $oy1 $x1 $oy2] [list $x2 $oy1 $ox2 $oy2]] {
-        lassign $side a b c d
-        rect psd $a $b $c $d
-        rect metal1 $a $b $c $d
-    }
-    set cx1 [expr {$ox1 + $inset}]
-    set cy1 [expr {$oy1 + $inset}]
-    set cx2 [expr {$ox2 - $inset}]
-    set cy2 [expr {$oy2 - $inset}]
-    rect psc $cx1 $cy1 $cx2 [expr {$cy1 + $contact}]
-    rect psc $cx1 [expr {$cy2 - $contact}] $cx2 $cy2
-    rect psc $cx1 $cy1 [expr {$cx1 + $contact}] $cy2
-    rect psc [expr {$cx2 - $contact}] $cy1 $cx2 $cy2
 }

@@ -11,6 +11,8 @@ namespace eval tauvane::rules {
         cont.size         0.16 \
         metal.width       0.20 \
         metal.wide.space  0.24 \
+        metal1.area       0.09 \
+        metal.area        0.144 \
         via.size          0.19 \
         via.enc           0.005 \
         via.endcap        0.05 \

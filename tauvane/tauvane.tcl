@@ -9,7 +9,7 @@ package provide tauvane 0.1
 namespace eval tauvane {
     variable home [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
-    namespace export pair
+    namespace export pair mirror
 
     # Devices that the kit's Magic generators draw. Magic names each cell it
     # generates after its device, as in sg13_lv_nmos_6QPYAN, and the fixed
@@ -52,7 +52,7 @@ proc tauvane::kit_dir {} {
 # Option parsing
 #
 # A spec maps each option to {kind default}. Kinds: flag, posreal, posint,
-# count (an integer of zero or more), name, and choice with its list.
+# count (an integer of zero or more), list, name, and choice with its list.
 proc tauvane::parse_options {command spec argv} {
     set values [dict create]
     dict for {option rule} $spec {
@@ -106,6 +106,11 @@ proc tauvane::check_value {command option kind value} {
             set allowed [lindex $kind 1]
             if {$value ni $allowed} {
                 error "$command: option $option must be one of [join $allowed {, }], not '$value'"
+            }
+        }
+        list {
+            if {[catch {llength $value}]} {
+                error "$command: option $option must be a list, not '$value'"
             }
         }
         name {
@@ -197,7 +202,7 @@ proc tauvane::emit {cell layout_command} {
     return [file join $build gds $name.gds]
 }
 
-foreach part {rules xschem magic pair} {
+foreach part {rules draw xschem magic pair mirror} {
     source [file join $tauvane::home $part.tcl]
 }
 unset part

@@ -1,0 +1,153 @@
+# Sizes and figures of the Q mirror, and the check of its current
+
+namespace eval mirror_check {
+    # At tt and 27 C the branches' drains sit 0.14 V above the diode's,
+    # which at L = 0.5 um gives 6.4 % more current than the ratio. 10 %
+    # holds that, and still refuses a factor of 2 or a swapped bit order.
+    variable tolerance_pct 10
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable size_names {base_units unit_width reference_width reference_fingers}
+}
+
+proc mirror_check::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A width such as 24u, in um
+proc mirror_check::microns {value what} {
+    variable number
+    if {![regexp "^($number)u\$" $value - microns]} {
+        error "$what: '$value' is not a width in um"
+    }
+    return $microns
+}
+
+# Base units, unit width, reference finger width and reference fingers of
+# the mirror, from the device lines of its netlist
+proc mirror_check::netlist_sizes {text} {
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp {^X(M(?:R|B|[0-9]+))$} [lindex $words 0] - name]} {
+            continue
+        }
+        set fields {}
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word - key value]} {
+                dict set fields $key $value
+            }
+        }
+        if {![dict exists $fields w] || ![dict exists $fields ng]} {
+            error "device $name has no w or ng: $line"
+        }
+        if {[dict exists $fields m] && [dict get $fields m] ne "1"} {
+            error "device $name has m=[dict get $fields m], which its width does not hold: $line"
+        }
+        set fingers [dict get $fields ng]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "device $name has no whole number of fingers: $line"
+        }
+        if {[dict exists $devices $name]} {
+            error "device $name is in the netlist twice"
+        }
+        dict set devices $name [list [expr {double([microns [dict get $fields w] $name]) / $fingers}] $fingers]
+    }
+
+    foreach name {MR M0} {
+        if {![dict exists $devices $name]} {
+            error "no device $name in the netlist"
+        }
+    }
+    lassign [dict get $devices MR] reference_width reference_fingers
+    set base_units 0
+    if {[dict exists $devices MB]} {
+        set base_units [lindex [dict get $devices MB] 1]
+    }
+
+    # Every output branch is made of the same unit
+    set widths {}
+    dict for {name size} $devices {
+        if {$name ne "MR"} {
+            lappend widths [format %.6g [lindex $size 0]]
+        }
+    }
+    if {[llength [lsort -unique $widths]] != 1} {
+        error "the output branches have different finger widths: [lsort -unique $widths]"
+    }
+    return [dict create \
+        base_units $base_units \
+        unit_width [format %.6g [lindex $widths 0]] \
+        reference_width [format %.6g $reference_width] \
+        reference_fingers $reference_fingers]
+}
+
+# Every .param of a deck as a dict
+proc mirror_check::deck_params {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} [string trim $line] - assignments]} {
+            continue
+        }
+        foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $assignments] {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# The mirror sizes that a deck gives as .param lines
+proc mirror_check::deck_sizes {text} {
+    variable size_names
+    set params [deck_params $text]
+    set result {}
+    foreach name $size_names {
+        if {![dict exists $params $name]} {
+            error "the deck has no .param $name"
+        }
+        dict set result $name [format %.6g [dict get $params $name]]
+    }
+    return $result
+}
+
+# The one value that ngspice printed as "name = number"
+proc mirror_check::figure {output name} {
+    variable number
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output]
+    if {[llength $found] == 0} {
+        error "ngspice printed no $name"
+    }
+    if {[llength $found] != 2} {
+        error "ngspice printed $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![regexp "^$number\$" $value]} {
+        error "ngspice printed $name as '$value', which is no number"
+    }
+    return [expr {double($value)}]
+}
+
+# The output current at a code, in the unit of the reference current
+proc mirror_check::expected {reference code sizes} {
+    dict with sizes {}
+    return [expr {double($reference) * ($base_units + $code) * $unit_width / ($reference_width * $reference_fingers)}]
+}
+
+# 1 if the measured current lies within the tolerance of the expected one,
+# else 0. A value that is no number is an error, never a pass.
+proc mirror_check::within {measured expected} {
+    variable number
+    variable tolerance_pct
+    foreach {what value} [list measured $measured expected $expected] {
+        if {![regexp "^$number\$" $value]} {
+            error "the $what current '$value' is no number"
+        }
+    }
+    if {$expected <= 0} {
+        error "the expected current $expected is not positive"
+    }
+    return [expr {abs($measured - $expected) * 100 <= $tolerance_pct * $expected}]
+}

@@ -1,0 +1,262 @@
+# Tests of the Q mirror's current, computed apart from its bench
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root benches mirror_check.tcl]
+
+set netlist [file join $root build spice qdac.spice]
+set pair [file join $root build spice xcp.spice]
+set deck [file join $root benches mirror.spice]
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tauvane-mirror-[pid]]
+set runs 0
+
+# Runs a deck in a folder of its own beside the kit's start-up file, and
+# returns what ngspice printed. A run that fails or reports an error is an
+# error here.
+proc simulate {text} {
+    global env kit scratch runs
+    set folder [file join $scratch [incr runs]]
+    file mkdir $folder
+    file copy [file join $kit .spiceinit] $folder
+    set channel [open [file join $folder deck.spice] w]
+    puts $channel $text
+    close $channel
+
+    # The kit's start-up file finds its OSDI models through PDK
+    set saved [array get env PDK*]
+    set env(PDK_ROOT) [file dirname [file dirname [file dirname $kit]]]
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output]
+    cd $here
+    array unset env PDK*
+    array set env $saved
+    if {$failed} {
+        error "ngspice failed in $folder: $output"
+    }
+    set errors [regexp -all -inline -line {^\s*(?:Error|ERROR|Fatal).*$} $output]
+    if {$errors ne ""} {
+        error "ngspice reported in $folder: [lindex $errors 0]"
+    }
+    return $output
+}
+
+set reference 200
+
+# The built sizes, the deck's tail voltage and the code 1 run are read once,
+# inside the first test that needs them, so that a failure there fails
+# tests and never stops the file
+proc sizes {} {
+    global netlist
+    return [mirror_check::netlist_sizes [mirror_check::read_text $netlist]]
+}
+
+proc tail {} {
+    global deck
+    set params [mirror_check::deck_params [mirror_check::read_text $deck]]
+    if {![dict exists $params tail_voltage]} {
+        error "no .param tail_voltage in $deck"
+    }
+    return [dict get $params tail_voltage]
+}
+
+proc expected {} {
+    global reference
+    return [mirror_check::expected $reference 1 [sizes]]
+}
+
+# Code 1 and the swapped order in one run: q0 alone, then q4 alone, which
+# is what code 1 gives when the bits are netlisted in reverse
+proc code_output {} {
+    global kit netlist reference code_output
+    if {![info exists code_output]} {
+        set code_output [simulate [subst {qdac at code 1, tt and 27 C
+.lib [file join $kit models cornerMOSlv.lib] mos_tt
+.include $netlist
+.temp 27
+Vdd vdd 0 1.2
+Iref 0 iref ${reference}u
+Vq0 q0 0 1.2
+Vq1 q1 0 0
+Vq2 q2 0 0
+Vq3 q3 0 0
+Vq4 q4 0 0
+Vout out 0 [tail]
+Xmirror iref q0 q1 q2 q3 q4 out vdd 0 qdac
+.control
+set num_threads=1
+op
+let code_1_ua = -i(vout) * 1e6
+print code_1_ua
+alter vq0 dc = 0
+alter vq4 dc = 1.2
+op
+let swapped_ua = -i(vout) * 1e6
+print swapped_ua
+.endc
+.end}]]
+    }
+    return $code_output
+}
+
+# The simulated mirror
+
+test mirror-current-code-1 {the current at code 1 lies within the tolerance of Iref (base + 1) w / (refw reffingers)} -body {
+    set measured [mirror_check::figure [code_output] code_1_ua]
+    puts "code 1: $measured uA against [expected] uA"
+    mirror_check::within $measured [expected]
+} -result 1
+
+test mirror-current-swapped {code 1 with q0 weighing 16 units fails} -body {
+    set measured [mirror_check::figure [code_output] swapped_ua]
+    puts "code 1 with the bits reversed: $measured uA against [expected] uA"
+    mirror_check::within $measured [expected]
+} -result 0
+
+foreach {name factor} {double 2.0 half 0.5} {
+    test mirror-current-factor-$name "the current at code 1 times $factor fails" -body {
+        mirror_check::within [expr {[mirror_check::figure [code_output] code_1_ua] * $factor}] [expected]
+    } -result 0
+}
+
+test mirror-check-expected {the expected current keeps its fraction} -body {
+    mirror_check::expected 7 1 {base_units 8 unit_width 4 reference_width 4 reference_fingers 6}
+} -result 10.5
+
+# The comparison at its bounds, for an expected 300 uA
+
+set bound [expr {300.0 * $mirror_check::tolerance_pct / 100}]
+
+foreach {name measured result} [list \
+    at-upper   [expr {300.0 + $bound}]         1 \
+    at-lower   [expr {300.0 - $bound}]         1 \
+    past-upper [expr {300.0 + $bound + 0.001}] 0 \
+    past-lower [expr {300.0 - $bound - 0.001}] 0 \
+] {
+    test mirror-check-within-$name "a current of $measured uA against 300 uA gives $result" -body {
+        mirror_check::within $measured 300.0
+    } -result $result
+}
+
+# Output that cannot be read fails
+
+foreach {name text} {
+    empty     {}
+    absent    "Circuit: qdac at code 1\nNo. of Data Rows : 1\n"
+    nan       "code_1_ua = nan\n"
+    garbled   "code_1_ua = 3.19309e+02x\n"
+    cut       "code_1_ua = \n"
+    twice     "code_1_ua = 3.19309e+02\ncode_1_ua = 3.19309e+02\n"
+} {
+    test mirror-check-output-$name "ngspice output that is $name fails" -body {
+        catch {mirror_check::within [mirror_check::figure $text code_1_ua] 300.0}
+    } -result 1
+}
+
+foreach {name measured} {empty {} word current nan nan} {
+    test mirror-check-within-$name "a measured current that is $name fails" -body {
+        catch {mirror_check::within $measured 300.0}
+    } -result 1
+}
+
+# The netlist reader
+
+foreach {name change} {
+    multiplied {{^(XM3 .*) m=1$} {\1 m=2}}
+    unlike     {{^(XMB .*) w=32u } {\1 w=36u }}
+    no-mr      {{^XMR .*$} {}}
+    no-width   {{^(XM0 .*) w=4u } {\1 }}
+} {
+    test mirror-reader-$name "the reader refuses a netlist with $name devices" -body {
+        lassign $change pattern replacement
+        catch {mirror_check::netlist_sizes [regsub -line $pattern [mirror_check::read_text $netlist] $replacement]}
+    } -result 1
+}
+
+# The bench's own numbers
+
+test mirror-bench-sizes {the sizes in benches/mirror.spice are those of the built qdac} -body {
+    set deck_sizes [mirror_check::deck_sizes [mirror_check::read_text $deck]]
+    set built_sizes [sizes]
+    lmap name $mirror_check::size_names {expr {[dict get $deck_sizes $name] == [dict get $built_sizes $name]}}
+} -result {1 1 1 1}
+
+# The deck gives the tail voltage to 1 mV
+test mirror-bench-tail {the deck's tail voltage is that of xcp at 1.2 mA, tt and 27 C} -body {
+    set pair_output [simulate [subst {xcp tail at 1.2 mA, tt and 27 C
+.lib [file join $kit models cornerMOSlv.lib] mos_tt
+.include $pair
+.temp 27
+Vd1 d1 0 1.2
+Vd2 d2 0 1.2
+Itail s 0 1.2m
+Xpair d1 d2 s 0 xcp
+.control
+set num_threads=1
+op
+let tail_v = v(s)
+print tail_v
+.endc
+.end}]]
+    set measured [mirror_check::figure $pair_output tail_v]
+    puts "tail of xcp: $measured V, deck [tail] V"
+    expr {abs($measured - [tail]) <= 0.0005}
+} -result 1
+
+# The table's reader of one run, on folders written here
+
+source [file join $root benches mirror_table.tcl]
+
+# A run folder as signoff leaves it, with the log changed by the given
+# pairs of regsub pattern and replacement
+proc run_folder {name changes} {
+    global scratch
+    set folder [file join $scratch table $name]
+    file mkdir $folder
+    set log "Doing analysis at TEMP = 27.000000\n"
+    for {set code 0} {$code < 32} {incr code} {
+        append log "Doing analysis at TEMP = 27.000000\ni_code_$code = [format %.10e [expr {300.0 + 35.0 * $code}]]\n"
+    }
+    append log "iref_ua = 2.0000000000e+02\n"
+    for {set code 1} {$code < 32} {incr code} {
+        append log "step_ua = 3.5000000000e+01\n"
+    }
+    append log "step_min_ua = 3.5000000000e+01\nratio_err_pct = 6.4000000000e+00\n"
+    foreach {pattern replacement} $changes {
+        set log [regsub -all -line $pattern $log $replacement]
+    }
+    foreach {file text} [list run.log $log run.sp "* run at tt, 1.2 V, 27 C\n" \
+            cells.spice "* The cells of bench mirror\n* qdac, extracted by Magic\n"] {
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+test mirror-table-read {the table reads a whole run} -body {
+    set figures [mirror_table::point_figures [run_folder whole {}]]
+    list [dict get $figures process] [dict get $figures netlist] [dict get $figures iref_ua] \
+        [lindex [dict get $figures currents] end] [dict get $figures step_min_ua]
+} -result {tt extracted 200.0 1385.0 35.0}
+
+foreach {name changes} {
+    no-code       {{^i_code_5 = .*$} {}}
+    no-iref       {{^iref_ua = .*$} {}}
+    nan-ratio     {{^ratio_err_pct = .*$} {ratio_err_pct = nan}}
+    garbled-code  {{^(i_code_7 = \S+)$} {\1x}}
+    few-steps     {{^step_ua = .*\n} {} {^iref_ua} "step_ua = 3.5e+01\niref_ua"}
+    step-unlike   {{^step_min_ua = .*$} {step_min_ua = 3.4e+01}}
+    extra-code    {{^iref_ua} "i_code_32 = 1.4e+03\niref_ua"}
+    other-temp    {{^Doing analysis at TEMP = 27.000000$} {Doing analysis at TEMP = 80.000000}}
+} {
+    test mirror-table-$name "the table refuses a run with $name" -body {
+        catch {mirror_table::point_figures [run_folder $name $changes]}
+    } -result 1
+}
+
+file delete -force $scratch
+cleanupTests

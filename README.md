@@ -9,17 +9,20 @@ schematic, and the SPICE netlist that xschem makes from that schematic.
 ```tcl
 package require tauvane
 tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
+tauvane::mirror qdac -ratios {1 2 4 8 16}
 ```
 
-The pair is described in `doc/pair.md`, the filter's rules found so far in
-`doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The
-filter's specification is `signoff/bpf3.limits.toml`, which is locked.
+The pair is described in `doc/pair.md`, the Q mirror in `doc/mirror.md`,
+the filter's rules found so far in `doc/filter.md`, and the review of the
+plan in `doc/design_review.rst`. The filter's specification is
+`signoff/bpf3.limits.toml`, which is locked.
 
 ## Primitives
 
 | Call | Cell | What it draws |
 |---|---|---|
 | `tauvane::pair` | xcp | Two matched `sg13_lv_nmos` devices in common-centroid or interdigitated order, with dummy fingers at both ends and a ptap guard ring; with `-cross` each drain is the other device's gate |
+| `tauvane::mirror` | qdac | A diode-connected reference and binary-weighted output branches, each branch a repetition of one unit finger with its switch to the output, inside a ptap guard ring |
 
 The pair's options are below. Sizes are in um.
 
@@ -36,6 +39,25 @@ The pair's options are below. Sizes are in um.
 
 The defaults give each device 80 um of width at L = 0.13 um, which suits the
 filter's pair, sized at ss and 80 C for a gm/ID of about 14.
+
+The mirror's options are below. Its tail current is the unit current times
+the base plus the code, where bit k of the code switches in the branch of
+the k-th ratio.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-dev` | `sg13_lv_nmos` | device model |
+| `-ratios` | `{1 2 4 8 16}` | units in each coded branch, from q0 up; each must exceed the sum of those before it, and there are at most 8 |
+| `-base` | 8 | units in the always-on branch, whose switch is tied to vdd; 0 leaves out the branch and the vdd port |
+| `-w` | 4 | unit finger width, at least 1.21 |
+| `-l` | 0.5 | gate length of the units and the reference |
+| `-refw` | 4 | finger width of the reference diode, at least 1.21 |
+| `-reffingers` | 6 | fingers of the reference diode |
+| `-switchw` | 4 | finger width of the switches, at L = 0.13 um, one finger per unit |
+| `-dummies` | 1 | dummy fingers at each end of both rows |
+| `-ring` | `ptap` | guard ring; `ptap`, tied to vss, is the only one |
+
+The base and the ratios add up to at most 128 units.
 
 The views land in `build/`:
 
@@ -64,9 +86,10 @@ make test   # the unit tests, our own checks, then the whole sign-off
 ```
 
 `make checks` runs our own checks of the built pairs, the centroid check
-(`make check-centroid`) and the drain balance (`make check-balance`), which
-`doc/pair.md` describes. `make drc`, `make lvs` and `make pex` run one check
-of the sign-off each, and `make clean` removes `build/`.
+(`make check-centroid`), the drain balance (`make check-balance`) and the
+ring-enclosure check (`make check-rings`), which `doc/pair.md` describes.
+`make drc`, `make lvs` and `make pex` run one check of the sign-off each,
+and `make clean` removes `build/`.
 
 ## Sign-off
 

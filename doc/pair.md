@@ -103,11 +103,52 @@ the miss comes from the ends of the row. Pairs of two or more blocks end in
 A at one side and B at the other, and xcp, pair_interdigit and pair_bare
 show no difference.
 
+### The ring-enclosure check
+
+A third check of our own covers the guard ring. The kit's latch-up rule
+LU.b only asks for a pSD tie within 20 um of any nmos diffusion, so DRC
+passes a guard ring with a gap or a ring that is only a strip.
+`checks/rings.py` therefore proves from the GDS that a closed ptap ring
+encloses each group of devices. A finger is GatPoly over Activ, and fingers
+whose Activ pieces lie within 2 um of each other form one group, so that a
+pair with its dummies is one group and two pairs placed 10 um apart are
+two. For each group the check looks for a loop of Activ whose hole holds
+all of the group's Activ. That loop must lie outside NWell and wholly under
+pSD, a closed loop of Metal1 must lie over it, and Cont cuts must join the
+two on each of the four sides of the group. A gap of a single grid step
+opens the loop and fails the group.
+
+Two rules of the kit set the sizes, and the check reads both at run time
+from the kit's `sg13g2_tech_default.json`.
+
+| Rule | Value | From |
+|---|---|---|
+| ring width, the least width of the ring's Activ | 0.30 um | the Cont size Cnt_a of 0.16 um plus twice the Activ enclosure of Cont Cnt_c of 0.07 um |
+| least distance from the group's Activ to the ring's inner edge | 0.21 um | the Activ space Act_b |
+
+The check prints a line for each group and a summary line, and it fails on
+a missing or garbled file, on a cell that has no MOS finger and on a group
+of pmos fingers, whose ring would be an ntap that it does not judge. A
+group is named after the innermost cell above the kit's device cells that
+holds all of its fingers. For xcp it prints
+
+```
+PASS pair xcp: ring 0.500 um wide, 2.370 um from the devices
+```
+
+because the ring is drawn 0.5 um wide and its inner edge lies 1.2 um beyond
+the gate bus, which is 0.5 um wide and 0.3 um from the unit cells, and the
+Activ of each unit starts 0.37 um inside its cell. That gives
+1.2 + 0.5 + 0.3 + 0.37 = 2.37 um above and below the row, while the ends of
+the row are 2.7 um from the ring. The sign-off plants a fault that deletes
+the ring from the pair, after which the check prints
+`FAIL pair xcp: no closed loop of Activ encloses it`.
+
 ## Sizes that are checked
 
 `make test` runs the sign-off over these cells, which must be clean in DRC,
-LVS and extraction, and runs the centroid check on every one and the
-balance check on each cross-coupled one.
+LVS and extraction, and runs the centroid check and the ring check on every
+one and the balance check on each cross-coupled one.
 
 | Cell | Made by | What it exercises |
 |---|---|---|
@@ -131,5 +172,4 @@ fingers. Integer options take plain decimal digits and number options
 plain decimal numbers, so `-fingers 012` means 12 fingers in every view and
 `0x10`, `1e2` or `NaN` are refused. A cell may not be named after a kit
 device, because Magic names its generated cells that way, as in
-`sg13_lv_nmos_6QPYAN`. The guard ring is not yet proved closed by a check
-of its own. That check, the ring-enclosure check, comes with the Q mirror.
+`sg13_lv_nmos_6QPYAN`.
