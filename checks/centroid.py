@@ -8,7 +8,6 @@ the width-weighted mean of its gate centres, and for the centroid style the
 two centroids must lie within a tenth of the finger pitch along the row.
 """
 
-import argparse
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -18,13 +17,6 @@ import layout  # noqa: E402
 
 STYLES = ("centroid", "interdigit")
 LIMIT_IN_PITCHES = Fraction(1, 10)
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"FAIL centroid: {message}")
-        sys.exit(1)
 
 
 def um(value):
@@ -134,7 +126,7 @@ def check(path, cell_name, style, drains):
 
 
 def main():
-    parser = Arguments(description="Compare the centroids of the two devices of a matched pair in a GDS file.")
+    parser = layout.Arguments("centroid", description="Compare the centroids of the two devices of a matched pair in a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--cell", metavar="NAME")
     parser.add_argument("--style", required=True, choices=STYLES)
@@ -143,15 +135,7 @@ def main():
     if arguments.drains[0] == arguments.drains[1]:
         parser.error(f"--drains names {arguments.drains[0]} twice")
 
-    try:
-        return check(arguments.gds, arguments.cell, arguments.style, arguments.drains)
-    except layout.LayoutError as error:
-        message = str(error)
-        print(f"FAIL {message}" if arguments.gds in message else f"FAIL {arguments.gds}: {message}")
-    except Exception as error:
-        # A crash must not read as a pass, so it ends like any other failure
-        print(f"FAIL {arguments.gds}: the check stopped on {type(error).__name__}: {error}")
-    return 1
+    return layout.run_check(arguments.gds, check, arguments.cell, arguments.style, arguments.drains)
 
 
 if __name__ == "__main__":

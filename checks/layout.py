@@ -7,8 +7,10 @@ with every finger kept as a device of its own and every net named by the text
 labels that lie on it.
 """
 
+import argparse
 import json
 import os
+import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from fractions import Fraction
@@ -405,3 +407,31 @@ class Connectivity:
 
 def extract(path, name=None, table=None):
     return Connectivity(Cell(path, name, table))
+
+
+# Running a check
+
+class Arguments(argparse.ArgumentParser):
+    """Command-line parser whose errors end in the check's FAIL line."""
+
+    def __init__(self, check, **options):
+        self.check = check
+        super().__init__(**options)
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"FAIL {self.check}: {message}")
+        sys.exit(1)
+
+
+def run_check(path, check, *arguments):
+    """The exit status of check(path, *arguments), which ends in a FAIL line
+    and 1 on any error, so that a check that stops never reads as a pass."""
+    try:
+        return check(path, *arguments)
+    except LayoutError as error:
+        message = str(error)
+        print(f"FAIL {message}" if path in message else f"FAIL {path}: {message}")
+    except Exception as error:
+        print(f"FAIL {path}: the check stopped on {type(error).__name__}: {error}")
+    return 1

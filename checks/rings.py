@@ -9,7 +9,6 @@ side, at least the ring width wide and at least the Activ space from the
 group's diffusions.
 """
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass
@@ -34,13 +33,6 @@ KINDS = ("pair", "mirror")
 
 # Cells that Magic generates for the kit's MOS devices, as sg13_lv_nmos_5QPYAG
 KIT_DEVICE_CELL = re.compile(r"sg13_(lv|hv)_(rf)?[np]mos(_\w+)?")
-
-
-class Arguments(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"FAIL rings: {message}")
-        sys.exit(1)
 
 
 def um(value):
@@ -293,21 +285,13 @@ def check(path, cell_name, kind="pair"):
 
 
 def main():
-    parser = Arguments(description="Prove that a closed ptap ring encloses each MOS device group in a GDS file.")
+    parser = layout.Arguments("rings", description="Prove that a closed ptap ring encloses each MOS device group in a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--cell", metavar="NAME")
     parser.add_argument("--kind", choices=KINDS, default="pair")
     arguments = parser.parse_args()
 
-    try:
-        return check(arguments.gds, arguments.cell, arguments.kind)
-    except layout.LayoutError as error:
-        message = str(error)
-        print(f"FAIL {message}" if arguments.gds in message else f"FAIL {arguments.gds}: {message}")
-    except Exception as error:
-        # A crash must not read as a pass, so it ends like any other failure
-        print(f"FAIL {arguments.gds}: the check stopped on {type(error).__name__}: {error}")
-    return 1
+    return layout.run_check(arguments.gds, check, arguments.cell, arguments.kind)
 
 
 if __name__ == "__main__":

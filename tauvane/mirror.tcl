@@ -133,7 +133,7 @@ proc tauvane::mirror::least_bus {} {
     return [expr {[rule via.size] + 2 * [rule via.enc] + 2 * [rule via.endcap]}]
 }
 
-# Branches as {name units gate}, in bit order with the base last
+# Branches as {key units gate}, in bit order with the base last
 proc tauvane::mirror::branches {options} {
     set result {}
     set bit 0
@@ -265,18 +265,15 @@ proc tauvane::mirror::plan {options} {
 proc tauvane::mirror::order {options} {
     set left {}
     set right {}
-    if {[dict get $options base] > 0} {
-        set right [list [list base [dict get $options base] vdd]]
-    }
-    set bit 0
-    foreach units [dict get $options ratios] {
-        set branch [list $bit $units q$bit]
-        if {$bit % 2 == 0} {
+    foreach branch [branches $options] {
+        set key [lindex $branch 0]
+        if {$key eq "base"} {
+            set right [linsert $right 0 $branch]
+        } elseif {$key % 2 == 0} {
             set left [linsert $left 0 $branch]
         } else {
             lappend right $branch
         }
-        incr bit
     }
     return [list {*}$left [list ref [dict get $options reffingers] iref] {*}$right]
 }
