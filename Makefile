@@ -12,12 +12,12 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
 # Pair cells by the matching their checks expect
-CENTROID_PAIRS   := xcp pair_open pair_least pair_bare
+CENTROID_PAIRS   := xcp pair_open pair_least pair_bare pair_long
 INTERDIGIT_PAIRS := pair_interdigit
-CROSS_PAIRS      := xcp pair_least pair_interdigit pair_bare
+CROSS_PAIRS      := xcp pair_least pair_interdigit pair_bare pair_long
 
 # Cells whose device groups must each be enclosed by a closed ptap ring
-RING_PAIRS       := xcp pair_open pair_least pair_interdigit pair_bare
+RING_PAIRS       := xcp pair_open pair_least pair_interdigit pair_bare pair_long
 RING_MIRRORS     := qdac mirror_wide_ref mirror_narrow_ref mirror_least
 
 # A single A B B A block puts A at both ends of the row, beside the dummies,

@@ -65,6 +65,22 @@ proc tauvane::draw::stack {x range} {
     via2 $x $range
 }
 
+# Metal1 over every strip of a dummy of count fingers centred on x, from
+# the cell's lower edge to its upper edge, and over the gate bars out to
+# the outer strips. The fill leaves no notch between a strip and a tie that
+# leaves a bar, which at some gate lengths come closer than the Metal1 space.
+proc tauvane::draw::tie_strips {centre count pitch bottom top bars width} {
+    set half [expr {$width / 2}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$centre + ($k - $count / 2.0) * $pitch}]
+        rect metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+    }
+    set reach [expr {$count * $pitch / 2}]
+    lassign $bars lower upper
+    rect metal1 [expr {$centre - $reach}] $bottom [expr {$centre + $reach}] $lower
+    rect metal1 [expr {$centre - $reach}] $upper [expr {$centre + $reach}] $top
+}
+
 # A Metal4 strap from one bus to another, with a Via3 on each.
 proc tauvane::draw::strap {x from to width} {
     set half [expr {$width / 2.0}]

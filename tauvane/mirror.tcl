@@ -466,10 +466,9 @@ proc tauvane::mirror::tie_dummies {options plan} {
         set bottom [dict get $geometry bottom]
         set top [expr {$bottom + [dict get $geometry unit_height]}]
         foreach centre $dummy_centres {
-            for {set k 0} {$k <= $dummies} {incr k} {
-                set cx [expr {$centre + ($k - $dummies / 2.0) * $pitch}]
-                rect metal1 [expr {$cx - $half}] $bottom [expr {$cx + $half}] $top
-            }
+            tie_strips $centre $dummies $pitch $bottom $top \
+                [list [dict get $geometry bottom_bar_metal1] [dict get $geometry top_bar_metal1]] \
+                [dict get $drawing tie]
             if {$row eq "mirror"} {
                 rect metal1 [expr {$centre - $half}] $ring_bottom [expr {$centre + $half}] [dict get $geometry bottom_bar_metal1]
             } else {

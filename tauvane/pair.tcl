@@ -27,6 +27,10 @@ namespace eval tauvane::pair {
     variable min_length 0.13
     variable max_fingers 128
 
+    # The longest gate: from 0.45 um on, the kit generator's Metal2 gate
+    # bar, which the units use, lies under the Metal2 space from the strips
+    variable max_length 0.4
+
     # Drawing choices, in um: extra space between units, the largest source
     # and drain bus, the gate buses and their distance from the row, the
     # cross straps and their distance from the row, the ring and its
@@ -59,6 +63,7 @@ proc tauvane::pair::check {command options} {
     variable unit_fingers
     variable min_width
     variable min_length
+    variable max_length
     variable max_fingers
     dict with options {}
 
@@ -67,6 +72,9 @@ proc tauvane::pair::check {command options} {
     }
     if {$l < $min_length} {
         error "$command: option -l must be at least $min_length um, not '$l'"
+    }
+    if {$l > $max_length} {
+        error "$command: option -l must be at most $max_length um, not '$l'"
     }
     foreach {option value} [list -w $w -l $l] {
         set grid [rule grid]
@@ -284,10 +292,8 @@ proc tauvane::pair::tie_dummies {options plan} {
     set dummies [dict get $options dummies]
     set half [expr {[dict get $drawing tie] / 2}]
     foreach centre $dummy_centres {
-        for {set k 0} {$k <= $dummies} {incr k} {
-            set cx [expr {$centre + ($k - $dummies / 2.0) * $pitch}]
-            rect metal1 [expr {$cx - $half}] 0 [expr {$cx + $half}] $height
-        }
+        tie_strips $centre $dummies $pitch 0 $height \
+            [list $bottom_bar_metal1 $top_bar_metal1] [dict get $drawing tie]
         rect metal1 [expr {$centre - $half}] $ring_bottom [expr {$centre + $half}] $bottom_bar_metal1
         rect metal1 [expr {$centre - $half}] $top_bar_metal1 [expr {$centre + $half}] $ring_top
 

@@ -18,26 +18,27 @@ proc case {name} {
     return [file join $cases $name.gds]
 }
 
-# Every run starts at once, because each spends most of its time loading
-# klayout, and a test then waits for its own run
+# Each run goes to its end before the next starts, because CI has two
+# cores, and a test then reads its own run's exit status and output. A run
+# that does not start is an error.
 proc start {key args} {
     global check runs
-    set runs($key) [open |[list [python] $check {*}$args 2>@1] r]
-}
-
-# Exit status and output of a run; a run that does not start is an error
-proc result {key} {
-    global runs
-    set channel $runs($key)
+    set channel [open |[list [python] $check {*}$args 2>@1] r]
     set output [string trimright [read $channel]]
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             error "$message\n$output"
         }
-        return [list [lindex $code 2] $output]
+        set runs($key) [list [lindex $code 2] $output]
+    } else {
+        set runs($key) [list 0 $output]
     }
-    return [list 0 $output]
+}
+
+proc result {key} {
+    global runs
+    return $runs($key)
 }
 
 # A full report as a dict. Every line must be read and every part present,

@@ -48,6 +48,7 @@ set errors {
     width-below-least    bad                 {-w 1.995}                     {*option -w must be at least 2.0 um*}
     width-zeros-below    bad                 {-w 01.9950}                   {*option -w must be at least 2.0 um, not '1.995'*}
     length-below-least   bad                 {-l 0.125}                     {*option -l must be at least 0.13 um*}
+    length-above-most    bad                 {-l 0.405}                     {*option -l must be at most 0.4 um, not '0.405'*}
     width-off-grid       bad                 {-w 5.002}                     {*option -w must be a multiple of 0.005 um*}
     fingers-above-most   bad                 {-fingers 132}                 {*option -fingers must be at most 128, not '132'*}
     centroid-fingers-6   bad                 {-fingers 6}                   {*option -fingers must be a multiple of 4 for -style centroid*}
@@ -130,6 +131,7 @@ foreach {name options width fingers} {
     interdigit-fingers-6 {-style interdigit -fingers 6} 5 6
     no-dummies           {-dummies 0}                   5 16
     most-fingers         {-fingers 128 -dummies 0}      5 128
+    most-length          {-l 0.4 -fingers 4 -dummies 1} 5 4
 } {
     test pair-limit-$name "pair accepts $options" -body {
         set build [scratch]

@@ -34,7 +34,7 @@ The pair's options are below. Sizes are in um.
 | `-dummies` | 2 | dummy fingers at each end of the row, tied to vss |
 | `-ring` | `ptap` | guard ring; `ptap`, tied to vss, is the only one |
 | `-w` | 5 | finger width, at least 2 |
-| `-l` | 0.13 | gate length |
+| `-l` | 0.13 | gate length, 0.13 to 0.4 |
 | `-fingers` | 16 | fingers of each device, a multiple of 4 for `centroid`, at most 128 |
 
 The defaults give each device 80 um of width at L = 0.13 um, which suits the

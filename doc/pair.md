@@ -157,6 +157,7 @@ one and the balance check on each cross-coupled one.
 | pair_least | `designs/pair_sizes.tcl` | the least width of 2 um, 4 fingers, one-finger dummies |
 | pair_interdigit | `designs/pair_sizes.tcl` | interdigitated order, 6 fingers, three-finger dummies |
 | pair_bare | `designs/pair_sizes.tcl` | no dummies, L = 0.2 um |
+| pair_long | `designs/pair_sizes.tcl` | the longest gate of 0.4 um, with one-finger dummies |
 
 The `make test` run of the shared-drain layout gave xcp an area of
 381.5 um2, which is the 35.32 um by 10.80 um bounding box of its GDS, and
@@ -168,7 +169,14 @@ gave 372.6 um2 and 100.5 fF.
 Only `sg13_lv_nmos` and the ptap ring are offered. A ring is always drawn,
 because a pair without a substrate tie of its own fails the kit's latch-up
 rule LU.b and leaves the body open in LVS. A device has at most 128
-fingers. Integer options take plain decimal digits and number options
+fingers. The gate length must lie between 0.13 and 0.4 um, because from
+0.45 um on the Metal2 gate bar that the kit generator draws for the units
+lies under the Metal2 space of 0.21 um from the drain and source strips.
+A run of the kit's DRC on pairs at L = 0.45, 0.5 and 1.0 um failed M2.b,
+and one at 0.13 to 0.4 um passed. The same runs showed that the dummies'
+Metal1 ties left a notch under the Metal1 space beside their gate bars at
+L = 0.2 to 0.45 um, so the ties now cover the gate bars out to the outer
+strips. Integer options take plain decimal digits and number options
 plain decimal numbers, so `-fingers 012` means 12 fingers in every view and
 `0x10`, `1e2` or `NaN` are refused. A cell may not be named after a kit
 device, because Magic names its generated cells that way, as in
