@@ -5,6 +5,7 @@ CONFIG  := signoff/bpf3.toml
 DESIGNS := $(wildcard designs/*.tcl)
 SOURCES := $(wildcard tauvane/*.tcl) $(DESIGNS)
 VIEWS   := build/views.done
+BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
 export TCLLIBPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
@@ -28,7 +29,7 @@ BALANCE_MISSES   := pair_least
 
 all: views
 
-views: $(VIEWS)
+views: $(VIEWS) $(BENCHES)
 
 $(VIEWS): $(SOURCES)
 	@rm -f $@
@@ -37,6 +38,15 @@ $(VIEWS): $(SOURCES)
 	    $(TCLSH) $$design || exit 1; \
 	done
 	@touch $@
+
+# Bench decks, netlisted by xschem from their testbench schematics with the
+# built cells' symbols on the library path
+build/benches/%.spice: benches/%.sch $(VIEWS)
+	@mkdir -p $(HOME)/.xschem build/benches
+	@rm -f $@
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x \
+	    --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/benches $<
+	@grep -q '^\.control' $@ || { echo "xschem wrote no bench deck $@"; rm -f $@; exit 1; }
 
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
@@ -84,7 +94,7 @@ check-rings: $(VIEWS)
 	done; \
 	exit $$status
 
-mirror-table: $(VIEWS)
+mirror-table: $(VIEWS) $(BENCHES)
 	$(TCLSH) benches/mirror_table.tcl
 
 test: views unit checks

@@ -4,7 +4,7 @@
 namespace eval mirror_table {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/bpf3.toml
-    variable deck benches/mirror.spice
+    variable deck build/benches/mirror.spice
     variable out build/mirror_table
     variable doc doc/mirror_currents.md
     variable corners {tt ss ff}
@@ -209,7 +209,7 @@ proc mirror_table::summary {points facts} {
         set $name [dict get $facts $name]
     }
     set text [paragraph [list \
-        "The bench `benches/mirror.spice` feeds iref of qdac from vdd through an rppd of w = $rppd_width um and l = $rppd_length um," \
+        "The bench `benches/mirror.sch` feeds iref of qdac from vdd through an rppd of w = $rppd_width um and l = $rppd_length um," \
         "holds out at the pair's tail voltage of $tail_voltage V, and steps the Q code from 0 to 31."]]
 
     # Direction of Iref with temperature at each corner

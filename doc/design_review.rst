@@ -136,7 +136,7 @@ First review
      - The sizing code chooses the reference (plain, or constant-gm with a
        start-up path) and the base so that at least three codes of range
        remain at both ends after 3-sigma mismatch.
-     - Step 2, built: the mirror bench ``benches/mirror.spice`` runs on the
+     - Step 2, built: the mirror bench ``benches/mirror.sch`` runs on the
        extracted qdac, fed through the plain rppd reference, at tt, ss and
        ff, each at -40, 27 and 80 C. The row mirror_step holds every code
        step above zero. In that run Iref spans 170.2 to 233.3 uA (1.37 to 1)

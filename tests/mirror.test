@@ -7,7 +7,7 @@ source [file join $root benches mirror_check.tcl]
 
 set netlist [file join $root build spice qdac.spice]
 set pair [file join $root build spice xcp.spice]
-set deck [file join $root benches mirror.spice]
+set deck [file join $root build benches mirror.spice]
 set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tauvane-mirror-[pid]]
 set runs 0
@@ -178,7 +178,7 @@ foreach {name change} {
 
 # The bench's own numbers
 
-test mirror-bench-sizes {the sizes in benches/mirror.spice are those of the built qdac} -body {
+test mirror-bench-sizes {the sizes in the bench deck are those of the built qdac} -body {
     set deck_sizes [mirror_check::deck_sizes [mirror_check::read_text $deck]]
     set built_sizes [sizes]
     lmap name $mirror_check::size_names {expr {[dict get $deck_sizes $name] == [dict get $built_sizes $name]}}

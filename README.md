@@ -91,6 +91,12 @@ ring-enclosure check (`make check-rings`), which `doc/pair.md` describes.
 `make drc`, `make lvs` and `make pex` run one check of the sign-off each,
 and `make clean` removes `build/`.
 
+Benches are xschem testbench schematics in `benches/`, which `make views`
+netlists into ngspice decks in `build/benches/` for the sign-off. The
+mirror bench `benches/mirror.sch` steps the Q code of qdac, and
+`make mirror-table` runs it at every corner and temperature and writes
+`doc/mirror_currents.md`.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has

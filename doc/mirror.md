@@ -77,7 +77,7 @@ reversed.
 | Check | What it shows | Where |
 |---|---|---|
 | ring enclosure | a closed ptap ring at least 0.30 um wide and the Activ space from the devices encloses the mirror | `make check-rings`, `checks/rings.py` |
-| mirror bench | the tail current at every code at tt, ss and ff, each at -40, 27 and 80 C | `benches/mirror.spice`, the row mirror_step in `signoff/bpf3.toml` |
+| mirror bench | the tail current at every code at tt, ss and ff, each at -40, 27 and 80 C | `benches/mirror.sch`, the row mirror_step in `signoff/bpf3.toml` |
 | second computation | the current at code 1 at tt and 27 C against Iref times the ratio | `tests/mirror.test` |
 | views | devices, sizes and the order of the rows in the netlist and the layout | `tests/mirror_cell.test` |
 

@@ -6,7 +6,7 @@ benches/mirror_table.tcl`, and is not edited by hand. The figures come from
 --out build/mirror_table` on the extracted netlist of qdac, from Magic's
 extraction of `build/gds/qdac.gds`.
 
-The bench `benches/mirror.spice` feeds iref of qdac from vdd through an rppd
+The bench `benches/mirror.sch` feeds iref of qdac from vdd through an rppd
 of w = 1 um and l = 14.75 um, holds out at the pair's tail voltage of 0.643
 V, and steps the Q code from 0 to 31.
 
