@@ -132,6 +132,24 @@ proc mirror_table::read_points {} {
     return $points
 }
 
+# The printed ratio error must be the greatest at any code, recomputed
+# from the printed currents, Iref and the deck's sizes
+proc mirror_table::check_ratio_error {figures sizes} {
+    set reference [dict get $figures iref_ua]
+    set greatest 0.0
+    set code 0
+    foreach current [dict get $figures currents] {
+        set expected [mirror_check::expected $reference $code $sizes]
+        set greatest [expr {max($greatest, abs($current / $expected - 1) * 100)}]
+        incr code
+    }
+    set printed [dict get $figures ratio_err_pct]
+    if {abs($printed - $greatest) > 1e-6 * max(1.0, $greatest)} {
+        error "ratio_err_pct is $printed %, but the currents give $greatest %"
+    }
+    return $greatest
+}
+
 # What signoff sim said of a failed run: its rows and failed runs, or else
 # its last line
 proc mirror_table::failure {output} {
@@ -329,6 +347,9 @@ if {[info script] ne $argv0} {
 if {[catch {
     set facts [mirror_table::deck_facts]
     lassign [mirror_table::measure] points reason
+    dict for {key figures} $points {
+        mirror_table::check_ratio_error $figures $facts
+    }
     mirror_table::write_doc $points $reason $facts
 } message]} {
     puts stderr "mirror-table: $message"

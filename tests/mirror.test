@@ -258,5 +258,77 @@ foreach {name changes} {
     } -result 1
 }
 
+# The least step and the greatest ratio error, each at the first code and
+# at the last. Iref is 60 uA and the sizes those of qdac, so code k
+# should give 10 (8 + k) uA; one current is moved by 2 uA.
+
+set sizes {base_units 8 unit_width 4 reference_width 4 reference_fingers 6}
+
+proc run_currents {name moved} {
+    lassign $moved code shift
+    set currents {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend currents [expr {10.0 * (8 + $k) + ($k == $code ? $shift : 0)}]
+    }
+    set changes {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend changes "^i_code_$k = .*\$" "i_code_$k = [format %.10e [lindex $currents $k]]"
+    }
+    set steps {}
+    for {set k 1} {$k < 32} {incr k} {
+        lappend steps [expr {[lindex $currents $k] - [lindex $currents $k-1]}]
+    }
+    set log_steps [join [lmap step $steps {format "step_ua = %.10e" $step}] \n]
+    lappend changes {^iref_ua = .*$} {iref_ua = 6.0000000000e+01} \
+        {(^step_ua = .*\n)+} "$log_steps\n" \
+        {^step_min_ua = .*$} "step_min_ua = [format %.10e [tcl::mathfunc::min {*}$steps]]"
+    return [list [run_folder $name $changes] $currents]
+}
+
+foreach {name moved least} {
+    least-first {0 2.0}  8.0
+    least-last  {31 -2.0} 8.0
+} {
+    test mirror-table-$name "the least step is found at either end" -body {
+        lassign [run_currents $name $moved] folder
+        dict get [mirror_table::point_figures $folder] step_min_ua
+    } -result $least
+}
+
+test mirror-table-least-wrong {a printed least step that is not the least fails} -body {
+    lassign [run_currents least_wrong {0 2.0}] folder
+    set text [mirror_check::read_text [file join $folder run.log]]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [regsub -line {^step_min_ua = .*$} $text {step_min_ua = 1.0000000000e+01}]
+    close $channel
+    catch {mirror_table::point_figures $folder}
+} -result 1
+
+foreach {name moved} {
+    error-first {0 2.0}
+    error-last  {31 -2.0}
+} {
+    test mirror-table-$name "the greatest ratio error is found at either end" -body {
+        lassign [run_currents $name $moved] folder currents
+        set figures [mirror_table::point_figures $folder]
+        set code [lindex $moved 0]
+        set error [expr {abs([lindex $currents $code] / (10.0 * (8 + $code)) - 1) * 100}]
+        dict set figures ratio_err_pct $error
+        format %.4f [mirror_table::check_ratio_error $figures $sizes]
+    } -result [format %.4f [expr {$name eq "error-first" ? 2.5 : 2.0 / 3.9}]]
+}
+
+foreach {name printed} {
+    error-at-other  2.0
+    error-past      2.5001
+} {
+    test mirror-table-$name "a printed ratio error that is not the greatest fails" -body {
+        lassign [run_currents $name {0 2.0}] folder
+        set figures [mirror_table::point_figures $folder]
+        dict set figures ratio_err_pct $printed
+        catch {mirror_table::check_ratio_error $figures $sizes}
+    } -result 1
+}
+
 file delete -force $scratch
 cleanupTests
