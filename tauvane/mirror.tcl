@@ -279,8 +279,8 @@ proc tauvane::mirror::order {options} {
 }
 
 # Both rows, each device of the switch row centred over its branch; adds
-# each branch's centre and its half widths in the two rows, the dummies'
-# centres and the rows' extent to the plan
+# each branch with its centre, the dummies' centres and half widths, and
+# the rows' extent to the plan
 proc tauvane::mirror::place_rows {options plan} {
     variable switch_length
     dict with options {}

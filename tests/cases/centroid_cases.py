@@ -7,6 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "checks"))
 import layout  # noqa: E402
+from case_layout import CaseLayout  # noqa: E402
 
 # Unit of two fingers sharing a drain, S G D G S, in nm. Units sit 2000 nm
 # apart, so the gate pitch inside a unit, 630 nm, is the least in the row
@@ -55,15 +56,7 @@ def shifted(units, index, offset):
     return units[:index] + [(kind, x + offset)] + units[index + 1:]
 
 
-class Writer:
-    def __init__(self, table):
-        self.table = table
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-
-    def layer(self, name):
-        return self.layout.layer(*self.table[name])
-
+class Writer(CaseLayout):
     def box(self, cell, name, left, right, bottom, top):
         cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
 
@@ -114,14 +107,6 @@ class Writer:
         if short:
             self.box(cell, "Metal3", end - 300, end, BUSES["d1"][1], BUSES["d2"][2])
         return cell
-
-    def write(self, path, cells):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.clear_cells()
-        for cell in cells:
-            options.add_cell(cell.cell_index())
-        self.layout.write(str(path), options)
 
 
 def end_of_library(data):

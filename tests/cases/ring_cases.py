@@ -7,6 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "checks"))
 import layout  # noqa: E402
+from case_layout import CaseLayout  # noqa: E402
 
 # A row of six units of two fingers, the outer two standing for dummies, in
 # nm. Each unit is a cell named like the kit's generated MOS cells, so that
@@ -38,15 +39,10 @@ def box(left, bottom, right, top):
     return db.Region(db.Box(left, bottom, right, top))
 
 
-class Writer:
+class Writer(CaseLayout):
     def __init__(self, table):
-        self.table = table
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        super().__init__(table)
         self.unit_cell = self.unit()
-
-    def layer(self, name):
-        return self.layout.layer(*self.table[name])
 
     def insert(self, cell, name, region):
         cell.shapes(self.layer(name)).insert(region)
@@ -134,11 +130,7 @@ class Writer:
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
 
     def write(self, path, cell):
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.clear_cells()
-        options.add_cell(cell.cell_index())
-        self.layout.write(str(path), options)
+        super().write(path, [cell])
 
 
 def main():
