@@ -7,6 +7,12 @@ SOURCES := $(wildcard tauvane/*.tcl) $(DESIGNS)
 VIEWS   := build/views.done
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
+# Cells that hold the kit's inductor3, whose netlist is the project's own
+# extraction, and the model that the kit lacks for that device
+SPIRALS := lres lres_two lres_six
+OWN     := $(SPIRALS:%=build/own/%.spice)
+MODELS  := build/models/inductor3.spice
+
 export TCLLIBPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -25,11 +31,11 @@ RING_MIRRORS     := qdac mirror_wide_ref mirror_narrow_ref mirror_least
 # and misses the drain balance; doc/pair.md gives the figures
 BALANCE_MISSES   := pair_least
 
-.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings test clean mirror-table
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet
 
 all: views
 
-views: $(VIEWS) $(BENCHES)
+views: $(VIEWS) $(BENCHES) $(MODELS) $(OWN)
 
 $(VIEWS): $(SOURCES)
 	@rm -f $@
@@ -48,13 +54,21 @@ build/benches/%.spice: benches/%.sch $(VIEWS)
 	    --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/benches $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no bench deck $@"; rm -f $@; exit 1; }
 
+build/models/inductor3.spice: tauvane/inductor.tcl
+	@mkdir -p build/models
+	echo 'package require tauvane; tauvane::inductor::write_spice $@' | $(TCLSH)
+
+build/own/%.spice: $(VIEWS) extraction/spiral.py
+	$(PYTHON_EXE) extraction/spiral.py build/gds/$*.gds --cell $* \
+	    --schematic build/spice/$*.spice --out $@ --work build/own/$*
+
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
 
 unit: $(VIEWS)
 	$(TCLSH) tests/all.tcl
 
-checks: check-centroid check-balance check-rings
+checks: check-centroid check-balance check-rings check-inductance
 
 check-centroid: $(VIEWS)
 	@status=0; \
@@ -94,8 +108,14 @@ check-rings: $(VIEWS)
 	done; \
 	exit $$status
 
+check-inductance: $(VIEWS)
+	$(TCLSH) checks/inductance.tcl build $(SPIRALS)
+
 mirror-table: $(VIEWS) $(BENCHES)
 	$(TCLSH) benches/mirror_table.tcl
+
+spiral-sheet: views
+	$(PYTHON_EXE) benches/spiral_sheet.py
 
 test: views unit checks
 	signoff run signoff/bpf3.toml

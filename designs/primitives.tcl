@@ -3,3 +3,4 @@ package require tauvane
 
 tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 tauvane::mirror qdac -ratios {1 2 4 8 16}
+tauvane::spiral lres -metal TopMetal2 -model pi

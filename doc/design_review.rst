@@ -65,8 +65,13 @@ First review
      - The own netlist keeps Magic's capacitance of the spiral metal as
        explicit capacitors on the spiral terminals, and the pi subcircuit
        drops its own oxide capacitance, so nothing is counted twice.
-     - Step 3: the pex check of lres in ``signoff``, and a test comparing
-       the closed-form oxide capacitance with Magic's at one geometry.
+     - Step 3, built: the pex check of lres, lres_two and lres_six in
+       ``signoff`` on the own netlist of ``extraction/spiral.py``, which
+       keeps Magic's 62.86 fF of lres as capacitors from la, lc and lb to
+       the substrate terminal. ``tests/spiral_extraction.test`` compares
+       the closed-form oxide capacitance, 55.07 fF, with Magic's (ratio
+       1.14, within the factor of 1.5). ``doc/spiral.md`` gives the
+       figures.
    * - 4
      - Stray magnetic coupling moves the bandwidth out of 4 to 8 %
      - Three 256 um spirals in a 0.9 mm row sit at a 322 um pitch. A Neumann
@@ -79,8 +84,13 @@ First review
        of about 1.2 mm by 0.4 mm. The computed couplings go into the own
        extracted netlist as K elements where ngspice can carry them, and
        C12 is sized with them.
-     - Step 3: the Greenhouse mutual-inductance test. Step 5: a study bench
-       with the couplings at both signs. Step 6: spec row fbw.
+     - Step 3, built: ``checks/greenhouse.py`` and
+       ``tests/inductance.test``. Two 256 um spirals drawn by
+       ``tauvane::spiral`` couple by 1.97 % at a 322 um pitch and 0.55 % at
+       460 um, within a third of the review's figures (its 1.73 % at
+       322 um is 12 % below ours). lres couples by 0.80 % and 0.25 %.
+       Step 5: a study bench with the couplings at both signs, and the K
+       elements. Step 6: spec row fbw.
    * - 5
      - The Q search on AC S21 can settle on an oscillating code
      - AC analysis cannot see instability. In a nodal model, peak S21 rises
@@ -187,8 +197,11 @@ First review
        diameter). The project's extraction takes the spiral device, with its
        substrate terminal, from the kit's KLayout extraction and everything
        else from Magic.
-     - Step 3: lvs of lres in ``signoff`` with device sizes compared, and a
-       test that a 3-turn request is refused with a clear error.
+     - Step 3, built: ``signoff`` runs lvs of lres, lres_two and lres_six
+       through the kit's KLayout deck with device sizes compared, and the
+       deck reads w, s, d and nr_r exactly as drawn.
+       ``tests/spiral_cell.test`` refuses 3 turns with the reason, and
+       extracts 8 turns and the least diameter with their sizes.
 
 Second review
 =============

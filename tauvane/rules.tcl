@@ -16,6 +16,13 @@ namespace eval tauvane::rules {
         via.size          0.19 \
         via.enc           0.005 \
         via.endcap        0.05 \
+        topmetal1.width   1.64 \
+        topmetal1.space   1.64 \
+        topmetal2.width   2.0 \
+        topmetal2.space   2.0 \
+        topvia2.size      0.9 \
+        topvia2.space     1.06 \
+        topvia2.enc       0.5 \
         gen.gate_to_contact 0.19 \
         gen.diff_edge     0.15 \
         gen.strip_inset   0.135 \

@@ -9,7 +9,7 @@ package provide tauvane 0.1
 namespace eval tauvane {
     variable home [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
-    namespace export pair mirror
+    namespace export pair mirror spiral
 
     # Devices that the kit's Magic generators draw. Magic names each cell it
     # generates after its device, as in sg13_lv_nmos_6QPYAN, and the fixed
@@ -174,27 +174,30 @@ proc tauvane::check_cell_name {command name} {
 # View writing
 #
 # A cell description is a dict with name, ports (a list of {name direction})
-# and devices (a list of dicts with name, model, w, l, ng and pins).
-proc tauvane::emit {cell layout_command} {
+# and devices (a list of dicts with name, model, pins, and either w, l and ng
+# or the symbol's own parameters). The layout is drawn by Magic, or by the
+# klayout writer for a cell on layers that Magic's technology lacks.
+proc tauvane::emit {cell layout_command {writer magic}} {
     set name [dict get $cell name]
     set build [build_dir]
     set stage [file join [file dirname $build] .tauvane-stage-$name-[pid]]
+    set folders {xschem spice magic gds mag klayout}
     file delete -force $stage
-    foreach folder {xschem spice magic gds mag} {
+    foreach folder $folders {
         file mkdir [file join $stage $folder]
     }
 
     if {[catch {
         xschem::write $cell $stage
-        magic::write $name $layout_command $stage
+        ${writer}::write $name $layout_command $stage
     } message options]} {
         file delete -force $stage
         return -options $options $message
     }
 
-    foreach folder {xschem spice magic gds mag} {
-        file mkdir [file join $build $folder]
+    foreach folder $folders {
         foreach path [glob -nocomplain -directory [file join $stage $folder] *] {
+            file mkdir [file join $build $folder]
             file rename -force $path [file join $build $folder [file tail $path]]
         }
     }
@@ -202,7 +205,7 @@ proc tauvane::emit {cell layout_command} {
     return [file join $build gds $name.gds]
 }
 
-foreach part {rules draw xschem magic pair mirror} {
+foreach part {rules draw xschem magic klayout pair mirror inductor spiral} {
     source [file join $tauvane::home $part.tcl]
 }
 unset part

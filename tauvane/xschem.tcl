@@ -2,12 +2,17 @@
 # netlist that xschem makes from that schematic.
 
 namespace eval tauvane::xschem {
-    # Kit symbol of each model, and the symbol's names for pins that the
-    # cell names otherwise, such as {PLUS c0 MINUS c1} for cap_cmim.
+    # Kit symbol of each model, the symbol's names for pins that the cell
+    # names otherwise, such as {PLUS c0 MINUS c1} for cap_cmim, the
+    # attribute that holds the model name, and the instance's own netlist
+    # format where the model is our subcircuit. The kit's inductor3 symbol
+    # writes m=, which ngspice can drop on a subcircuit, so ours leaves it out.
     variable symbols {
-        sg13_lv_nmos {sg13g2_pr/sg13_lv_nmos.sym {}}
-        sg13_lv_pmos {sg13g2_pr/sg13_lv_pmos.sym {}}
-        sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {}}
+        sg13_lv_nmos {sg13g2_pr/sg13_lv_nmos.sym {} model {}}
+        sg13_lv_pmos {sg13g2_pr/sg13_lv_pmos.sym {} model {}}
+        sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {} model {}}
+        inductor3    {sg13g2_pr/inductor3.sym {} device
+            {@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r}}
     }
     variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}"
 }
@@ -94,18 +99,29 @@ proc tauvane::xschem::write_schematic {cell path} {
         if {![dict exists $symbols $model]} {
             error "tauvane: no xschem symbol for model $model (known: [join [dict keys $symbols] {, }])"
         }
-        lassign [dict get $symbols $model] symbol rename
+        lassign [dict get $symbols $model] symbol rename model_key format
         set pins [read_pins $symbol]
         set x [expr {$column * 300}]
         set y [expr {$row * 200}]
-        set attributes "name=[dict get $device name]\nmodel=$model"
-        foreach key {w l} {
-            append attributes "\n$key=[format %.10g [dict get $device $key]]u"
+        set attributes "name=[dict get $device name]\n$model_key=$model"
+        if {[dict exists $device parameters]} {
+            dict for {key value} [dict get $device parameters] {
+                append attributes "\n$key=$value"
+            }
+        } else {
+            foreach key {w l} {
+                append attributes "\n$key=[format %.10g [dict get $device $key]]u"
+            }
+            if {[dict exists $device ng]} {
+                append attributes "\nng=[dict get $device ng]"
+            }
         }
-        if {[dict exists $device ng]} {
-            append attributes "\nng=[dict get $device ng]"
+        if {$format eq ""} {
+            append attributes "\nm=1"
+        } else {
+            append attributes "\nformat=\"$format\""
         }
-        append attributes "\nm=1\nspiceprefix=X"
+        append attributes "\nspiceprefix=X"
         lappend lines "C {$symbol} $x $y 0 0 {$attributes\n}"
         set nets [dict create]
         dict for {pin net} [dict get $device pins] {

@@ -1,0 +1,770 @@
+# Closed-form pi model of the kit's centre-tapped spiral, inductor3. The
+# figures come from the spiral's geometry, the TopMetal2 entry of the kit's
+# ITF stack and the substrate of the kit's process specification. The same
+# expressions are written as the ngspice subcircuit inductor3, which carries
+# no oxide capacitance, because the extraction keeps Magic's capacitance of
+# the spiral metal on the terminals.
+
+namespace eval tauvane::inductor {
+    variable pi 3.141592653589793
+    variable mu0 [expr {4e-7 * $pi}]
+    variable eps0 8.8541878128e-12
+
+    variable metal TopMetal2
+
+    # Current-sheet coefficients of an octagon
+    variable sheet {c1 1.07 c2 2.29 c3 0 c4 0.19}
+
+    # TopMetal2 is aluminium, at 3800 ppm/K in the SG13G2 process
+    # specification, which measures its sheet resistances at 27 C and gives
+    # its temperature coefficients from -40 to 125 C
+    variable thermal {coefficient 0.0038 reference 27 least -40 most 125}
+
+    # Epitaxial layer and bulk under the field oxide, in ohm m and m, from
+    # the SG13G2 process specification (Fig. 1.1.2 and RSBLK)
+    variable substrate {
+        epi_resistivity  0.2   epi_thickness  3.75e-6
+        bulk_resistivity 0.5   bulk_thickness 750e-6
+        permittivity     11.9
+    }
+
+    # Series ladder: section corners and fit points as fractions of the fit
+    # frequency. The points are f0 and the ends of the response sweep.
+    variable ladder {corners {0.25 1 4} points {0.5 1 3.5}}
+    variable fit_frequency 1.55e9
+
+    # Geometry in metres; a value this large was given in um
+    variable longest 1e-3
+}
+
+proc tauvane::inductor::itf_path {} {
+    return [file join [tauvane::kit_dir] libs.tech parasitics itf sg13g2_typ.itf]
+}
+
+# ITF stack
+#
+# The layers come top first, as in the file, each a dict with kind, name,
+# thickness (um) and rpsq (ohm) or er. Comments, TECHNOLOGY and VIA lines
+# are passed over; any other line is refused.
+proc tauvane::inductor::read_itf {path} {
+    set command tauvane::inductor::read_itf
+    if {![file isfile $path]} {
+        error "$command: no ITF file at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set layers {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "\$"
+                || [regexp {^TECHNOLOGY\s*=\s*\S+$} $line]
+                || [regexp {^VIA\s+\S+\s*\{[^\{\}]*\}$} $line]} {
+            continue
+        }
+        set where "$path line $number"
+        if {![regexp {^(CONDUCTOR|DIELECTRIC)\s+(\S+)\s*\{([^\{\}]*)\}$} $line - kind name body]} {
+            error "$command: $where cannot be read: $line"
+        }
+        set fields [dict create]
+        foreach word [regexp -all -inline {\S+} $body] {
+            if {![regexp {^([A-Z_]+)=(\S+)$} $word - key value]} {
+                error "$command: $where has '$word', which is no KEY=value"
+            }
+            dict set fields $key $value
+        }
+        set keys [expr {$kind eq "CONDUCTOR" ? {THICKNESS RPSQ} : {THICKNESS ER}}]
+        set layer [dict create kind $kind name $name]
+        foreach key $keys {
+            if {![dict exists $fields $key]} {
+                error "$command: $where gives $kind $name no $key"
+            }
+            set value [real [dict get $fields $key]]
+            if {$value eq "" || !($value > 0)} {
+                error "$command: $where gives $kind $name $key '[dict get $fields $key]', which is no positive number"
+            }
+            dict set layer [string tolower $key] $value
+        }
+        lappend layers $layer
+    }
+    if {$layers eq ""} {
+        error "$command: $path holds no CONDUCTOR or DIELECTRIC"
+    }
+    return $layers
+}
+
+# The figures of one metal, in SI units. ITF embeds each conductor in the
+# dielectric listed just above it, with its bottom at that dielectric's
+# bottom, so the metal's height is the sum of the dielectrics listed below
+# it, and their permittivity is taken in series.
+proc tauvane::inductor::stack {path {metal ""}} {
+    set command tauvane::inductor::stack
+    if {$metal eq ""} {
+        set metal $tauvane::inductor::metal
+    }
+    set layers [read_itf $path]
+    set positions {}
+    for {set i 0} {$i < [llength $layers]} {incr i} {
+        set layer [lindex $layers $i]
+        if {[dict get $layer kind] eq "CONDUCTOR" && [dict get $layer name] eq $metal} {
+            lappend positions $i
+        }
+    }
+    if {[llength $positions] == 0} {
+        error "$command: $path has no CONDUCTOR $metal"
+    }
+    if {[llength $positions] > 1} {
+        error "$command: $path has CONDUCTOR $metal [llength $positions] times"
+    }
+    set position [lindex $positions 0]
+    if {$position == 0 || [dict get [lindex $layers $position-1] kind] ne "DIELECTRIC"} {
+        error "$command: $path has no DIELECTRIC above $metal to embed it in"
+    }
+
+    set height 0.0
+    set series 0.0
+    foreach layer [lrange $layers $position+1 end] {
+        if {[dict get $layer kind] eq "DIELECTRIC"} {
+            set height [expr {$height + [dict get $layer thickness]}]
+            set series [expr {$series + [dict get $layer thickness] / [dict get $layer er]}]
+        }
+    }
+    if {$height == 0} {
+        error "$command: $path has no DIELECTRIC below $metal"
+    }
+    set layer [lindex $layers $position]
+    return [dict create source $path metal $metal \
+        thickness [expr {[dict get $layer thickness] * 1e-6}] \
+        rpsq [dict get $layer rpsq] \
+        height [expr {$height * 1e-6}] \
+        er_eff [expr {$height / $series}]]
+}
+
+# Argument checks
+#
+# The values come back as numbers, with the frequency and temperature left
+# empty when they are not given. Only plain decimal text is taken, because
+# Tcl would read 010 as octal and 0x10 as hexadecimal.
+proc tauvane::inductor::check {command w s d n {frequency ""} {temperature ""}} {
+    variable longest
+    variable thermal
+    set values {}
+    foreach name {w s d} value [list $w $s $d] {
+        set number [real $value]
+        if {$number eq "" || !($number > 0)} {
+            error "$command: $name must be a positive length in metres, not '$value'"
+        }
+        if {$number >= $longest} {
+            error "$command: $name is $value m, at least $longest m; give it in metres, not um"
+        }
+        lappend values $number
+    }
+
+    if {![regexp {^[0-9]+$} $n] || [scan $n %d] < 2} {
+        error "$command: the number of turns must be an integer of 2 or more, not '$n'"
+    }
+    set n [scan $n %d]
+    if {$n % 2} {
+        error "$command: the number of turns must be even, not $n: the kit's KLayout LVS extracts an odd-turn inductor3 with wrong sizes, and Magic's generator refuses one"
+    }
+    lappend values $n
+
+    if {$frequency ne ""} {
+        set number [real $frequency]
+        if {$number eq "" || !($number > 0)} {
+            error "$command: the frequency must be a positive number in Hz, not '$frequency'"
+        }
+        set frequency $number
+    }
+    if {$temperature ne ""} {
+        set least [dict get $thermal least]
+        set most [dict get $thermal most]
+        set number [real $temperature]
+        if {$number eq "" || $number < $least || $number > $most} {
+            error "$command: the temperature must lie from $least to $most C, where the kit gives its temperature coefficients, not '$temperature'"
+        }
+        set temperature $number
+    }
+    return [concat $values [list $frequency $temperature]]
+}
+
+proc tauvane::inductor::real {text} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $text]} {
+        return ""
+    }
+    set number [scan $text %g]
+    if {!($number > -Inf && $number < Inf)} {
+        return ""
+    }
+    return $number
+}
+
+# Geometry
+#
+# Turn i has its centre line on an octagon of flat-to-flat diameter
+# d + w + 2 i (w + s), whose perimeter is 8 tan(pi/8) times that diameter.
+proc tauvane::inductor::geometry {w s d n} {
+    lassign [check tauvane::inductor::geometry $w $s $d $n] w s d n
+    set outer [expr {$d + 2 * $n * $w + 2 * ($n - 1) * $s}]
+    set length [expr {8 * (sqrt(2.0) - 1) * ($n * ($d + $w) + $n * ($n - 1) * ($w + $s))}]
+    return [dict create outer $outer \
+        average [expr {($outer + $d) / 2.0}] \
+        fill [expr {($outer - $d) / double($outer + $d)}] \
+        length $length \
+        area [expr {$length * $w}]]
+}
+
+proc tauvane::inductor::sheet_inductance {n average fill} {
+    variable mu0
+    variable sheet
+    dict with sheet {
+        return [expr {$mu0 * $n * $n * $average * $c1 / 2.0
+            * (log($c2 / $fill) + $c3 * $fill + $c4 * $fill * $fill)}]
+    }
+}
+
+# Skin effect
+#
+# The current fills an effective thickness delta (1 - exp(-t/delta)). The
+# result is the resistance at f over that at dc, at one resistivity.
+proc tauvane::inductor::skin_depth {resistivity frequency} {
+    variable pi
+    variable mu0
+    return [expr {sqrt($resistivity / ($pi * $mu0 * $frequency))}]
+}
+
+proc tauvane::inductor::skin_ratio {thickness resistivity frequency} {
+    set depth [skin_depth $resistivity $frequency]
+    return [expr {$thickness / ($depth * (1 - exp(-$thickness / $depth)))}]
+}
+
+proc tauvane::inductor::section_response {frequency corner} {
+    set ratio [expr {($frequency / $corner) ** 2}]
+    return [expr {$ratio / (1 + $ratio)}]
+}
+
+proc tauvane::inductor::temperature_scale {temperature} {
+    dict with tauvane::inductor::thermal {
+        return [expr {1 + $coefficient * ($temperature - $reference)}]
+    }
+}
+
+# Coplanar strips of width w at gap s carry K(k)/K(k') mu0 per metre, with
+# k = s / (s + 2 w). The ratio of the elliptic integrals is Hilberg's.
+proc tauvane::inductor::strip_ratio {w s} {
+    variable pi
+    set k [expr {$s / ($s + 2.0 * $w)}]
+    if {$k <= sqrt(0.5)} {
+        set root [expr {sqrt(sqrt(1 - $k * $k))}]
+        return [expr {$pi / log(2 * (1 + $root) / (1 - $root))}]
+    }
+    set root [expr {sqrt($k)}]
+    return [expr {log(2 * (1 + $root) / (1 - $root)) / $pi}]
+}
+
+# Options of model and write_spice: the ITF file, the kit's by default, and
+# the fit frequency of the ladder
+proc tauvane::inductor::model_options {command arguments} {
+    set options [dict create -itf "" -fit $tauvane::inductor::fit_frequency]
+    if {[llength $arguments] % 2} {
+        error "$command: options come in pairs, not '$arguments'"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "$command: unknown option $option (known: -itf, -fit)"
+        }
+        dict set options $option $value
+    }
+    if {[dict get $options -itf] eq ""} {
+        dict set options -itf [itf_path]
+    }
+    return $options
+}
+
+# Model
+#
+# The element values at 27 C, for the stack of the -itf file and a ladder
+# fitted at -fit Hz. Each half of the series branch, LA-LC and LC-LB, is half
+# of R_dc, three R-L sections and the main inductance L_half, and the two
+# main inductances are coupled by k.
+proc tauvane::inductor::model {w s d n args} {
+    variable mu0
+    variable eps0
+    variable pi
+    variable ladder
+    variable substrate
+    set command tauvane::inductor::model
+    set options [model_options $command $args]
+    lassign [check $command $w $s $d $n [dict get $options -fit]] w s d n fit
+    set layers [stack [dict get $options -itf]]
+    set thickness [dict get $layers thickness]
+    set resistivity [expr {[dict get $layers rpsq] * $thickness}]
+
+    set figures [geometry $w $s $d $n]
+    dict with figures {}
+    set figures [dict merge $layers $figures]
+    set inductance [sheet_inductance $n $average $fill]
+    set resistance [expr {[dict get $layers rpsq] * $length / $w}]
+    dict set figures L $inductance
+    dict set figures R_dc $resistance
+
+    # Ladder fit to the closed-form resistance
+    set matrix {}
+    set excess {}
+    foreach point [dict get $ladder points] {
+        set frequency [expr {$point * $fit}]
+        lappend matrix [lmap corner [dict get $ladder corners] {
+            section_response $frequency [expr {$corner * $fit}]
+        }]
+        lappend excess [expr {$resistance * ([skin_ratio $thickness $resistivity $frequency] - 1)}]
+    }
+    set sections {}
+    set internal 0.0
+    foreach value [solve $matrix $excess] corner [dict get $ladder corners] {
+        set value [lindex $value 0]
+        set corner [expr {$corner * $fit}]
+        set section_inductance [expr {$value / (2 * $pi * $corner)}]
+        lappend sections [dict create R $value L $section_inductance corner $corner]
+        set internal [expr {$internal + $section_inductance / (1 + ($fit / $corner) ** 2)}]
+    }
+    dict set figures fit $fit
+    dict set figures sections $sections
+    dict set figures L_internal $internal
+
+    # Coupling of the halves
+    #
+    # The common-mode current runs one way in a turn and back in its
+    # neighbours, so its field stays in the gaps as on coplanar strips. We
+    # take strips along the whole track with half the current in each, which
+    # errs high because an inner turn returns its current to both
+    # neighbours, and the common-mode resonance then comes out low.
+    set common [expr {$mu0 * [strip_ratio $w $s] * $length / 8}]
+    set external [expr {$inductance - $internal}]
+    if {$external <= 0} {
+        error "$command: the ladder fitted at $fit Hz holds [expr {$internal * 1e9}] nH, more than the current-sheet [expr {$inductance * 1e9}] nH"
+    }
+    set coupling [expr {($external - 4 * $common) / ($external + 4 * $common)}]
+    if {$coupling <= 0} {
+        error "$command: the halves come out coupled by $coupling, because the coplanar-strip estimate of the common mode does not hold for turns this far apart"
+    }
+    set half [expr {$external / (2 * (1 + $coupling))}]
+    dict set figures k $coupling
+    dict set figures L_half $half
+    dict set figures L_cm [expr {$half * (1 - $coupling) + $internal / 2}]
+    dict set figures L_cm_tied [expr {($half * (1 - $coupling) + $internal / 2) / 2}]
+
+    # Substrate and oxide
+    #
+    # Yue and Wong give each port R_si = 2 / (A G_sub) and C_si = A C_sub / 2.
+    # B is one node for both ports, so its branch has the two in parallel.
+    dict with substrate {
+        set conductance [expr {1.0 / ($epi_resistivity * $epi_thickness + $bulk_resistivity * $bulk_thickness)}]
+        set capacitance [expr {$eps0 * $permittivity / ($epi_thickness + $bulk_thickness)}]
+    }
+    dict set figures R_si [expr {1.0 / ($area * $conductance)}]
+    dict set figures C_si [expr {$area * $capacitance}]
+    dict set figures C_ox [expr {$eps0 * [dict get $layers er_eff] * $area / [dict get $layers height]}]
+    return $figures
+}
+
+# Closed-form figures at one frequency and temperature: the model's values
+# with R_dc, R, the skin depth and Q at that point
+proc tauvane::inductor::figures {w s d n frequency temperature args} {
+    variable pi
+    lassign [check tauvane::inductor::figures $w $s $d $n $frequency $temperature] w s d n frequency temperature
+    set figures [model $w $s $d $n {*}$args]
+    set scale [temperature_scale $temperature]
+    set thickness [dict get $figures thickness]
+    set resistivity [expr {[dict get $figures rpsq] * $thickness * $scale}]
+    set depth [skin_depth $resistivity $frequency]
+    set resistance [expr {[dict get $figures R_dc] * $scale * [skin_ratio $thickness $resistivity $frequency]}]
+    dict set figures frequency $frequency
+    dict set figures temperature $temperature
+    dict set figures R_dc [expr {[dict get $figures R_dc] * $scale}]
+    dict set figures delta $depth
+    dict set figures t_eff [expr {$depth * (1 - exp(-$thickness / $depth))}]
+    dict set figures R $resistance
+    dict set figures Q [expr {2 * $pi * $frequency * [dict get $figures L] / $resistance}]
+    return $figures
+}
+
+# Network
+#
+# The subcircuit's elements for a model dict, as {kind name node node value};
+# a coupling is {K name inductor inductor k}. Metal resistors take the
+# temperature coefficient. The centre tap is node tap, and capacitances, a
+# dict over LA, LC and LB, adds capacitors from those terminals to B.
+proc tauvane::inductor::network {model temperature {tap LC} {capacitances {}}} {
+    set scale [temperature_scale $temperature]
+    set sections [dict get $model sections]
+    set count [llength $sections]
+    set elements {}
+    foreach side {a b} terminal {LA LB} {
+        lappend elements [list R R${side}0 $terminal ${side}1 [expr {[dict get $model R_dc] / 2 * $scale}]]
+        for {set i 1} {$i <= $count} {incr i} {
+            set section [lindex $sections $i-1]
+            lappend elements [list R R$side$i $side$i $side[expr {$i + 1}] [expr {[dict get $section R] / 2 * $scale}]] \
+                [list L L$side$i $side$i $side[expr {$i + 1}] [expr {[dict get $section L] / 2}]]
+        }
+    }
+
+    # Main inductances, dotted where the differential current enters
+    lappend elements [list L La a[expr {$count + 1}] $tap [dict get $model L_half]] \
+        [list L Lb $tap b[expr {$count + 1}] [dict get $model L_half]] \
+        [list K K1 La Lb [dict get $model k]] \
+        [list R Rsi B 0 [dict get $model R_si]] \
+        [list C Csi B 0 [dict get $model C_si]]
+    dict for {terminal value} $capacitances {
+        set node [expr {$terminal eq "LC" ? $tap : $terminal}]
+        lappend elements [list C C$terminal $node B $value]
+    }
+    return $elements
+}
+
+# Differential impedance of the model between LA and LB, with the centre
+# tap at ground as in the filter, as {real imaginary} in ohm. Options are
+# those of model, and -capacitance with a dict over LA, LC and LB.
+proc tauvane::inductor::impedance {w s d n frequency temperature args} {
+    variable pi
+    set command tauvane::inductor::impedance
+    lassign [check $command $w $s $d $n $frequency $temperature] w s d n frequency temperature
+    set capacitances {}
+    if {[dict exists $args -capacitance]} {
+        set capacitances [dict get $args -capacitance]
+        dict unset args -capacitance
+        dict for {terminal value} $capacitances {
+            if {$terminal ni {LA LC LB} || [real $value] eq "" || $value < 0} {
+                error "$command: -capacitance must map LA, LC and LB to capacitances, not '$capacitances'"
+            }
+        }
+    }
+    set elements [network [model $w $s $d $n {*}$args] $temperature 0 $capacitances]
+    set voltages [solve_network $elements [expr {2 * $pi * $frequency}] LA LB]
+    return [complex_subtract [dict get $voltages LA] [dict get $voltages LB]]
+}
+
+# Node voltages of a network driven by 1 A into node source and out of node
+# sink, by modified nodal analysis with a current unknown per inductor
+proc tauvane::inductor::solve_network {elements omega source sink} {
+    set index [dict create]
+    set inductors {}
+    foreach element $elements {
+        lassign $element kind name first second
+        if {$kind eq "K"} {
+            continue
+        }
+        foreach node [list $first $second] {
+            if {$node ne "0" && ![dict exists $index $node]} {
+                dict set index $node [dict size $index]
+            }
+        }
+        if {$kind eq "L"} {
+            lappend inductors $name
+        }
+    }
+    set nodes [dict size $index]
+    foreach name $inductors {
+        dict set index "current $name" [dict size $index]
+    }
+    set size [dict size $index]
+    set matrix [lrepeat $size [lrepeat $size {0.0 0.0}]]
+    set vector [lrepeat $size {0.0 0.0}]
+
+    # Resistors, capacitors and the inductors' own rows
+    set values [dict create]
+    foreach element $elements {
+        lassign $element kind name first second value
+        switch -- $kind {
+            R - C {
+                set admittance [expr {$kind eq "R" ? [list [expr {1.0 / $value}] 0.0] : [list 0.0 [expr {$omega * $value}]]}]
+                foreach {row column sign} [list $first $first 1 $second $second 1 $first $second -1 $second $first -1] {
+                    if {$row ne "0" && $column ne "0"} {
+                        set i [dict get $index $row]
+                        set j [dict get $index $column]
+                        lset matrix $i $j [complex_add [lindex $matrix $i $j] [complex_scale $admittance $sign]]
+                    }
+                }
+            }
+            L {
+                dict set values $name $value
+                set branch [dict get $index "current $name"]
+                foreach {node sign} [list $first 1.0 $second -1.0] {
+                    if {$node ne "0"} {
+                        set i [dict get $index $node]
+                        lset matrix $i $branch [list $sign 0.0]
+                        lset matrix $branch $i [list $sign 0.0]
+                    }
+                }
+                lset matrix $branch $branch [list 0.0 [expr {-$omega * $value}]]
+            }
+            K {
+                continue
+            }
+            default {
+                error "tauvane::inductor::solve_network: unknown element kind $kind"
+            }
+        }
+    }
+
+    # Mutual inductances
+    foreach element $elements {
+        lassign $element kind name first second coupling
+        if {$kind ne "K"} {
+            continue
+        }
+        set mutual [list 0.0 [expr {-$omega * $coupling * sqrt([dict get $values $first] * [dict get $values $second])}]]
+        set i [dict get $index "current $first"]
+        set j [dict get $index "current $second"]
+        lset matrix $i $j [complex_add [lindex $matrix $i $j] $mutual]
+        lset matrix $j $i [complex_add [lindex $matrix $j $i] $mutual]
+    }
+
+    lset vector [dict get $index $source] {1.0 0.0}
+    lset vector [dict get $index $sink] {-1.0 0.0}
+    set solution [solve $matrix $vector]
+    set voltages [dict create]
+    dict for {node position} $index {
+        if {$position < $nodes} {
+            dict set voltages $node [lindex $solution $position]
+        }
+    }
+    return $voltages
+}
+
+# Linear equations
+#
+# Gaussian elimination with partial pivoting. Entries may be real numbers
+# or {real imaginary} pairs; the solution comes as pairs.
+proc tauvane::inductor::solve {matrix vector} {
+    set size [llength $vector]
+    set rows {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lmap entry [lindex $matrix $i] {complex $entry}]
+        lappend rows [concat $row [list [complex [lindex $vector $i]]]]
+    }
+
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            if {[complex_magnitude [lindex $rows $i $column]] > [complex_magnitude [lindex $rows $pivot $column]]} {
+                set pivot $i
+            }
+        }
+        if {[complex_magnitude [lindex $rows $pivot $column]] == 0} {
+            error "tauvane::inductor::solve: the equations are singular"
+        }
+        set swapped [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swapped
+        set head [lindex $rows $column $column]
+        for {set i [expr {$column + 1}]} {$i < $size} {incr i} {
+            set factor [complex_divide [lindex $rows $i $column] $head]
+            if {[complex_magnitude $factor] == 0} {
+                continue
+            }
+            for {set j $column} {$j <= $size} {incr j} {
+                lset rows $i $j [complex_subtract [lindex $rows $i $j] [complex_multiply $factor [lindex $rows $column $j]]]
+            }
+        }
+    }
+
+    set solution [lrepeat $size {0.0 0.0}]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $rows $i $size]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [complex_subtract $sum [complex_multiply [lindex $rows $i $j] [lindex $solution $j]]]
+        }
+        lset solution $i [complex_divide $sum [lindex $rows $i $i]]
+    }
+    return $solution
+}
+
+# Complex numbers as {real imaginary}
+proc tauvane::inductor::complex {value} {
+    if {[llength $value] == 1} {
+        return [list [expr {double($value)}] 0.0]
+    }
+    return $value
+}
+
+proc tauvane::inductor::complex_add {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc tauvane::inductor::complex_subtract {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc tauvane::inductor::complex_scale {a factor} {
+    lassign $a ar ai
+    return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
+}
+
+proc tauvane::inductor::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc tauvane::inductor::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+proc tauvane::inductor::complex_magnitude {a} {
+    lassign $a ar ai
+    return [expr {hypot($ar, $ai)}]
+}
+
+# SPICE model
+#
+# The subcircuit computes the same figures from w, s, d and nr_r with the
+# stack's values written in. Options are -itf and -fit, as for model.
+proc tauvane::inductor::write_spice {path args} {
+    variable pi
+    variable eps0
+    variable sheet
+    variable ladder
+    variable substrate
+    variable thermal
+    set options [model_options tauvane::inductor::write_spice $args]
+
+    # The default geometry must give a model, so that the file never holds
+    # a ladder or coupling that the Tcl model refuses
+    set figures [model 8e-6 2.1e-6 125e-6 4 {*}$options]
+
+    lassign [dict get $ladder corners] corner1 corner2 corner3
+    lassign [dict get $ladder points] point1 point2 point3
+    set values [dict merge $sheet $substrate $thermal [dict create \
+        itf [file tail [dict get $options -itf]] metal [dict get $figures metal] \
+        rpsq [dict get $figures rpsq] thickness [dict get $figures thickness] \
+        pi $pi eps0 $eps0 fit [dict get $figures fit] \
+        corner1 $corner1 corner2 $corner2 corner3 $corner3 \
+        point1 $point1 point2 $point2 point3 $point3]]
+    set text [string map [concat {*}[lmap {key value} $values {list @$key@ $value}]] [spice_template]]
+
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc tauvane::inductor::spice_template {} {
+    return {* Generated by tauvane from the kit's ITF file @itf@. Do not edit it, but write it again with tauvane::inductor::write_spice.
+* Pi model of the centre-tapped spiral inductor3. It has no oxide capacitance,
+* because the extraction puts the capacitance of the spiral metal on LA, LC and LB.
+
+.subckt inductor3 LA LC LB B w=8e-6 s=2.1e-6 d=125e-6 nr_r=4
+
+* Constants
+.param pi = @pi@
+.param mu0 = {4e-7*pi}
+.param eps0 = @eps0@
+
+* @metal@ from the ITF stack
+.param rpsq = @rpsq@
+.param thickness = @thickness@
+
+* Substrate under the spiral
+.param epi_resistivity = @epi_resistivity@
+.param epi_thickness = @epi_thickness@
+.param bulk_resistivity = @bulk_resistivity@
+.param bulk_thickness = @bulk_thickness@
+.param substrate_permittivity = @permittivity@
+
+* Geometry
+.param outer = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
+.param average = {(outer + d)/2}
+.param fill = {(outer - d)/(outer + d)}
+.param track = {8*(sqrt(2) - 1)*(nr_r*(d + w) + nr_r*(nr_r - 1)*(w + s))}
+.param metal_area = {track*w}
+
+* Current-sheet inductance of an octagon
+.param sheet = {mu0*nr_r*nr_r*average*@c1@/2*(ln(@c2@/fill) + @c3@*fill + @c4@*fill*fill)}
+
+* Series resistance at dc, and its excess at the fit points
+.param rdc = {rpsq*track/w}
+.param fit = @fit@
+.param resistivity = {rpsq*thickness}
+.func skin(f) {sqrt(resistivity/(pi*mu0*f))}
+.func excess(f) {thickness/(skin(f)*(1 - exp(-thickness/skin(f)))) - 1}
+.func response(f, c) {(f/c)^2/(1 + (f/c)^2)}
+.param excess1 = {excess(@point1@*fit)}
+.param excess2 = {excess(@point2@*fit)}
+.param excess3 = {excess(@point3@*fit)}
+
+* Ladder sections fitted to the excess
+.param corner1 = {@corner1@*fit}
+.param corner2 = {@corner2@*fit}
+.param corner3 = {@corner3@*fit}
+.param g11 = {response(@point1@*fit, corner1)}
+.param g12 = {response(@point1@*fit, corner2)}
+.param g13 = {response(@point1@*fit, corner3)}
+.param g21 = {response(@point2@*fit, corner1)}
+.param g22 = {response(@point2@*fit, corner2)}
+.param g23 = {response(@point2@*fit, corner3)}
+.param g31 = {response(@point3@*fit, corner1)}
+.param g32 = {response(@point3@*fit, corner2)}
+.param g33 = {response(@point3@*fit, corner3)}
+.param det = {g11*(g22*g33 - g23*g32) - g12*(g21*g33 - g23*g31) + g13*(g21*g32 - g22*g31)}
+.param r1 = {rdc*(excess1*(g22*g33 - g23*g32) - g12*(excess2*g33 - g23*excess3) + g13*(excess2*g32 - g22*excess3))/det}
+.param r2 = {rdc*(g11*(excess2*g33 - g23*excess3) - excess1*(g21*g33 - g23*g31) + g13*(g21*excess3 - excess2*g31))/det}
+.param r3 = {rdc*(g11*(g22*excess3 - excess2*g32) - g12*(g21*excess3 - excess2*g31) + excess1*(g21*g32 - g22*g31))/det}
+.param l1 = {r1/(2*pi*corner1)}
+.param l2 = {r2/(2*pi*corner2)}
+.param l3 = {r3/(2*pi*corner3)}
+.param internal = {l1/(1 + (fit/corner1)^2) + l2/(1 + (fit/corner2)^2) + l3/(1 + (fit/corner3)^2)}
+
+* Coupling of the halves, from the common-mode inductance of coplanar strips
+.param strip = {s/(s + 2*w)}
+.param strip_root = {strip <= sqrt(0.5) ? sqrt(sqrt(1 - strip*strip)) : sqrt(strip)}
+.param strip_ratio = {strip <= sqrt(0.5) ? pi/ln(2*(1 + strip_root)/(1 - strip_root)) : ln(2*(1 + strip_root)/(1 - strip_root))/pi}
+.param common = {mu0*strip_ratio*track/8}
+.param external = {sheet - internal}
+.param coupling = {(external - 4*common)/(external + 4*common)}
+.param half = {external/(2*(1 + coupling))}
+
+* Substrate branch, both ports of Yue and Wong's model in parallel
+.param rsi = {(epi_resistivity*epi_thickness + bulk_resistivity*bulk_thickness)/metal_area}
+.param csi = {eps0*substrate_permittivity*metal_area/(epi_thickness + bulk_thickness)}
+
+* The model's own tnom keeps the coefficient referred to 27 C whatever the deck's options
+.model spiral_metal R (tc1=@coefficient@ tnom=@reference@)
+
+* Half LA-LC
+Ra0 LA a1 spiral_metal r={rdc/2}
+Ra1 a1 a2 spiral_metal r={r1/2}
+La1 a1 a2 {l1/2}
+Ra2 a2 a3 spiral_metal r={r2/2}
+La2 a2 a3 {l2/2}
+Ra3 a3 a4 spiral_metal r={r3/2}
+La3 a3 a4 {l3/2}
+La a4 LC {half}
+
+* Half LC-LB
+Lb LC b4 {half}
+Rb3 b4 b3 spiral_metal r={r3/2}
+Lb3 b4 b3 {l3/2}
+Rb2 b3 b2 spiral_metal r={r2/2}
+Lb2 b3 b2 {l2/2}
+Rb1 b2 b1 spiral_metal r={r1/2}
+Lb1 b2 b1 {l1/2}
+Rb0 b1 LB spiral_metal r={rdc/2}
+K1 La Lb {coupling}
+
+* Substrate to its contact
+Rsi B 0 {rsi}
+Csi B 0 {csi}
+
+.ends inductor3
+}
+}

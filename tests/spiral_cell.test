@@ -1,0 +1,98 @@
+# Tests of tauvane::spiral
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set extraction [file join $root extraction spiral.py]
+
+# Option errors
+
+set errors {
+    odd-turns          {-turns 3}                {*option -turns must be even, not 3: the kit's KLayout LVS extracts an odd-turn inductor3 with wrong sizes*}
+    one-turn           {-turns 1}                {*option -turns must be at least 2, not 1*}
+    zero-turns         {-turns 0}                {*option -turns must be a positive integer, not '0'*}
+    width-under-rule   {-width 1.99}             {*option -width must be at least 2.0 um, the TopMetal2 rule, not 1.99*}
+    spacing-under-rule {-spacing 1.99}           {*option -spacing must be at least 2.0 um, the TopMetal2 rule, not 1.99*}
+    width-off-grid     {-width 8.005}            {*option -width must be a multiple of 0.01 um, so that its half lies on the grid, not 8.005*}
+    lower-metal        {-metal Metal5}           {*option -metal must be TopMetal2, not 'Metal5'*}
+    other-top-metal    {-metal TopMetal1}        {*option -metal must be TopMetal2, not 'TopMetal1'*}
+    unknown-metal      {-metal nokit_metal}      {*option -metal must be TopMetal2, not 'nokit_metal'*}
+    two-taps           {-taps 2}                 {*option -taps must be 3, not '2'*}
+    unknown-model      {-model nokit}            {*option -model must be one of pi, not 'nokit'*}
+    small-diameter     {-diameter 123.99}        {*option -diameter 123.99 um is too small for these turns: the crossovers and the leads need at least 124 um*}
+    unknown-option     {-radius 60}              {*unknown option -radius*}
+}
+
+foreach {name options pattern} $errors {
+    test spiral-error-$name "spiral refuses $options and writes nothing" -body {
+        set build [scratch]
+        set failed [catch {tauvane::spiral bad {*}$options} message]
+        list $failed [string match $pattern $message] [written $build] [stages $build]
+    } -result {1 1 {} {}}
+}
+
+test spiral-error-kit-name {a cell named like the kit's device is refused} -body {
+    set build [scratch]
+    set failed [catch {tauvane::spiral inductor3} message]
+    list $failed [string match {*reserved for the kit device inductor3*} $message] [written $build]
+} -result {1 1 {}}
+
+test spiral-least-diameter {the least diameter that the error names is accepted} -body {
+    set build [scratch]
+    tauvane::spiral least -diameter 124
+    written $build
+} -result {gds/least.gds klayout/least.py spice/least.spice xschem/least.sch xschem/least.sym}
+
+test spiral-least-rules {tracks and spacing at the TopMetal2 rule are accepted} -body {
+    set build [scratch]
+    tauvane::spiral thin -width 2 -spacing 2 -diameter 60
+    expr {"gds/thin.gds" in [written $build]}
+} -result 1
+
+# The netlist
+
+test spiral-netlist-default {lres as typed: the kit's inductor3 in metres of its symbol, its substrate inside the cell} -body {
+    set build [scratch]
+    tauvane::spiral lres -metal TopMetal2 -model pi
+    set text [read_text [file join $build spice lres.spice]]
+    list [regexp -inline -line {^\.subckt .*$} $text] [regexp -inline -line {^XL1 .*$} $text]
+} -result {{{.subckt lres la lb lc}} {{XL1 la lc lb sub inductor3 w=8u s=2.1u d=125u nr_r=4}}}
+
+# Sizes that the kit's deck reads from the drawn layout, by the own
+# extraction, which runs the deck and Magic on the cell
+
+proc extracted_sizes {name args} {
+    global extraction
+    set build [scratch]
+    tauvane::spiral $name {*}$args
+    set out [file join $build own $name.spice]
+    exec [python] $extraction [file join $build gds $name.gds] --cell $name \
+        --schematic [file join $build spice $name.spice] \
+        --out $out --work [file join $build own $name] 2>@1
+    regexp -line {^XL1 (.*)$} [read_text $out] - line
+    return [lrange $line 5 end]
+}
+
+test spiral-sizes-eight-turns {eight turns on 4 um tracks keep their sizes} -body {
+    extracted_sizes eight -turns 8 -width 4 -spacing 2 -diameter 90
+} -result {w=4u s=2u d=90u nr_r=8}
+
+test spiral-sizes-least {the least diameter keeps its sizes} -body {
+    extracted_sizes least -diameter 124
+} -result {w=8u s=2.1u d=124u nr_r=4}
+
+# The layout: only the kit's layers for the device
+
+test spiral-layers {the cell holds the IND marker, its pins and texts, and no lower metal} -body {
+    set build [scratch]
+    tauvane::spiral layers
+    set script [read_text [file join $build klayout layers.py]]
+    set used {}
+    foreach {- number datatype} [regexp -all -inline {(?:polygon|label)\((\d+), (\d+),} $script] {
+        lappend used $number/$datatype
+    }
+    lsort -unique -dictionary $used
+} -result {1/23 5/23 8/23 10/23 27/0 27/2 27/25 30/23 46/21 50/23 63/0 67/23 126/0 126/2 126/23 126/25 133/0 134/0 134/2 134/23 134/25}
+
+cleanupTests

@@ -3,18 +3,21 @@
 tauvane is a Tcl package that draws analog primitives on IHP SG13G2 and
 builds a trimmed, Q-enhanced third-order 1.55 GHz bandpass filter from them.
 It is meant for designers who tune receiver front ends on SG13G2 shuttles.
-Each generator call writes a layout through Magic, an xschem symbol and
-schematic, and the SPICE netlist that xschem makes from that schematic.
+Each generator call writes a layout through Magic (the spiral, whose layers
+Magic's technology lacks, through a generated klayout.db script), an xschem
+symbol and schematic, and the SPICE netlist that xschem makes from that
+schematic.
 
 ```tcl
 package require tauvane
 tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 tauvane::mirror qdac -ratios {1 2 4 8 16}
+tauvane::spiral lres -metal TopMetal2 -model pi
 ```
 
 The pair is described in `doc/pair.md`, the Q mirror in `doc/mirror.md`,
-the filter's rules found so far in `doc/filter.md`, and the review of the
-plan in `doc/design_review.rst`. The filter's specification is
+the spiral and its model in `doc/spiral.md`, the filter's rules found so far
+in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The filter's specification is
 `signoff/bpf3.limits.toml`, which is locked.
 
 ## Primitives
@@ -23,6 +26,7 @@ plan in `doc/design_review.rst`. The filter's specification is
 |---|---|---|
 | `tauvane::pair` | xcp | Two matched `sg13_lv_nmos` devices in common-centroid or interdigitated order, with dummy fingers at both ends and a ptap guard ring; with `-cross` each drain is the other device's gate |
 | `tauvane::mirror` | qdac | A diode-connected reference and binary-weighted output branches, each branch a repetition of one unit finger with its switch to the output, inside a ptap guard ring |
+| `tauvane::spiral` | lres | A symmetric centre-tapped octagonal spiral on TopMetal2, drawn to the kit's `inductor3` conventions, with its closed-form pi model |
 
 The pair's options are below. Sizes are in um.
 
@@ -59,11 +63,24 @@ the k-th ratio.
 
 The base and the ratios add up to at most 128 units.
 
+The spiral's options are below, with sizes in um. `doc/spiral.md` gives
+its layout, model and figures.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-metal` | `TopMetal2` | metal of the turns, and the only one |
+| `-model` | `pi` | the closed-form pi model, and the only one |
+| `-turns` | 4 | turns, even and at least 2 |
+| `-width` | 8 | track width, at least 2 |
+| `-spacing` | 2.1 | space between turns, at least 2 |
+| `-diameter` | 125 | inner flat-to-flat diameter; too small a one is refused with the least that fits |
+| `-taps` | 3 | the centre-tapped device, and the only one |
+
 The views land in `build/`:
 
 | View | Path |
 |---|---|
-| layout | `build/gds/NAME.gds`, with the Magic script in `build/magic/NAME.tcl` and cells in `build/mag/` |
+| layout | `build/gds/NAME.gds`, with the Magic script in `build/magic/NAME.tcl` and cells in `build/mag/`; for the spiral the klayout.db script `build/klayout/NAME.py` |
 | symbol and schematic | `build/xschem/NAME.sym`, `build/xschem/NAME.sch` |
 | netlist | `build/spice/NAME.spice` |
 
@@ -75,8 +92,8 @@ interdigitated order puts the two centroids one unit apart, so only
 
 ## Use
 
-The package needs Tcl 8.6, Magic, xschem and the IHP SG13G2 kit under
-`PDK_ROOT` (default `/opt/pdk`). The checks of our own need a Python with
+The package needs Tcl 8.6, Magic, xschem, KLayout and the IHP SG13G2 kit
+under `PDK_ROOT` (default `/opt/pdk`). The checks of our own need a Python with
 KLayout's `klayout` module in `PYTHON_EXE` (default `/opt/eda/bin/python`).
 Two commands cover the normal work.
 
@@ -85,9 +102,11 @@ make        # build every view of designs/*.tcl
 make test   # the unit tests, our own checks, then the whole sign-off
 ```
 
-`make checks` runs our own checks of the built pairs, the centroid check
+`make checks` runs our own checks of the built cells, the centroid check
 (`make check-centroid`), the drain balance (`make check-balance`) and the
-ring-enclosure check (`make check-rings`), which `doc/pair.md` describes.
+ring-enclosure check (`make check-rings`), which `doc/pair.md` describes,
+and the Greenhouse inductance of each spiral against its closed form
+(`make check-inductance`), which `doc/spiral.md` describes.
 `make drc`, `make lvs` and `make pex` run one check of the sign-off each,
 and `make clean` removes `build/`.
 
@@ -95,7 +114,15 @@ Benches are xschem testbench schematics in `benches/`, which `make views`
 netlists into ngspice decks in `build/benches/` for the sign-off. The
 mirror bench `benches/mirror.sch` steps the Q code of qdac, and
 `make mirror-table` runs it at every corner and temperature and writes
-`doc/mirror_currents.md`.
+`doc/mirror_currents.md`. The spiral bench `benches/spiral.sch` measures
+lres alone, and `make spiral-sheet` runs it at -40, 27 and 80 C and writes
+`doc/spiral_figures.md` and `doc/spiral_sweep.png`; it needs matplotlib in
+`PYTHON_EXE`.
+
+The kit has no model for its `inductor3`, and Magic writes none, so
+`make views` also writes our model, `build/models/inductor3.spice`, and our
+own extraction of each spiral cell, `build/own/NAME.spice`, which the
+sign-off simulates in place of Magic's netlist.
 
 ## Sign-off
 
