@@ -9,7 +9,7 @@ BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.s
 
 # Cells that hold the kit's inductor3, whose netlist is the project's own
 # extraction, and the model that the kit lacks for that device
-SPIRALS := lres lres_two lres_six
+SPIRALS := lres lres_two lres_six lres_least
 OWN     := $(SPIRALS:%=build/own/%.spice)
 MODELS  := build/models/inductor3.spice
 
@@ -30,6 +30,11 @@ RING_MIRRORS     := qdac mirror_wide_ref mirror_narrow_ref mirror_least
 # A single A B B A block puts A at both ends of the row, beside the dummies,
 # and misses the drain balance; doc/pair.md gives the figures
 BALANCE_MISSES   := pair_least
+
+# At the TopMetal2 rule and its least diameter the leads' gap and the
+# crossovers take a large share of the inner turns, and the Greenhouse sum
+# is 11.8 % under the current sheet; doc/spiral.md gives the figures
+INDUCTANCE_MISSES := lres_least
 
 .PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet
 
@@ -109,7 +114,20 @@ check-rings: $(VIEWS)
 	exit $$status
 
 check-inductance: $(VIEWS)
-	$(TCLSH) checks/inductance.tcl build $(SPIRALS)
+	@status=0; \
+	for cell in $(SPIRALS); do \
+	    if $(TCLSH) checks/inductance.tcl build $$cell; then \
+	        case " $(INDUCTANCE_MISSES) " in *" $$cell "*) \
+	            echo "inductance: $$cell passes but is listed as a miss; remove it from INDUCTANCE_MISSES"; status=1;; \
+	        esac; \
+	    else \
+	        case " $(INDUCTANCE_MISSES) " in \
+	            *" $$cell "*) echo "listed miss: inductance of $$cell";; \
+	            *) status=1;; \
+	        esac; \
+	    fi; \
+	done; \
+	exit $$status
 
 mirror-table: $(VIEWS) $(BENCHES)
 	$(TCLSH) benches/mirror_table.tcl

@@ -95,4 +95,39 @@ test spiral-layers {the cell holds the IND marker, its pins and texts, and no lo
     lsort -unique -dictionary $used
 } -result {1/23 5/23 8/23 10/23 27/0 27/2 27/25 30/23 46/21 50/23 63/0 67/23 126/0 126/2 126/23 126/25 133/0 134/0 134/2 134/23 134/25}
 
+# The klayout.db writer
+
+proc write_shapes {shapes} {
+    set stage [file join [file dirname [scratch]] stage]
+    file mkdir [file join $stage klayout] [file join $stage gds]
+    set failed [catch {tauvane::klayout::write probe [list lrange $shapes 0 end] $stage} message]
+    list $failed $message [file exists [file join $stage gds probe.gds]]
+}
+
+test klayout-writes {a polygon and a label are written as GDS} -body {
+    lassign [write_shapes {{polygon TopMetal2 {0 0 0 2 2 2 2 0}} {label TopMetal2.text 1 1 la}}] failed message written
+    list $failed $written
+} -result {0 1}
+
+set writer_errors {
+    off-grid      {{polygon TopMetal2 {0 0 0 2.002 2 2 2 0}}} {tauvane: coordinate 2.002 is off the 0.005 um grid}
+    unknown-layer {{polygon nokit {0 0 0 2 2 2 2 0}}}         {tauvane: the kit's layer table has no layer nokit.drawing}
+    bad-label     {{label TopMetal2.text 0 0 {l"a}}}          {tauvane: 'l"a' cannot be written as a layout name or label}
+    unknown-shape {{circle TopMetal2 0 0 1}}                  {tauvane: unknown shape circle in the layout of probe}
+}
+
+foreach {name shapes expected} $writer_errors {
+    test klayout-error-$name "the writer refuses a shape: $name, and writes no GDS" -body {
+        write_shapes $shapes
+    } -result [list 1 $expected 0]
+}
+
+test klayout-error-no-python {with no PYTHON_EXE the writer stops before writing} -body {
+    set saved $env(PYTHON_EXE)
+    unset env(PYTHON_EXE)
+    set result [write_shapes {{polygon TopMetal2 {0 0 0 2 2 2 2 0}}}]
+    set env(PYTHON_EXE) $saved
+    set result
+} -result {1 {tauvane: PYTHON_EXE is not set; it must name a Python with the klayout module} 0}
+
 cleanupTests

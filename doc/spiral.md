@@ -131,6 +131,13 @@ the counted turns equal to the netlist's, for every spiral cell. In the
 | lres | 4, 8, 2.1, 125 | 3.762 nH | 4.021 nH | -6.4 % |
 | lres_two | 2, 10, 2.5, 160 | 1.337 nH | 1.435 nH | -6.9 % |
 | lres_six | 6, 6, 2, 100 | 6.721 nH | 7.076 nH | -5.0 % |
+| lres_least | 4, 2, 2, 44.64 | 1.264 nH | 1.433 nH | -11.8 % |
+
+lres_least, at the TopMetal2 rule and the least diameter that it allows,
+misses the 10 % and is a listed miss of `make check-inductance`. Its leads'
+gap and crossovers take a large share of its small inner turns, which the
+current sheet counts as whole. The closed form reads high on every drawn
+spiral, by 5 to 7 % on the other three and by 12 % here.
 
 The same sum gives the mutual inductance of two spirals side by side. For
 two 256 um spirals (4 turns, 8 um, 2.1 um, d 179.4 um) `tests/inductance.test`
