@@ -40,6 +40,26 @@ INDUCTANCE_MISSES := lres_least
 
 all: views
 
+# Runs the check named by the first argument with the command in the fourth
+# on each cell of the second. A cell of the third is a listed miss: its
+# failure is printed and passes, and its pass fails until it is taken off.
+define each_cell
+	@status=0; \
+	for cell in $(2); do \
+	    if $(4); then \
+	        case " $(3) " in *" $$cell "*) \
+	            echo "$(1): $$cell passes but is listed as a miss; take it off the list"; status=1;; \
+	        esac; \
+	    else \
+	        case " $(3) " in \
+	            *" $$cell "*) echo "listed miss: $(1) of $$cell";; \
+	            *) status=1;; \
+	        esac; \
+	    fi; \
+	done; \
+	exit $$status
+endef
+
 views: $(VIEWS) $(BENCHES) $(MODELS) $(OWN)
 
 $(VIEWS): $(SOURCES)
@@ -88,20 +108,7 @@ check-centroid: $(VIEWS)
 check-balance: $(VIEWS)
 	@rm -f $(CROSS_PAIRS:%=build/extracted/%.spice)
 	signoff extract $(CONFIG) $(CROSS_PAIRS)
-	@status=0; \
-	for cell in $(CROSS_PAIRS); do \
-	    if $(PYTHON_EXE) checks/balance.py build/extracted/$$cell.spice; then \
-	        case " $(BALANCE_MISSES) " in *" $$cell "*) \
-	            echo "balance: $$cell passes but is listed as a miss; remove it from BALANCE_MISSES"; status=1;; \
-	        esac; \
-	    else \
-	        case " $(BALANCE_MISSES) " in \
-	            *" $$cell "*) echo "listed miss: balance of $$cell";; \
-	            *) status=1;; \
-	        esac; \
-	    fi; \
-	done; \
-	exit $$status
+	$(call each_cell,balance,$(CROSS_PAIRS),$(BALANCE_MISSES),$(PYTHON_EXE) checks/balance.py build/extracted/$$cell.spice)
 
 check-rings: $(VIEWS)
 	@status=0; \
@@ -114,20 +121,7 @@ check-rings: $(VIEWS)
 	exit $$status
 
 check-inductance: $(VIEWS)
-	@status=0; \
-	for cell in $(SPIRALS); do \
-	    if $(TCLSH) checks/inductance.tcl build $$cell; then \
-	        case " $(INDUCTANCE_MISSES) " in *" $$cell "*) \
-	            echo "inductance: $$cell passes but is listed as a miss; remove it from INDUCTANCE_MISSES"; status=1;; \
-	        esac; \
-	    else \
-	        case " $(INDUCTANCE_MISSES) " in \
-	            *" $$cell "*) echo "listed miss: inductance of $$cell";; \
-	            *) status=1;; \
-	        esac; \
-	    fi; \
-	done; \
-	exit $$status
+	$(call each_cell,inductance,$(SPIRALS),$(INDUCTANCE_MISSES),$(TCLSH) checks/inductance.tcl build $$cell)
 
 mirror-table: $(VIEWS) $(BENCHES)
 	$(TCLSH) benches/mirror_table.tcl

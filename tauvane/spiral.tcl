@@ -91,10 +91,11 @@ proc tauvane::spiral::netlist {name options} {
 
 # Layout plan
 #
-# Turn k has its centre line at apothem r(k). A crossover window spans
-# |x| < e on its flat, where the TopMetal2 band needs h = pitch/2 for its
-# 45-degree run and clears the TopMetal1 path's track ends by the spacing.
-# The TopMetal1 path lands on each track end over a square of one width.
+# Turn k has its centre line at apothem radii(k). A crossover window spans
+# |x| < window on its flat, where the TopMetal2 band needs half_run, half
+# the pitch, for its 45-degree run and clears the TopMetal1 path's track
+# ends by the spacing. The TopMetal1 path lands on each track end over a
+# square of one width.
 proc tauvane::spiral::plan {options} {
     variable drawing
     set grid [tauvane::rules::get grid]
