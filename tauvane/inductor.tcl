@@ -391,47 +391,40 @@ proc tauvane::inductor::figures {w s d n frequency temperature args} {
     return $figures
 }
 
-# Network
+# Differential impedance
 #
-# The subcircuit's elements for a model dict, as {kind name node node value};
-# a coupling is {K name inductor inductor k}. Metal resistors take the
-# temperature coefficient. The centre tap is node tap, and capacitances, a
-# dict over LA, LC and LB, adds capacitors from those terminals to B.
-proc tauvane::inductor::network {model temperature {tap LC} {capacitances {}}} {
+# With the centre tap at ground and equal capacitances on LA and LB, a
+# differential drive leaves B and the tap at rest. Each half is then its
+# series branch, with L_half (1 + k) for the aiding coupling, in parallel
+# with its capacitance, and the two halves are in series. The result is
+# {real imaginary} in ohm.
+proc tauvane::inductor::differential {model frequency temperature {capacitance 0}} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
     set scale [temperature_scale $temperature]
-    set sections [dict get $model sections]
-    set count [llength $sections]
-    set elements {}
-    foreach side {a b} terminal {LA LB} {
-        lappend elements [list R R${side}0 $terminal ${side}1 [expr {[dict get $model R_dc] / 2 * $scale}]]
-        for {set i 1} {$i <= $count} {incr i} {
-            set section [lindex $sections $i-1]
-            lappend elements [list R R$side$i $side$i $side[expr {$i + 1}] [expr {[dict get $section R] / 2 * $scale}]] \
-                [list L L$side$i $side$i $side[expr {$i + 1}] [expr {[dict get $section L] / 2}]]
-        }
+    set half [list [expr {[dict get $model R_dc] / 2 * $scale}] \
+        [expr {$omega * [dict get $model L_half] * (1 + [dict get $model k])}]]
+    foreach section [dict get $model sections] {
+        set resistance [list [expr {[dict get $section R] / 2 * $scale}] 0.0]
+        set reactance [list 0.0 [expr {$omega * [dict get $section L] / 2}]]
+        set half [complex_add $half [complex_divide [complex_multiply $resistance $reactance] \
+            [complex_add $resistance $reactance]]]
     }
-
-    # Main inductances, dotted where the differential current enters
-    lappend elements [list L La a[expr {$count + 1}] $tap [dict get $model L_half]] \
-        [list L Lb $tap b[expr {$count + 1}] [dict get $model L_half]] \
-        [list K K1 La Lb [dict get $model k]] \
-        [list R Rsi B 0 [dict get $model R_si]] \
-        [list C Csi B 0 [dict get $model C_si]]
-    dict for {terminal value} $capacitances {
-        set node [expr {$terminal eq "LC" ? $tap : $terminal}]
-        lappend elements [list C C$terminal $node B $value]
+    if {$capacitance > 0} {
+        set admittance [list 0.0 [expr {$omega * $capacitance}]]
+        set half [complex_divide $half [complex_add {1.0 0.0} [complex_multiply $half $admittance]]]
     }
-    return $elements
+    return [complex_scale $half 2]
 }
 
 # Differential impedance of the model between LA and LB, with the centre
-# tap at ground as in the filter, as {real imaginary} in ohm. Options are
-# those of model, and -capacitance with a dict over LA, LC and LB.
+# tap at ground as in the filter. Options are those of model, and
+# -capacitance with a dict over LA, LC and LB, where LA and LB must be equal
+# and LC, on the grounded tap, carries nothing.
 proc tauvane::inductor::impedance {w s d n frequency temperature args} {
-    variable pi
     set command tauvane::inductor::impedance
     lassign [check $command $w $s $d $n $frequency $temperature] w s d n frequency temperature
-    set capacitances {}
+    set capacitance 0
     if {[dict exists $args -capacitance]} {
         set capacitances [dict get $args -capacitance]
         dict unset args -capacitance
@@ -440,98 +433,13 @@ proc tauvane::inductor::impedance {w s d n frequency temperature args} {
                 error "$command: -capacitance must map LA, LC and LB to capacitances, not '$capacitances'"
             }
         }
-    }
-    set elements [network [model $w $s $d $n {*}$args] $temperature 0 $capacitances]
-    set voltages [solve_network $elements [expr {2 * $pi * $frequency}] LA LB]
-    return [complex_subtract [dict get $voltages LA] [dict get $voltages LB]]
-}
-
-# Node voltages of a network driven by 1 A into node source and out of node
-# sink, by modified nodal analysis with a current unknown per inductor
-proc tauvane::inductor::solve_network {elements omega source sink} {
-    set index [dict create]
-    set inductors {}
-    foreach element $elements {
-        lassign $element kind name first second
-        if {$kind eq "K"} {
-            continue
-        }
-        foreach node [list $first $second] {
-            if {$node ne "0" && ![dict exists $index $node]} {
-                dict set index $node [dict size $index]
-            }
-        }
-        if {$kind eq "L"} {
-            lappend inductors $name
+        set capacitance [expr {[dict exists $capacitances LA] ? [dict get $capacitances LA] : 0}]
+        set other [expr {[dict exists $capacitances LB] ? [dict get $capacitances LB] : 0}]
+        if {$capacitance != $other} {
+            error "$command: -capacitance must give LA and LB equal capacitances, not $capacitance and $other"
         }
     }
-    set nodes [dict size $index]
-    foreach name $inductors {
-        dict set index "current $name" [dict size $index]
-    }
-    set size [dict size $index]
-    set matrix [lrepeat $size [lrepeat $size {0.0 0.0}]]
-    set vector [lrepeat $size {0.0 0.0}]
-
-    # Resistors, capacitors and the inductors' own rows
-    set values [dict create]
-    foreach element $elements {
-        lassign $element kind name first second value
-        switch -- $kind {
-            R - C {
-                set admittance [expr {$kind eq "R" ? [list [expr {1.0 / $value}] 0.0] : [list 0.0 [expr {$omega * $value}]]}]
-                foreach {row column sign} [list $first $first 1 $second $second 1 $first $second -1 $second $first -1] {
-                    if {$row ne "0" && $column ne "0"} {
-                        set i [dict get $index $row]
-                        set j [dict get $index $column]
-                        lset matrix $i $j [complex_add [lindex $matrix $i $j] [complex_scale $admittance $sign]]
-                    }
-                }
-            }
-            L {
-                dict set values $name $value
-                set branch [dict get $index "current $name"]
-                foreach {node sign} [list $first 1.0 $second -1.0] {
-                    if {$node ne "0"} {
-                        set i [dict get $index $node]
-                        lset matrix $i $branch [list $sign 0.0]
-                        lset matrix $branch $i [list $sign 0.0]
-                    }
-                }
-                lset matrix $branch $branch [list 0.0 [expr {-$omega * $value}]]
-            }
-            K {
-                continue
-            }
-            default {
-                error "tauvane::inductor::solve_network: unknown element kind $kind"
-            }
-        }
-    }
-
-    # Mutual inductances
-    foreach element $elements {
-        lassign $element kind name first second coupling
-        if {$kind ne "K"} {
-            continue
-        }
-        set mutual [list 0.0 [expr {-$omega * $coupling * sqrt([dict get $values $first] * [dict get $values $second])}]]
-        set i [dict get $index "current $first"]
-        set j [dict get $index "current $second"]
-        lset matrix $i $j [complex_add [lindex $matrix $i $j] $mutual]
-        lset matrix $j $i [complex_add [lindex $matrix $j $i] $mutual]
-    }
-
-    lset vector [dict get $index $source] {1.0 0.0}
-    lset vector [dict get $index $sink] {-1.0 0.0}
-    set solution [solve $matrix $vector]
-    set voltages [dict create]
-    dict for {node position} $index {
-        if {$position < $nodes} {
-            dict set voltages $node [lindex $solution $position]
-        }
-    }
-    return $voltages
+    return [differential [model $w $s $d $n {*}$args] $frequency $temperature $capacitance]
 }
 
 # Linear equations

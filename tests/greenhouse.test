@@ -98,14 +98,9 @@ proc percent {value expected} {
     return [format %+.2f [expr {100 * ($value / $expected - 1)}]]
 }
 
-# The thickness of a metal in the kit's ITF stack, which the check reads too
+# The thickness in um of a metal in the kit's ITF stack, which the check reads too
 proc thickness {metal} {
-    global env
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech parasitics itf sg13g2_typ.itf]
-    if {![regexp -line "^\\s*CONDUCTOR\\s+$metal\\s*\\{\[^\\}\]*THICKNESS=(\[0-9.\]+)" [read_text $path] - value]} {
-        error "no thickness of $metal in $path"
-    }
-    return $value
+    return [expr {[dict get [tauvane::inductor::stack [tauvane::inductor::itf_path] $metal] thickness] * 1e6}]
 }
 
 # Closed forms in nH, lengths in um. mu0 / 2 pi is 2e-4 nH/um.

@@ -297,6 +297,10 @@ foreach {name capacitances} {
     } -returnCodes error -match glob -result {*-capacitance must map LA, LC and LB to capacitances*}
 }
 
+test inductor-impedance-unequal {unequal capacitances on LA and LB, which move B, are refused} -body {
+    tauvane::inductor::impedance {*}$start $f0 27 -capacitance {LA 1e-14 LC 2e-14 LB 1.1e-14}
+} -returnCodes error -result {tauvane::inductor::impedance: -capacitance must give LA and LB equal capacitances, not 1e-14 and 1.1e-14}
+
 # The network against the closed form
 
 test inductor-network-fit {without capacitors the network gives the closed-form R at 0.5, 1 and 3.5 f0 and L at f0, at 27 C} -body {
@@ -345,8 +349,7 @@ test inductor-network-sweep {from 0.5 to 3.5 f0 at -40, 27 and 80 C the network'
 test inductor-network-doubled {a network with L_half doubled misses the closed form} -body {
     set model [tauvane::inductor::model {*}$start]
     dict set model L_half [expr {2 * [dict get $model L_half]}]
-    set voltages [tauvane::inductor::solve_network [tauvane::inductor::network $model 27 0] [expr {2 * $pi * $f0}] LA LB]
-    set network [figures_of [tauvane::inductor::complex_subtract [dict get $voltages LA] [dict get $voltages LB]] $f0]
+    set network [figures_of [tauvane::inductor::differential $model $f0 27] $f0]
     expr {0 in [agree $network [start_figures] 1]}
 } -result 1
 
