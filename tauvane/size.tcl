@@ -236,3 +236,12 @@ proc tauvane::size::ideal {f0 bw inductance coupling} {
     return [dict merge [dict create f0 $f0 bw $bw g $g z0 [dict get $prototype z0] \
         L_diff $inductance k $coupling] $coupling_caps $result]
 }
+
+# Quality factor of a bandpass filter, its centre frequency over its 3-dB
+# bandwidth, as the reference filter defines it
+proc tauvane::size::filter_q {f0 bandwidth} {
+    if {!($f0 > 0) || !($bandwidth > 0)} {
+        error "tauvane::size::filter_q: the centre frequency and the bandwidth must be positive, not '$f0' and '$bandwidth'"
+    }
+    return [expr {double($f0) / $bandwidth}]
+}
