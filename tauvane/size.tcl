@@ -103,20 +103,19 @@ proc tauvane::size::inverters {f0 bw g b_end b_middle} {
 # Resonator
 #
 # A resonator is described by its admittances at one frequency, each
-# {real imaginary}: dm across X and Y, node from each of X and Y to ground,
-# and the loads on X and on Y. Both nodes are symmetric but for the loads,
-# so the nodal matrix is [[a + x, b], [b, a + y]] with a = dm + node/2 and
-# b = node/2 - dm, and driving X alone gives Y_X = det / (a + y). With equal
-# loads this is the inverse of Zd/4 + Zc/2. A resonator command returns
-# {dm node load_x load_y} for a frequency.
+# {real imaginary}: the branch across X and Y, the node from each of X and Y
+# to ground, and the loads on X and on Y. Both nodes are symmetric but for
+# the loads, so the nodal matrix is [[a + x, b], [b, a + y]] with
+# a = branch + node and b = -branch, and driving X alone gives
+# Y_X = det / (a + y). With equal loads this is the inverse of Zd/4 + Zc/2,
+# where 1/Zd = branch + node/2 and 1/Zc = node. A resonator command returns
+# {branch node load_x load_y} for a frequency.
 proc tauvane::size::input_admittance {resonator frequency} {
-    lassign [{*}$resonator $frequency] dm node load_x load_y
-    set half [complex_scale $node 0.5]
-    set a [complex_add $dm $half]
-    set b [complex_subtract $half $dm]
+    lassign [{*}$resonator $frequency] branch node load_x load_y
+    set a [complex_add $branch $node]
     set xx [complex_add $a $load_x]
     set yy [complex_add $a $load_y]
-    set det [complex_subtract [complex_multiply $xx $yy] [complex_multiply $b $b]]
+    set det [complex_subtract [complex_multiply $xx $yy] [complex_multiply $branch $branch]]
     return [complex_divide $det $yy]
 }
 
@@ -189,9 +188,9 @@ proc tauvane::size::ideal_resonator {inductance coupling load_x load_y capacitan
     set omega [expr {2 * $pi * $frequency}]
     set half [expr {$inductance / (2 * (1 + $coupling))}]
     set common [expr {$half * (1 - $coupling)}]
-    set dm [list 0.0 [expr {$omega * $capacitance - 1.0 / ($omega * $inductance)}]]
     set node [list 0.0 [expr {-1.0 / ($omega * $common)}]]
-    return [list $dm $node [list 0.0 [expr {$omega * $load_x}]] [list 0.0 [expr {$omega * $load_y}]]]
+    set branch [list 0.0 [expr {$omega * $capacitance - 1.0 / ($omega * $inductance) + 0.5 / ($omega * $common)}]]
+    return [list $branch $node [list 0.0 [expr {$omega * $load_x}]] [list 0.0 [expr {$omega * $load_y}]]]
 }
 
 # Ideal inverter-coupled filter
