@@ -23,6 +23,8 @@ namespace eval tauvane::rules {
         topvia2.size      0.9 \
         topvia2.space     1.06 \
         topvia2.enc       0.5 \
+        mim.width         1.14 \
+        mim.area          5625.0 \
         gen.gate_to_contact 0.19 \
         gen.diff_edge     0.15 \
         gen.strip_inset   0.135 \

@@ -16,7 +16,7 @@ namespace eval tauvane::size {
     variable reach {least_bw 0.005 most_bw 0.2 srf_ratio 3.5}
 
     # Resonance search: the window around f0 and the bisection counts
-    variable search {low 0.7 high 1.4 steps 60 difference 1e-4 passes 20}
+    variable search {low 0.7 high 1.4 steps 40 difference 1e-4 passes 20}
 }
 
 # Numbers
@@ -243,4 +243,947 @@ proc tauvane::size::filter_q {f0 bandwidth} {
         error "tauvane::size::filter_q: the centre frequency and the bandwidth must be positive, not '$f0' and '$bandwidth'"
     }
     return [expr {double($f0) / $bandwidth}]
+}
+
+# Design values
+#
+# The parts that the filter takes from the generators, with the generators'
+# defaults, and the sizing's own choices. Sizes in um unless named.
+namespace eval tauvane::size {
+    variable corners {tt ss ff}
+    variable temperatures {-40 27 80}
+    variable supply 1.2
+
+    # cornerCAP.lib scales the MIM's area and edge capacitance by 0.9 for
+    # cap_bcs and 1.1 for cap_wcs; ff runs bcs and ss wcs
+    variable mim {area 1.5e-15 edge 40e-18 scale {tt 1.0 ss 1.1 ff 0.9}}
+
+    # Pelgrom coefficients of sg13_lv_nmos in sg13g2_moslv_mismatch.lib, in
+    # V um and um, for one sigma
+    variable mismatch {vt 0.0039 beta 0.005 sigmas 3}
+
+    # Bank: bits, switch fingers per unit and their width, gate length, the
+    # pull-down width. The unit MIM is sized here, and the search stops at
+    # a side at which the switch's resistance would spoil the bank's Q.
+    variable bank {bits 4 switchw 5 fingers 2 switchl 0.13 pullw 1 largest_unit 25}
+
+    # Mirror: the units and the reference share this gate length, the unit
+    # branches sit at the pair's tail voltage, and the plain reference is an
+    # rppd of this width
+    variable tail {l 0.5 vds 0.6 code_bits 5 most_units 128 least_w 1.21}
+    variable reference {target 200e-6 rppd_w 1 loop_ratio 4}
+
+    # Targets
+    variable targets {
+        loss_db 3 step_pct 1.0 cm_ratio 3.5 idd 5.4e-3 code_margin 3
+        bank_spare 1 pair_vds 0.6 switch_vds 0.05
+    }
+
+    # Supply return in the common-mode check, from the study of the shared
+    # VDD return: rail from 0.07 to 1 nH, 100 pF at each tap through 20 pH
+    variable supply_return {rails {0.07e-9 1e-9} decoupling 100e-12 connection 20e-12 series 0.2}
+}
+
+proc tauvane::size::defaults {spec} {
+    set values [dict create]
+    dict for {option rule} $spec {
+        dict set values [string range $option 1 end] [lindex $rule 1]
+    }
+    return $values
+}
+
+# Spiral
+#
+# The filter's spiral is lres as the generator draws it by default. Its
+# differential impedance at f0 and each temperature comes from the pi model,
+# and the metal's capacitance, the closed-form oxide capacitance, sits a
+# quarter on each of LA and LB as in the own extraction.
+proc tauvane::size::spiral {} {
+    set options [defaults $tauvane::spiral::spec]
+    set model [tauvane::inductor::model [expr {[dict get $options width] * 1e-6}] \
+        [expr {[dict get $options spacing] * 1e-6}] [expr {[dict get $options diameter] * 1e-6}] \
+        [dict get $options turns]]
+    dict set model options $options
+    return $model
+}
+
+proc tauvane::size::spiral_admittances {model temperature frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set scale [tauvane::inductor::temperature_scale $temperature]
+    set dm [complex_divide {1.0 0.0} [tauvane::inductor::differential $model $frequency $temperature]]
+    set series [list [expr {[dict get $model R_dc] / 2 * $scale}] [expr {$omega * [dict get $model L_cm]}]]
+    set node [complex_add [complex_divide {1.0 0.0} $series] [list 0.0 [expr {$omega * [dict get $model C_ox] / 4}]]]
+    set branch [complex_subtract $dm [complex_scale [complex_divide {1.0 0.0} $series] 0.5]]
+    return [list $branch $node]
+}
+
+# Transistors
+#
+# A device of width w (um) at a drain current, from the gm/ID tables: its
+# conductances and capacitances in S and F
+proc tauvane::size::device {corner temperature l vds width current} {
+    set point [tauvane::tables::at $corner $temperature $l $vds id [expr {$current / $width}]]
+    set result [dict create vgs [dict get $point vgs] gm_id [dict get $point gm_id] id $current]
+    foreach key {gm gds cgg cgs cgd cdd} {
+        dict set result $key [expr {[dict get $point $key] * $width}]
+    }
+    return $result
+}
+
+# A switch fully on, its gate at the supply and its channel at vss
+proc tauvane::size::switch_on {corner temperature l width} {
+    variable supply
+    variable targets
+    set point [tauvane::tables::at $corner $temperature $l [dict get $targets switch_vds] vgs $supply]
+    return [dict create g [expr {[dict get $point gds] * $width}] c [expr {[dict get $point cdd] * $width}]]
+}
+
+proc tauvane::size::switch_off {corner temperature l width} {
+    variable targets
+    set point [tauvane::tables::at $corner $temperature $l [dict get $targets switch_vds] vgs 0.0]
+    return [dict create g 0.0 c [expr {[dict get $point cdd] * $width}]]
+}
+
+# Bank
+#
+# One unit MIM, its capacitance at a corner
+proc tauvane::size::unit_mim {side corner} {
+    variable mim
+    set scale [dict get $mim scale $corner]
+    return [expr {$scale * ([dict get $mim area] * $side * $side + [dict get $mim edge] * 4 * $side)}]
+}
+
+# The bank's devices at one corner and temperature, for a unit MIM of the
+# given side: per bit its weight, its capacitance on each side, and its
+# switch and pull-downs on and off
+proc tauvane::size::bank_parts {side corner temperature} {
+    variable bank
+    dict with bank {}
+    set parts {}
+    for {set k 0} {$k < $bits} {incr k} {
+        set units [expr {1 << $k}]
+        set width [expr {$units * $fingers * $switchw}]
+        lappend parts [dict create units $units mim [expr {$units * [unit_mim $side $corner]}] \
+            on [switch_on $corner $temperature $switchl $width] \
+            off [switch_off $corner $temperature $switchl $width] \
+            pull_on [switch_on $corner $temperature $switchl $pullw] \
+            pull_off [switch_off $corner $temperature $switchl $pullw]]
+    }
+    return $parts
+}
+
+# The bank at an integer code as {branch node}. Each bit is symmetric about
+# its switch's middle, so the half circuit gives both modes: in the
+# differential mode the switch's middle is at rest and the half is the MIM
+# in series with the node's junctions, its pull-down and twice the switch;
+# in the common mode the switch carries nothing.
+proc tauvane::size::bank_admittances {parts code frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set branch {0.0 0.0}
+    set node {0.0 0.0}
+    set bit 0
+    foreach part $parts {
+        set state [expr {($code >> $bit) & 1 ? "on" : "off"}]
+        set switch [dict get $part $state]
+        set pull [dict get $part pull_$state]
+        set ground [list [dict get $pull g] [expr {$omega * ([dict get $switch c] + [dict get $pull c])}]]
+        set across [list [expr {2 * [dict get $switch g]}] 0.0]
+        set mim [list 0.0 [expr {$omega * [dict get $part mim]}]]
+        set differential [series $mim [complex_add $ground $across]]
+        set common [series $mim $ground]
+        set branch [complex_add $branch [complex_scale [complex_subtract $differential $common] 0.5]]
+        set node [complex_add $node $common]
+        incr bit
+    }
+    return [list $branch $node]
+}
+
+proc tauvane::size::series {a b} {
+    return [complex_divide [complex_multiply $a $b] [complex_add $a $b]]
+}
+
+# The bank at a code between two integers, by linear interpolation of its
+# admittances, which lets a bisection find the code that tunes a resonator
+proc tauvane::size::bank_between {parts code frequency} {
+    variable bank
+    set most [expr {(1 << [dict get $bank bits]) - 1}]
+    set low [expr {min($most - 1, max(0, int(floor($code))))}]
+    set fraction [expr {$code - $low}]
+    lassign [bank_admittances $parts $low $frequency] branch_low node_low
+    lassign [bank_admittances $parts [expr {$low + 1}] $frequency] branch_high node_high
+    return [list \
+        [complex_add [complex_scale $branch_low [expr {1 - $fraction}]] [complex_scale $branch_high $fraction]] \
+        [complex_add [complex_scale $node_low [expr {1 - $fraction}]] [complex_scale $node_high $fraction]]]
+}
+
+# Resonator of the filter
+#
+# A state dict holds the spiral model, the temperature, the pair as a
+# device dict, the bank's parts, the fixed MIM across X and Y, the loads on
+# X and Y, and a code. The pair gives -gm/2 + gds/2 across X and Y and the
+# capacitances of its gates and drains: 2 cgd across X and Y, and the rest
+# of cgg and cdd from each node to ground, as with the tail at rest.
+proc tauvane::size::filter_resonator {state extra frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    dict with state {}
+    lassign [spiral_admittances $model $temperature $frequency] branch node
+    lassign [bank_between $parts $code $frequency] bank_branch bank_node
+    set branch [complex_add $branch $bank_branch]
+    set node [complex_add $node $bank_node]
+    set branch [complex_add $branch [list [expr {([dict get $pair gds] - [dict get $pair gm]) / 2}] \
+        [expr {$omega * (2 * [dict get $pair cgd] + $fixed + $extra)}]]]
+    set node [complex_add $node [list 0.0 \
+        [expr {$omega * ([dict get $pair cgg] + [dict get $pair cdd] - 2 * [dict get $pair cgd])}]]]
+    return [list $branch $node [list 0.0 [expr {$omega * $load_x}]] [list 0.0 [expr {$omega * $load_y}]]]
+}
+
+# Tuning a resonator
+#
+# The code of the bank, between 0 and its top, that puts the resonance on
+# f0; outside that range the code is extended linearly from the nearest two
+# codes' susceptances at f0, so that a corner out of reach reports how far.
+proc tauvane::size::tune_code {state f0} {
+    variable bank
+    variable search
+    set most [expr {(1 << [dict get $bank bits]) - 1}]
+    set susceptance {}
+    foreach code [list 0 $most] {
+        dict set state code $code
+        lappend susceptance [lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 1]
+    }
+    lassign $susceptance lowest highest
+    if {$lowest >= 0 || $highest <= 0} {
+        return [expr {$lowest >= 0 ? -$lowest / ($highest - $lowest) * $most : $most * (1 - $highest / ($highest - $lowest))}]
+    }
+    set lower 0.0
+    set upper $most
+    for {set step 0} {$step < [dict get $search steps]} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        dict set state code $middle
+        if {[lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 1] < 0} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {($lower + $upper) / 2}]
+}
+
+# The pair's current per device at which the conductance at X at f0 falls
+# to a target, by bisection over the table's currents; the conductance
+# falls as the current rises
+proc tauvane::size::pair_current {state corner temperature f0 target} {
+    variable targets
+    variable search
+    set pair [dict get $state pair_options]
+    set width [expr {[dict get $pair w] * [dict get $pair fingers]}]
+    set curve [tauvane::tables::mos $corner $temperature [dict get $pair l] [dict get $targets pair_vds]]
+    set lower [expr {[dict get [lindex $curve 0] id] * $width * (1 + 1e-9)}]
+    set upper [expr {[dict get [lindex $curve end] id] * $width * (1 - 1e-9)}]
+    set conductance {}
+    foreach current [list $lower $upper] {
+        dict set state pair [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] $width $current]
+        lappend conductance [lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 0]
+    }
+    if {[lindex $conductance 1] > $target} {
+        error "the pair cannot reach a conductance of [format %.4g $target] S at X at $corner and $temperature C: at [format %.3g $upper] A it leaves [format %.4g [lindex $conductance 1]] S"
+    }
+    if {[lindex $conductance 0] < $target} {
+        return $lower
+    }
+    for {set step 0} {$step < [dict get $search steps]} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        dict set state pair [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] $width $middle]
+        if {[lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 0] > $target} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {sqrt($lower * $upper)}]
+}
+
+# Reference
+#
+# The gate-source voltage of the mirror's diode at a current, and the
+# current of a unit of the given width at that gate voltage and the tail's
+# drain voltage
+proc tauvane::size::diode_vgs {corner temperature width current} {
+    variable tail
+    return [dict get [tauvane::tables::at $corner $temperature [dict get $tail l] diode id [expr {$current / $width}]] vgs]
+}
+
+proc tauvane::size::unit_current {corner temperature vgs width} {
+    variable tail
+    return [expr {[dict get [tauvane::tables::at $corner $temperature [dict get $tail l] [dict get $tail vds] vgs $vgs] id] * $width}]
+}
+
+# A current where a function of it changes sign, by bisection on a
+# logarithmic scale between two currents; the function falls with it
+proc tauvane::size::root {function lower upper} {
+    variable search
+    if {[{*}$function $lower] < 0 || [{*}$function $upper] > 0} {
+        error "no current from [format %.3g $lower] to [format %.3g $upper] A solves [lindex $function 0]"
+    }
+    for {set step 0} {$step < [dict get $search steps]} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        if {[{*}$function $middle] > 0} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {sqrt($lower * $upper)}]
+}
+
+# Plain reference: an rppd from the supply into the diode. Returns the
+# excess of the resistor's voltage over what is left of the supply.
+proc tauvane::size::plain_balance {corner temperature width resistance current} {
+    variable supply
+    return [expr {$supply - [diode_vgs $corner $temperature $width $current] - $current * $resistance}]
+}
+
+# Constant-gm reference: the diode and a device ratio times wider carry the
+# same current, and the rppd in the wide one's source takes the difference
+# of their gate voltages. The wide device's source rises by I R, which the
+# table at vbs = 0 leaves out. offset shifts the wide device's threshold,
+# for the mismatch.
+proc tauvane::size::loop_balance {corner temperature width ratio resistance offset current} {
+    variable tail
+    set wide [expr {$width * $ratio}]
+    set vgs [diode_vgs $corner $temperature $width $current]
+    set other [dict get [tauvane::tables::at $corner $temperature [dict get $tail l] [dict get $tail vds] \
+        id [expr {$current / $wide}]] vgs]
+    return [expr {$vgs - $other - $offset - $current * $resistance}]
+}
+
+# The resistance of an rppd of the reference's width, per um of length
+proc tauvane::size::rppd_per_um {corner temperature} {
+    variable reference
+    set width [dict get $reference rppd_w]
+    set short [tauvane::tables::rppd $corner $temperature $width 10]
+    set long [tauvane::tables::rppd $corner $temperature $width 20]
+    return [list [expr {($long - $short) / 10.0}] [expr {2 * $short - $long}]]
+}
+
+proc tauvane::size::rppd_length {resistance} {
+    lassign [rppd_per_um tt 27] per_um ends
+    set length [expr {($resistance - $ends) / $per_um}]
+    return [expr {ceil($length * 100 - 1e-6) / 100.0}]
+}
+
+proc tauvane::size::rppd_value {corner temperature length} {
+    lassign [rppd_per_um $corner $temperature] per_um ends
+    return [expr {$ends + $per_um * $length}]
+}
+
+# Both references over the points: their rppd lengths and their currents
+proc tauvane::size::references {points width} {
+    variable reference
+    variable supply
+    set target [dict get $reference target]
+    set ratio [dict get $reference loop_ratio]
+    set plain_length [rppd_length [expr {($supply - [diode_vgs tt 27 $width $target]) / $target}]]
+    set loop_target [expr {$target / 2}]
+    set wide [dict get [tauvane::tables::at tt 27 [dict get $tauvane::size::tail l] \
+        [dict get $tauvane::size::tail vds] id [expr {$loop_target / ($width * $ratio)}]] vgs]
+    set loop_length [rppd_length [expr {([diode_vgs tt 27 $width $loop_target] - $wide) / $loop_target}]]
+
+    set result [dict create plain [dict create length $plain_length branches 1] \
+        loop [dict create length $loop_length branches 2 ratio $ratio]]
+    foreach point $points {
+        lassign $point corner temperature
+        set resistance [rppd_value $corner $temperature $plain_length]
+        dict set result plain current $point \
+            [root [list tauvane::size::plain_balance $corner $temperature $width $resistance] 1e-6 1e-3]
+        set resistance [rppd_value $corner $temperature $loop_length]
+        dict set result loop current $point \
+            [root [list tauvane::size::loop_balance $corner $temperature $width $ratio $resistance 0.0] 1e-6 1e-3]
+    }
+    return $result
+}
+
+# Mismatch
+#
+# One sigma of a device's current from the Pelgrom terms at its gm/ID, and
+# of the tail against its reference, in parts
+proc tauvane::size::current_sigma {gm_id width length} {
+    variable mismatch
+    set area [expr {$width * $length}]
+    set vt [expr {[dict get $mismatch vt] / sqrt($area)}]
+    set beta [expr {[dict get $mismatch beta] / sqrt($area)}]
+    return [expr {hypot($gm_id * $vt, $beta)}]
+}
+
+# The filter
+#
+# The sizing proper. Every corner and temperature of the specification is
+# a point, and both resonator positions, the ends and the middle, are sized;
+# the three share the f0 code and the Q code.
+proc tauvane::size::bpf3 {f0 bw} {
+    variable pi
+    variable reach
+    variable corners
+    variable temperatures
+    variable targets
+    variable mim
+    variable bank
+    variable tail
+    variable mismatch
+    set command tauvane::size
+    if {!($bw >= [dict get $reach least_bw] && $bw <= [dict get $reach most_bw])} {
+        error "$command: option -bw must lie from [dict get $reach least_bw] to [dict get $reach most_bw], where the narrow-band inverters hold, not $bw"
+    }
+    set omega [expr {2 * $pi * $f0}]
+    set points {}
+    foreach corner $corners {
+        foreach temperature $temperatures {
+            lappend points [list $corner $temperature]
+        }
+    }
+
+    # Spiral and the ideal inverters
+    set model [spiral]
+    set impedance [tauvane::inductor::differential $model $f0 27]
+    set inductance [expr {[lindex $impedance 1] / $omega}]
+    if {!($inductance > 0)} {
+        error "$command: option -f0 $f0 Hz is above the spiral's self-resonance"
+    }
+    if {[catch {ideal $f0 $bw $inductance [dict get $model k]} ideal]} {
+        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: $ideal"
+    }
+    set g [dict get $ideal g]
+    set q_target [unloaded_q $g $bw [dict get $targets loss_db]]
+    set pair [defaults $tauvane::pair::spec]
+    set pair_width [expr {[dict get $pair w] * [dict get $pair fingers]}]
+
+    # The inverters from the slopes of the resonators as built, at tt and
+    # 27 C with a first bank of 8 um units and the pair at the current that
+    # cancels the loss, in two passes from the ideal resonators' slopes
+    set base_state [dict create model $model temperature 27 pair_options $pair \
+        fixed 0.0 code 7.5 load_x 0.0 load_y 0.0]
+    set first_side 8.0
+    set most [expr {2.0 / ($omega ** 2 * $inductance)}]
+    set slopes [list [dict get $ideal end b_x] [dict get $ideal middle b_x]]
+    set current 0.5e-3
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set coupling [inverters $f0 $bw $g {*}$slopes]
+        set end_load [expr {[dict get $coupling C01_shunt] + [dict get $coupling C12]}]
+        set middle_load [expr {2 * [dict get $coupling C12]}]
+        set positions [dict create end [list $end_load $end_load] middle [list $middle_load $middle_load]]
+        set slopes {}
+        foreach position {end middle} {
+            set state [point_state $base_state $positions $position tt 27 $first_side 0.0 7.5]
+            dict set state pair [device tt 27 [dict get $pair l] [dict get $targets pair_vds] $pair_width $current]
+            dict set state fixed [tune [list tauvane::size::filter_resonator $state] $f0 $most]
+            set current [pair_current $state tt 27 $f0 0.0]
+            lappend slopes [slope [list tauvane::size::filter_resonator $state 0.0] $f0]
+        }
+    }
+
+    # The pair's current at each point, with the first bank, sets its
+    # capacitance for the bank's search
+    set devices [dict create]
+    foreach point $points {
+        lassign $point corner temperature
+        set state [point_state $base_state $positions end $corner $temperature $first_side 0.0 7.5]
+        dict set state pair [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] $pair_width $current]
+        dict set state fixed [tune [list tauvane::size::filter_resonator $state] $f0 $most]
+        set found [pair_current $state $corner $temperature $f0 0.0]
+        dict set devices $point [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] $pair_width $found]
+    }
+
+    # Bank unit: the largest side whose steps stay under the bound at every
+    # point, which leaves the most codes to spare at both ends. A side too
+    # large for the fixed MIM to take up fails as well.
+    set lower [tauvane::rules::get mim.width]
+    set upper [dict get $bank largest_unit]
+    if {![fine_steps $base_state $positions $devices $points $f0 $lower]} {
+        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: even a bank of the least unit MIM steps f0 by [dict get $targets step_pct] % or more"
+    }
+    for {set step 0} {$step < 12} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[fine_steps $base_state $positions $devices $points $f0 $middle]} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set side [expr {floor($lower * 20 + 1e-6) / 20.0}]
+    set layout [bank_layout $base_state $positions $devices $points $f0 $side]
+    if {![dict get $layout covered]} {
+        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: with steps under [dict get $targets step_pct] % the f0 bank covers codes [format %.2f [dict get $layout low]] to [format %.2f [dict get $layout high]] of the corners"
+    }
+
+    # Steps of the bank at every code and point
+    set steps [bank_steps $base_state $positions $devices $points $f0 $side $layout all]
+    set worst_step [dict get $steps worst]
+
+    # Loss and the pair at each point, at the code nearest its tuning
+    set top [expr {(1 << [dict get $bank bits]) - 1}]
+    set rows [dict create]
+    foreach point $points {
+        lassign $point corner temperature
+        set code [expr {min($top, max(0, round([dict get $layout codes $point end])))}]
+        set state [point_state $base_state $positions end $corner $temperature $side [dict get $layout fixed end] $code]
+        dict set state pair [dict get $devices $point]
+        set resonator [list tauvane::size::filter_resonator $state 0.0]
+        set slope [slope $resonator $f0]
+        set cancel [pair_current $state $corner $temperature $f0 0.0]
+        set needed [pair_current $state $corner $temperature $f0 [expr {$slope / $q_target}]]
+        set device [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] $pair_width $cancel]
+        dict set state pair $device
+        set losses [loss_terms $state $f0]
+        dict set state pair [dict merge $device {gm 0.0}]
+        set idle [lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 0]
+        dict set rows $point [dict merge $losses [dict create code $code b_x $slope \
+            q_unloaded [expr {$slope / $idle}] cancel $cancel needed $needed gm_id [dict get $device gm_id] \
+            gm [dict get $device gm] gds [dict get $device gds]]]
+    }
+
+    # References, the unit and the base
+    set mirror [defaults $tauvane::mirror::spec]
+    set diode_width [expr {[dict get $mirror refw] * [dict get $mirror reffingers]}]
+    set references [references $points $diode_width]
+    set choices [dict create]
+    foreach kind {plain loop} {
+        dict set choices $kind [mirror_plan $kind $references $rows $points $diode_width $pair_width]
+    }
+    set chosen [expr {[dict get $choices loop span] < [dict get $choices plain span] ? "loop" : "plain"}]
+    set plan [dict get $choices $chosen]
+
+    # Supply current at ss and 80 C at the code that meets the loss
+    set point {ss 80}
+    set unit [dict get $plan unit_current $point]
+    set code [expr {int(ceil(2 * [dict get $rows $point needed] / $unit - [dict get $plan base] - 1e-9))}]
+    set reference_current [expr {[dict get $references $chosen current $point] * [dict get $references $chosen branches]}]
+    set supply_current [expr {3 * ([dict get $plan base] + $code) * $unit + $reference_current}]
+
+    # Common-mode resonance
+    set common [common_mode $base_state $positions $devices $points $side $layout $f0]
+
+    return [dict create f0 $f0 bw $bw ideal $ideal coupling $coupling slopes $slopes g $g q_target $q_target inductance $inductance \
+        model $model pair $pair pair_width $pair_width side $side unit_mim [unit_mim $side tt] \
+        layout $layout worst_step $worst_step steps $steps rows $rows points $points \
+        references $references choices $choices reference $chosen mirror $plan \
+        idd [dict create point $point code $code current $supply_current] common $common \
+        b_x [dict get $rows {tt 27} b_x]]
+}
+
+# A resonator's state at a point and position, with the MIMs at the
+# point's corner
+proc tauvane::size::point_state {base positions position corner temperature side fixed code} {
+    variable mim
+    variable bank_cache
+    set scale [dict get $mim scale $corner]
+    lassign [dict get $positions $position] load_x load_y
+    set key [list $side $corner $temperature]
+    if {![info exists bank_cache] || ![dict exists $bank_cache $key]} {
+        dict set bank_cache $key [bank_parts $side $corner $temperature]
+    }
+    return [dict merge $base [dict create temperature $temperature parts [dict get $bank_cache $key] \
+        fixed [expr {$fixed * $scale}] code $code \
+        load_x [expr {$load_x * $scale}] load_y [expr {$load_y * $scale}]]]
+}
+
+# Whether a bank of the given unit steps f0 by less than the bound at
+# every point, judged at its largest steps, from code 0 and at the top bit
+proc tauvane::size::fine_steps {base positions devices points f0 side} {
+    variable targets
+    if {[catch {bank_layout $base $positions $devices $points $f0 $side} layout]} {
+        return 0
+    }
+    set steps [bank_steps $base $positions $devices $points $f0 $side $layout largest]
+    return [expr {[dict get $steps worst] < [dict get $targets step_pct]}]
+}
+
+# The bank's steps of f0 in %, from each code to the next, at every point
+# and position, or only from code 0 and into the top bit
+proc tauvane::size::bank_steps {base positions devices points f0 side layout which} {
+    variable bank
+    set top [expr {(1 << [dict get $bank bits]) - 1}]
+    set half [expr {1 << ([dict get $bank bits] - 1)}]
+    set pairs [list 0 [expr {$half - 1}]]
+    if {$which eq "all"} {
+        set pairs {}
+        for {set code 0} {$code < $top} {incr code} {
+            lappend pairs $code
+        }
+    }
+    set worst 0.0
+    set where {}
+    foreach point $points {
+        lassign $point corner temperature
+        foreach position {end middle} {
+            set state [point_state $base $positions $position $corner $temperature $side \
+                [dict get $layout fixed $position] 0]
+            dict set state pair [dict get $devices $point]
+            foreach code $pairs {
+                set frequencies {}
+                foreach step [list $code [expr {$code + 1}]] {
+                    dict set state code $step
+                    lappend frequencies [dict get [resonance [list tauvane::size::filter_resonator $state 0.0] $f0] frequency]
+                }
+                lassign $frequencies below above
+                set percent [expr {($below - $above) / $below * 100}]
+                if {$percent > $worst} {
+                    set worst $percent
+                    set where [list $corner $temperature $position $code]
+                }
+            }
+        }
+    }
+    return [dict create worst $worst where $where]
+}
+
+# The bank's tuning for a unit MIM of the given side. The fixed MIM of each
+# position puts tt at 27 C on a nominal code, which moves until the codes
+# of all points sit in the middle of the range; the points must then keep
+# codes to spare at both ends.
+proc tauvane::size::bank_layout {base positions devices points f0 side} {
+    variable bank
+    variable targets
+    variable pi
+    set top [expr {(1 << [dict get $bank bits]) - 1}]
+    set nominal [expr {$top / 2.0}]
+    set omega [expr {2 * $pi * $f0}]
+    set most [expr {2.0 / ($omega ** 2 * [dict get $base model L])}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set fixed [dict create]
+        foreach position {end middle} {
+            set state [point_state $base $positions $position tt 27 $side 0.0 $nominal]
+            dict set state pair [dict get $devices {tt 27}]
+            dict set fixed $position [tune [list tauvane::size::filter_resonator $state] $f0 $most]
+        }
+        set codes [dict create]
+        set all {}
+        foreach point $points {
+            lassign $point corner temperature
+            foreach position {end middle} {
+                set state [point_state $base $positions $position $corner $temperature $side [dict get $fixed $position] 0]
+                dict set state pair [dict get $devices $point]
+                set code [tune_code $state $f0]
+                dict set codes $point $position $code
+                lappend all $code
+            }
+        }
+        set low [tcl::mathfunc::min {*}$all]
+        set high [tcl::mathfunc::max {*}$all]
+        set shift [expr {$top / 2.0 - ($low + $high) / 2}]
+        if {abs($shift) < 0.05} {
+            break
+        }
+        set nominal [expr {min($top - 0.5, max(0.5, $nominal + $shift))}]
+    }
+
+    # The codes to spare at each end hold an error of the tank capacitance,
+    # such as the extraction's, of this share of the whole
+    set parts [bank_parts $side tt 27]
+    set span [expr {[dm_capacitance $parts $top $f0] - [dm_capacitance $parts 0 $f0]}]
+    set step [expr {$span / $top}]
+    set spare [expr {min($low, $top - $high)}]
+    return [dict create side $side fixed $fixed codes $codes nominal $nominal low $low high $high \
+        spare $spare allowance [expr {$spare * $step / ($most / 2)}] step $step span $span \
+        covered [expr {$spare >= [dict get $targets bank_spare]}]]
+}
+
+# The bank's capacitance across X and Y at a code, from its differential
+# susceptance
+proc tauvane::size::dm_capacitance {parts code frequency} {
+    variable pi
+    lassign [bank_admittances $parts $code $frequency] branch node
+    return [expr {([lindex $branch 1] + [lindex $node 1] / 2) / (2 * $pi * $frequency)}]
+}
+
+proc tauvane::size::dm_conductance {parts code frequency} {
+    lassign [bank_admittances $parts $code $frequency] branch node
+    return [expr {[lindex $branch 0] + [lindex $node 0] / 2}]
+}
+
+# The loss across X and Y of a resonator at f0, term by term, in S
+proc tauvane::size::loss_terms {state f0} {
+    dict with state {}
+    set spiral [lindex [complex_divide {1.0 0.0} [tauvane::inductor::differential $model $f0 $temperature]] 0]
+    set bank [dm_conductance $parts $code $f0]
+    set drains [expr {[dict get $pair gds] / 2}]
+    return [dict create spiral $spiral bank $bank drains $drains total [expr {$spiral + $bank + $drains}]]
+}
+
+# The Q mirror with one reference: the unit width that spans the points'
+# tails with three codes and three sigma to spare at both ends, less one
+# code that the whole base may take, the base,
+# and the codes of each point. A tail of U um of unit width has its
+# branches' total width U, so its mismatch does not depend on the unit.
+proc tauvane::size::mirror_plan {kind references rows points diode_width pair_width} {
+    variable tail
+    variable targets
+    variable mismatch
+    variable reference
+    variable bank
+    set top [expr {(1 << [dict get $tail code_bits]) - 1}]
+    set margin [dict get $targets code_margin]
+    set sigmas [dict get $mismatch sigmas]
+    set length [dict get $tail l]
+
+    set widths [dict create]
+    set lows {}
+    set highs {}
+    set spread {}
+    foreach point $points {
+        lassign $point corner temperature
+        set current [dict get $references $kind current $point]
+        set vgs [diode_vgs $corner $temperature $diode_width $current]
+        set per_um [unit_current $corner $temperature $vgs 1.0]
+        set cancel [expr {2 * [dict get $rows $point cancel] / $per_um}]
+        set needed [expr {2 * [dict get $rows $point needed] / $per_um}]
+        set diode [tauvane::tables::at $corner $temperature $length diode id [expr {$current / $diode_width}]]
+        set branch [tauvane::tables::at $corner $temperature $length [dict get $tail vds] vgs $vgs]
+        set sigma [expr {hypot([current_sigma [dict get $diode gm_id] $diode_width $length], \
+            [current_sigma [dict get $branch gm_id] $cancel $length])}]
+        if {$kind eq "loop"} {
+            set sigma [expr {hypot($sigma, [loop_sigma $references $point $diode_width])}]
+        }
+        dict set widths $point [dict create per_um $per_um cancel $cancel needed $needed sigma $sigma]
+        lappend lows [expr {$cancel * (1 - $sigmas * $sigma)}]
+        lappend highs [expr {$cancel * (1 + $sigmas * $sigma)}]
+        lappend spread $cancel
+    }
+    set span [expr {[tcl::mathfunc::max {*}$spread] / [tcl::mathfunc::min {*}$spread]}]
+    set low [tcl::mathfunc::min {*}$lows]
+    set high [tcl::mathfunc::max {*}$highs]
+    set grid [tauvane::rules::get grid]
+    set unit [expr {max([dict get $tail least_w], ($high - $low) / ($top - 2 * $margin - 1))}]
+    set unit [expr {ceil($unit / $grid - 1e-6) * $grid}]
+    set base [expr {int(floor($low / $unit - $margin + 1e-9))}]
+
+    set codes [dict create]
+    set unit_current [dict create]
+    set margin_low Inf
+    set margin_high Inf
+    foreach point $points {
+        dict with widths $point {}
+        dict set unit_current $point [expr {$per_um * $unit}]
+        set bottom [expr {$cancel * (1 - $sigmas * $sigma) / $unit - $base}]
+        set upper [expr {$top - ($cancel * (1 + $sigmas * $sigma) / $unit - $base)}]
+        dict set codes $point [dict create cancel [expr {$cancel / $unit - $base}] \
+            needed [expr {$needed / $unit - $base}] sigma $sigma low $bottom high $upper]
+        set margin_low [expr {min($margin_low, $bottom)}]
+        set margin_high [expr {min($margin_high, $upper)}]
+    }
+    return [dict create kind $kind unit_w $unit base $base span $span unit_current $unit_current \
+        codes $codes margin_low $margin_low margin_high $margin_high \
+        total_units [expr {$base + $top}]]
+}
+
+# One sigma of the loop's current from the threshold mismatch of its two
+# devices, by solving the loop again with that offset
+proc tauvane::size::loop_sigma {references point diode_width} {
+    variable mismatch
+    variable tail
+    lassign $point corner temperature
+    set ratio [dict get $references loop ratio]
+    set length [dict get $tail l]
+    set offset [expr {hypot([dict get $mismatch vt] / sqrt($diode_width * $length), \
+        [dict get $mismatch vt] / sqrt($ratio * $diode_width * $length))}]
+    set resistance [rppd_value $corner $temperature [dict get $references loop length]]
+    set nominal [dict get $references loop current $point]
+    set shifted [root [list tauvane::size::loop_balance $corner $temperature $diode_width $ratio $resistance $offset] 1e-6 1e-3]
+    return [expr {abs($shifted / $nominal - 1)}]
+}
+
+# Common-mode resonance
+#
+# X and Y together, with the spiral's halves in parallel from both nodes to
+# the tap and the tap returned to ground through its decoupling and its
+# connection, in parallel with the rail. The resonance is where the
+# susceptance of the tied nodes first crosses zero going up, in a scan from
+# f0/2 to 20 f0; the lowest over the points, both positions, the bank's
+# codes 0 and top and the rail's extremes is kept.
+proc tauvane::size::common_admittance {state rail frequency} {
+    variable pi
+    variable supply_return
+    set omega [expr {2 * $pi * $frequency}]
+    dict with state {}
+    lassign [filter_resonator $state 0.0 $frequency] branch node load_x load_y
+    lassign [spiral_admittances $model $temperature $frequency] spiral_branch spiral_node
+    set scale [tauvane::inductor::temperature_scale $temperature]
+    set halves [list [expr {[dict get $model R_dc] / 4 * $scale}] [expr {$omega * [dict get $model L_cm] / 2}]]
+    set metal [list 0.0 [expr {$omega * [dict get $model C_ox] / 4}]]
+    set others [complex_add [complex_subtract $node $spiral_node] $metal]
+    set local [list [dict get $supply_return series] [expr {$omega * [dict get $supply_return connection] \
+        - 1.0 / ($omega * [dict get $supply_return decoupling])}]]
+    set rail_impedance [list 0.0 [expr {$omega * $rail}]]
+    set tap [complex_divide [complex_multiply $local $rail_impedance] [complex_add $local $rail_impedance]]
+    set path [complex_divide {1.0 0.0} [complex_add $halves $tap]]
+    return [complex_add [complex_add [complex_scale $others 2] [complex_add $load_x $load_y]] $path]
+}
+
+proc tauvane::size::common_resonance {state rail f0} {
+    variable search
+    set count 400
+    set start [expr {$f0 / 2}]
+    set ratio [expr {40.0 ** (1.0 / $count)}]
+    set previous [lindex [common_admittance $state $rail $start] 1]
+    set frequency $start
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$start * $ratio ** $k}]
+        set value [lindex [common_admittance $state $rail $next] 1]
+        if {$previous < 0 && $value >= 0} {
+            set lower $frequency
+            set upper $next
+            for {set step 0} {$step < [dict get $search steps]} {incr step} {
+                set middle [expr {sqrt($lower * $upper)}]
+                if {[lindex [common_admittance $state $rail $middle] 1] < 0} {
+                    set lower $middle
+                } else {
+                    set upper $middle
+                }
+            }
+            return [expr {sqrt($lower * $upper)}]
+        }
+        set previous $value
+        set frequency $next
+    }
+    return Inf
+}
+
+proc tauvane::size::common_mode {base positions devices points side layout f0} {
+    variable bank
+    variable supply_return
+    set top [expr {(1 << [dict get $bank bits]) - 1}]
+    set lowest Inf
+    set where {}
+    foreach point $points {
+        lassign $point corner temperature
+        foreach position {end middle} {
+            foreach code [list 0 $top] {
+                set state [point_state $base $positions $position $corner $temperature $side \
+                    [dict get $layout fixed $position] $code]
+                dict set state pair [dict get $devices $point]
+                foreach rail [dict get $supply_return rails] {
+                    set frequency [common_resonance $state $rail $f0]
+                    if {$frequency < $lowest} {
+                        set lowest $frequency
+                        set where [list $corner $temperature $position $code $rail]
+                    }
+                }
+            }
+        }
+    }
+    return [dict create frequency $lowest ratio [expr {$lowest / $f0}] where $where]
+}
+
+# The command
+#
+# tauvane::size bpf3 -f0 1.55e9 -bw 0.05 prints the sizing as tables and
+# returns it as a dict.
+proc tauvane::size {design args} {
+    set command tauvane::size
+    if {$design ne "bpf3"} {
+        error "$command: the only design is bpf3, not '$design'"
+    }
+    set values [dict create f0 1.55e9 bw 0.05]
+    if {[llength $args] % 2} {
+        error "$command: options come in pairs, not '$args'"
+    }
+    foreach {option value} $args {
+        if {$option ni {-f0 -bw}} {
+            error "$command: unknown option $option (known: -bw, -f0)"
+        }
+        dict set values [string range $option 1 end] [size::number $command $option $value]
+    }
+    dict with values {}
+    if {!($f0 > 0)} {
+        error "$command: option -f0 must be a positive frequency in Hz, not '$f0'"
+    }
+    if {!($bw > 0)} {
+        error "$command: option -bw must be a positive fractional bandwidth, not '$bw'"
+    }
+    set sizing [size::bpf3 $f0 $bw]
+    puts [size::report $sizing]
+    return $sizing
+}
+
+# Tables of the sizing, in Markdown
+proc tauvane::size::report {sizing} {
+    variable pi
+    variable targets
+    dict with sizing {}
+    set lines {}
+    set mhz [format %.1f [expr {$f0 / 1e6}]]
+    lappend lines "# Sizing of bpf3 at $mhz MHz and [format %g [expr {$bw * 100}]] % ripple bandwidth" ""
+
+    lappend lines "## Prototype and inverters" "" "| Figure | Value |" "|---|---|"
+    lassign $g g0 g1 g2 g3 g4
+    lappend lines "| g1, g2, g3 | [format %.4f $g1], [format %.4f $g2], [format %.4f $g3] |" \
+        "| unloaded Q for [dict get $targets loss_db] dB of loss | [format %.1f $q_target] |" \
+        "| b_X of the ideal resonators | [format %.2f [expr {[dict get $ideal end b_x] * 1e3}]] mS |" \
+        "| b_X as built, ends and middle | [format %.2f [expr {[lindex $slopes 0] * 1e3}]] mS, [format %.2f [expr {[lindex $slopes 1] * 1e3}]] mS |" \
+        "| C01 | [fF [dict get $coupling C01]] |" \
+        "| C01 as a shunt | [fF [dict get $coupling C01_shunt]] |" \
+        "| C12 | [fF [dict get $coupling C12]] |" \
+        "| balancing capacitor, ends and middle | [fF [expr {[dict get $coupling C01_shunt] + [dict get $coupling C12]}]], [fF [expr {2 * [dict get $coupling C12]}]] |" \
+        "| tank capacitance of the ideal resonators, ends and middle | [fF [dict get $ideal end C_tank]], [fF [dict get $ideal middle C_tank]] |" ""
+
+    lappend lines "## Spiral" "" "| Temperature | L | R | Q |" "|---|---|---|---|"
+    foreach temperature {-40 27 80} {
+        set impedance [tauvane::inductor::differential $model $f0 $temperature]
+        lassign $impedance resistance reactance
+        lappend lines "| $temperature C | [format %.3f [expr {$reactance / (2 * $pi * $f0) * 1e9}]] nH | [format %.3f $resistance] ohm | [format %.2f [expr {$reactance / $resistance}]] |"
+    }
+    lappend lines ""
+
+    lappend lines "## f0 bank" "" "| Figure | Value |" "|---|---|"
+    lappend lines "| unit MIM | [format %.2f $side] um square, [fF $unit_mim] at tt |" \
+        "| fixed MIM, ends and middle | [fF [dict get $layout fixed end]], [fF [dict get $layout fixed middle]] |" \
+        "| capacitance step across X and Y at tt | [fF [dict get $layout step]] |" \
+        "| codes needed over the points | [format %.2f [dict get $layout low]] to [format %.2f [dict get $layout high]] |" \
+        "| codes to spare at the nearer end | [format %.2f [dict get $layout spare]], for a tank capacitance [format %.1f [expr {[dict get $layout allowance] * 100}]] % off |" \
+        "| largest f0 step | [format %.3f $worst_step] %, at [dict get $steps where] |" ""
+
+    lappend lines "## Loss and the pair" "" \
+        "| Point | f code | spiral | bank | drains | Q without the pair | gm/ID | current at -3 dB | current at cancellation |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    foreach point $points {
+        set row [dict get $rows $point]
+        lappend lines "| [lindex $point 0] [lindex $point 1] C | [dict get $row code] | [mS [dict get $row spiral]] | [mS [dict get $row bank]] | [mS [dict get $row drains]] | [format %.2f [dict get $row q_unloaded]] | [format %.2f [dict get $row gm_id]] | [mA [dict get $row needed]] | [mA [dict get $row cancel]] |"
+    }
+    lappend lines ""
+
+    lappend lines "## Reference and Q mirror" "" "| Figure | Plain rppd | Constant-gm loop |" "|---|---|---|"
+    lappend lines "| rppd length | [dict get $references plain length] um | [dict get $references loop length] um |" \
+        "| tail span over the points | [format %.2f [dict get $choices plain span]] | [format %.2f [dict get $choices loop span]] |" \
+        "| unit width | [format %.3f [dict get $choices plain unit_w]] um | [format %.3f [dict get $choices loop unit_w]] um |" \
+        "| base | [dict get $choices plain base] | [dict get $choices loop base] |" \
+        "| least codes to spare at 3 sigma, bottom and top | [format %.1f [dict get $choices plain margin_low]], [format %.1f [dict get $choices plain margin_high]] | [format %.1f [dict get $choices loop margin_low]], [format %.1f [dict get $choices loop margin_high]] |" ""
+    lappend lines "The sizing takes the [expr {$reference eq "loop" ? "constant-gm loop" : "plain rppd"}]." ""
+    lappend lines "| Point | reference | unit current | Q code at -3 dB | at cancellation | 3 sigma |" "|---|---|---|---|---|---|"
+    foreach point $points {
+        set codes [dict get $mirror codes $point]
+        lappend lines "| [lindex $point 0] [lindex $point 1] C | [format %.1f [expr {[dict get $references $reference current $point] * 1e6}]] uA | [format %.2f [expr {[dict get $mirror unit_current $point] * 1e6}]] uA | [format %.1f [dict get $codes needed]] | [format %.1f [dict get $codes cancel]] | [format %.1f [expr {3 * [dict get $codes sigma] * ([dict get $codes cancel] + [dict get $mirror base])}]] |"
+    }
+    lappend lines ""
+
+    lappend lines "## Checks" "" "| Check | Figure | Bound |" "|---|---|---|"
+    lappend lines "| supply current at ss, 80 C, code [dict get $idd code] | [mA [dict get $idd current]] | at most [mA [dict get $targets idd]] |" \
+        "| Q codes to spare at the bottom | [format %.1f [dict get $mirror margin_low]] | at least [dict get $targets code_margin] |" \
+        "| Q codes to spare at the top | [format %.1f [dict get $mirror margin_high]] | at least [dict get $targets code_margin] |" \
+        "| largest f0 step | [format %.3f $worst_step] % | under [dict get $targets step_pct] % |" \
+        "| common-mode resonance | [format %.2f [dict get $common ratio]] f0, at [dict get $common where] | above [dict get $targets cm_ratio] f0 |"
+    return [join $lines \n]
+}
+
+proc tauvane::size::fF {value} {
+    return "[format %.1f [expr {$value * 1e15}]] fF"
+}
+
+proc tauvane::size::mS {value} {
+    return "[format %.3f [expr {$value * 1e3}]] mS"
+}
+
+proc tauvane::size::mA {value} {
+    return "[format %.3f [expr {$value * 1e3}]] mA"
 }
