@@ -93,7 +93,7 @@ proc tauvane::size::inverters {f0 bw g b_end b_middle} {
     set j01 [expr {sqrt($port * $b_end * $bw / ($g0 * $g1))}]
     set j12 [expr {$bw * sqrt($b_end * $b_middle / ($g1 * $g2))}]
     if {$j01 >= $port} {
-        error "the input inverter needs J01 = [format %.4g $j01] S, at least the port's [format %.4g $port] S"
+        error "the input inverter needs J01 = [format %.4g $j01] S, at least the port's [format %.4g $port] S" "" {TAUVANE REACH}
     }
     set c01 [expr {$j01 / ($omega * sqrt(1 - ($j01 / $port) ** 2))}]
     set shunt [expr {$c01 / (1 + ($omega * $c01 / $port) ** 2)}]
@@ -130,7 +130,7 @@ proc tauvane::size::resonance {resonator f0} {
     set below [lindex [input_admittance $resonator $lower] 1]
     set above [lindex [input_admittance $resonator $upper] 1]
     if {!($below < 0 && $above > 0)} {
-        error "the resonator has no resonance from [format %.4g $lower] to [format %.4g $upper] Hz"
+        error "the resonator has no resonance from [format %.4g $lower] to [format %.4g $upper] Hz" "" {TAUVANE REACH}
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($lower + $upper) / 2}]
@@ -160,10 +160,10 @@ proc tauvane::size::slope {resonator frequency} {
 proc tauvane::size::tune {resonator f0 most} {
     variable search
     if {[lindex [input_admittance [list {*}$resonator 0.0] $f0] 1] >= 0} {
-        error "the resonator is capacitive at [format %.4g $f0] Hz with no tank capacitance, so its fixed capacitance alone resonates below f0"
+        error "the resonator is capacitive at [format %.4g $f0] Hz with no tank capacitance, so its fixed capacitance alone resonates below f0" "" {TAUVANE REACH}
     }
     if {[lindex [input_admittance [list {*}$resonator $most] $f0] 1] <= 0} {
-        error "the resonator is still inductive at [format %.4g $f0] Hz with [format %.4g $most] F across it"
+        error "the resonator is still inductive at [format %.4g $f0] Hz with [format %.4g $most] F across it" "" {TAUVANE REACH}
     }
     set lower 0.0
     set upper $most
@@ -489,7 +489,7 @@ proc tauvane::size::pair_current {state corner temperature f0 target} {
         lappend conductance [lindex [input_admittance [list tauvane::size::filter_resonator $state 0.0] $f0] 0]
     }
     if {[lindex $conductance 1] > $target} {
-        error "the pair cannot reach a conductance of [format %.4g $target] S at X at $corner and $temperature C: at [format %.3g $upper] A it leaves [format %.4g [lindex $conductance 1]] S"
+        error "the pair cannot reach a conductance of [format %.4g $target] S at X at $corner and $temperature C: at [format %.3g $upper] A it leaves [format %.4g [lindex $conductance 1]] S" "" {TAUVANE REACH}
     }
     if {[lindex $conductance 0] < $target} {
         return $lower
@@ -635,7 +635,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     variable mismatch
     set command tauvane::size
     if {!($bw >= [dict get $reach least_bw] && $bw <= [dict get $reach most_bw])} {
-        error "$command: option -bw must lie from [dict get $reach least_bw] to [dict get $reach most_bw], where the narrow-band inverters hold, not $bw"
+        error "$command: option -bw must lie from [dict get $reach least_bw] to [dict get $reach most_bw], where the narrow-band inverters hold, not [format %g $bw]"
     }
     set omega [expr {2 * $pi * $f0}]
     set points {}
@@ -650,11 +650,9 @@ proc tauvane::size::bpf3 {f0 bw} {
     set impedance [tauvane::inductor::differential $model $f0 27]
     set inductance [expr {[lindex $impedance 1] / $omega}]
     if {!($inductance > 0)} {
-        error "$command: option -f0 $f0 Hz is above the spiral's self-resonance"
+        error "the spiral is no inductor at [format %g $f0] Hz" "" {TAUVANE REACH}
     }
-    if {[catch {ideal $f0 $bw $inductance [dict get $model k]} ideal]} {
-        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: $ideal"
-    }
+    set ideal [ideal $f0 $bw $inductance [dict get $model k]]
     set g [dict get $ideal g]
     set q_target [unloaded_q $g $bw [dict get $targets loss_db]]
     set pair [defaults $tauvane::pair::spec]
@@ -702,7 +700,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     set lower [tauvane::rules::get mim.width]
     set upper [dict get $bank largest_unit]
     if {![fine_steps $base_state $positions $devices $points $f0 $lower]} {
-        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: even a bank of the least unit MIM steps f0 by [dict get $targets step_pct] % or more"
+        error "even a bank of the least unit MIM steps f0 by [dict get $targets step_pct] % or more" "" {TAUVANE REACH}
     }
     for {set step 0} {$step < 12} {incr step} {
         set middle [expr {($lower + $upper) / 2}]
@@ -715,7 +713,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     set side [expr {floor($lower * 20 + 1e-6) / 20.0}]
     set layout [bank_layout $base_state $positions $devices $points $f0 $side]
     if {![dict get $layout covered]} {
-        error "$command: the sizing cannot reach -f0 $f0 and -bw $bw: with steps under [dict get $targets step_pct] % the f0 bank covers codes [format %.2f [dict get $layout low]] to [format %.2f [dict get $layout high]] of the corners"
+        error "with steps under [dict get $targets step_pct] % the f0 bank needs codes [format %.2f [dict get $layout low]] to [format %.2f [dict get $layout high]] at the corners" "" {TAUVANE REACH}
     }
 
     # Steps of the bank at every code and point
@@ -765,12 +763,29 @@ proc tauvane::size::bpf3 {f0 bw} {
     # Common-mode resonance
     set common [common_mode $base_state $positions $devices $points $side $layout $f0]
 
-    return [dict create f0 $f0 bw $bw ideal $ideal coupling $coupling slopes $slopes g $g q_target $q_target inductance $inductance \
+    return [dict create f0 $f0 bw $bw ideal $ideal coupling $coupling slopes $slopes positions $positions \
+        devices $devices g $g q_target $q_target inductance $inductance \
         model $model pair $pair pair_width $pair_width side $side unit_mim [unit_mim $side tt] \
         layout $layout worst_step $worst_step steps $steps rows $rows points $points \
         references $references choices $choices reference $chosen mirror $plan \
         idd [dict create point $point code $code current $supply_current] common $common \
         b_x [dict get $rows {tt 27} b_x]]
+}
+
+# The resonance and slope at X of one resonator of a sizing, at a point and
+# position, with its bank on the point's code and its pair at the current
+# that meets the loss
+proc tauvane::size::resonator_figures {sizing point position} {
+    variable targets
+    lassign $point corner temperature
+    set pair [dict get $sizing pair]
+    set row [dict get $sizing rows $point]
+    set state [point_state [dict create model [dict get $sizing model] pair_options $pair] \
+        [dict get $sizing positions] $position $corner $temperature [dict get $sizing side] \
+        [dict get $sizing layout fixed $position] [dict get $row code]]
+    dict set state pair [device $corner $temperature [dict get $pair l] [dict get $targets pair_vds] \
+        [dict get $sizing pair_width] [dict get $row needed]]
+    return [resonance [list tauvane::size::filter_resonator $state 0.0] [dict get $sizing f0]]
 }
 
 # A resonator's state at a point and position, with the MIMs at the
@@ -793,8 +808,11 @@ proc tauvane::size::point_state {base positions position corner temperature side
 # every point, judged at its largest steps, from code 0 and at the top bit
 proc tauvane::size::fine_steps {base positions devices points f0 side} {
     variable targets
-    if {[catch {bank_layout $base $positions $devices $points $f0 $side} layout]} {
-        return 0
+    if {[catch {bank_layout $base $positions $devices $points $f0 $side} layout options]} {
+        if {[dict get $options -errorcode] eq {TAUVANE REACH}} {
+            return 0
+        }
+        return -options $options $layout
     }
     set steps [bank_steps $base $positions $devices $points $f0 $side $layout largest]
     return [expr {[dict get $steps worst] < [dict get $targets step_pct]}]
@@ -1095,14 +1113,25 @@ proc tauvane::size {design args} {
         }
         dict set values [string range $option 1 end] [size::number $command $option $value]
     }
+    set typed [dict create f0 1.55e9 bw 0.05]
+    foreach {option value} $args {
+        dict set typed [string range $option 1 end] $value
+    }
     dict with values {}
     if {!($f0 > 0)} {
-        error "$command: option -f0 must be a positive frequency in Hz, not '$f0'"
+        error "$command: option -f0 must be a positive frequency in Hz, not '[dict get $typed f0]'"
     }
     if {!($bw > 0)} {
-        error "$command: option -bw must be a positive fractional bandwidth, not '$bw'"
+        error "$command: option -bw must be a positive fractional bandwidth, not '[dict get $typed bw]'"
     }
-    set sizing [size::bpf3 $f0 $bw]
+
+    # A resonator or pair that no value can tune is a design out of reach
+    if {[catch {size::bpf3 $f0 $bw} sizing options]} {
+        if {[dict get $options -errorcode] eq {TAUVANE REACH}} {
+            error "$command: the sizing cannot reach -f0 [dict get $typed f0] and -bw [dict get $typed bw]: $sizing"
+        }
+        return -options $options $sizing
+    }
     puts [size::report $sizing]
     return $sizing
 }

@@ -1,0 +1,182 @@
+# Tests of tauvane::size
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root benches resonator.tcl]
+
+# Option errors
+
+set errors {
+    zero-f0          {-f0 0}        {*option -f0 must be a positive frequency in Hz, not '0'*}
+    high-f0          {-f0 10e9}     {*the sizing cannot reach -f0 10e9 and -bw 0.05:*}
+    zero-bw          {-bw 0}        {*option -bw must be a positive fractional bandwidth, not '0'*}
+    wide-bw          {-bw 0.5}      {*option -bw must lie from 0.005 to 0.2, where the narrow-band inverters hold, not 0.5*}
+    narrow-bw        {-bw 0.004}    {*option -bw must lie from 0.005 to 0.2*}
+    hex-f0           {-f0 0x10}     {*option -f0 must be a plain decimal number, not '0x10'*}
+    signed-f0        {-f0 -1.55e9}  {*option -f0 must be a plain decimal number, not '-1.55e9'*}
+    infinite-f0      {-f0 Inf}      {*option -f0 must be a plain decimal number, not 'Inf'*}
+    huge-f0          {-f0 1e400}    {*option -f0 must be a finite number, not '1e400'*}
+    word-bw          {-bw five}     {*option -bw must be a plain decimal number, not 'five'*}
+    unknown-option   {-q 3}         {*unknown option -q*}
+    lone-option      {-f0}          {*options come in pairs*}
+}
+
+foreach {name options pattern} $errors {
+    test size-error-$name "size refuses $options" -body {
+        set failed [catch {tauvane::size bpf3 {*}$options} message]
+        list $failed [string match $pattern $message]
+    } -result {1 1}
+}
+
+test size-error-design {only bpf3 is sized} -body {
+    set failed [catch {tauvane::size nokit_filter} message]
+    list $failed [string match {*the only design is bpf3, not 'nokit_filter'*} $message]
+} -result {1 1}
+
+# Prototype: the values of the usual tables of Chebyshev prototypes
+
+test size-chebyshev-third {0.1 dB, third order} -body {
+    lmap value [tauvane::size::chebyshev 3 0.1] {format %.4f $value}
+} -result {1.0000 1.0316 1.1474 1.0316 1.0000}
+
+test size-chebyshev-second {0.1 dB, second order, with its unequal load} -body {
+    lmap value [tauvane::size::chebyshev 2 0.1] {format %.4f $value}
+} -result {1.0000 0.8431 0.6220 1.3554}
+
+test size-chebyshev-ripple {0.5 dB, third order} -body {
+    lmap value [tauvane::size::chebyshev 3 0.5] {format %.4f $value}
+} -result {1.0000 1.5963 1.0967 1.5963 1.0000}
+
+# Cohn's sum: 4.343 (1.0316 + 1.1474 + 1.0316) / (0.05 * 3) = 92.96
+test size-unloaded-q {the unloaded Q for 3 dB of loss at 5 %} -body {
+    format %.2f [tauvane::size::unloaded_q [tauvane::size::chebyshev 3 0.1] 0.05 3]
+} -result 92.96
+
+# Inverters for b = 0.1 S at 1 GHz and 5 %, worked on paper from
+# J01 = sqrt(0.02 * 0.1 * 0.05 / 1.0316) = 9.8457 mS, C01 = J01 / (w0
+# sqrt(1 - (J01 / 0.02)^2)) = 1.8002 pF, C12 = 0.05 * 0.1 / sqrt(1.0316 *
+# 1.1474) / w0 = 0.73144 pF
+test size-inverters {C01 and C12 of a given slope} -body {
+    set result [tauvane::size::inverters 1e9 0.05 [tauvane::size::chebyshev 3 0.1] 0.1 0.1]
+    list [format %.4f [expr {[dict get $result J01] * 1e3}]] \
+        [format %.4f [expr {[dict get $result C01] * 1e12}]] \
+        [format %.5f [expr {[dict get $result C12] * 1e12}]]
+} -result {9.8457 1.8002 0.73144}
+
+# The ideal resonator: with equal loads the admittance at X is the inverse
+# of Zd/4 + Zc/2, and the susceptance slope of a lone tank is 4 w0 C
+
+test size-ideal-quarter {Z_X of an ideal resonator is Zd/4 + Zc/2} -body {
+    set inductance 4e-9
+    set coupling 0.7
+    set load 0.5e-12
+    set capacitance 2e-12
+    set frequency 1.6e9
+    set omega [expr {2 * 3.141592653589793 * $frequency}]
+    set zd [expr {1.0 / ($omega * $capacitance + 0.5 * $omega * $load - 1.0 / ($omega * $inductance))}]
+    set common [expr {$inductance / (2 * (1 + $coupling)) * (1 - $coupling)}]
+    set zc [expr {1.0 / ($omega * $load - 1.0 / ($omega * $common))}]
+    set expected [expr {-1.0 / ($zd / 4 + $zc / 2)}]
+    set admittance [tauvane::size::input_admittance \
+        [list tauvane::size::ideal_resonator $inductance $coupling $load $load $capacitance] $frequency]
+    format %.6f [expr {[lindex $admittance 1] / $expected}]
+} -result 1.000000
+
+test size-ideal-slope {b_X of a lone tank is 4 w0 C} -body {
+    set inductance 4e-9
+    set f0 1.55e9
+    set omega [expr {2 * 3.141592653589793 * $f0}]
+    set capacitance [expr {1.0 / ($omega ** 2 * $inductance)}]
+    set resonance [tauvane::size::resonance \
+        [list tauvane::size::ideal_resonator $inductance 0.7 0.0 0.0 $capacitance] $f0]
+    list [format %.5f [expr {[dict get $resonance frequency] / $f0}]] \
+        [format %.4f [expr {[dict get $resonance slope] / (4 * $omega * $capacitance)}]]
+} -result {1.00000 1.0000}
+
+# The sizing at 1.55 GHz and 5 %, once for the tests below
+set sizing [tauvane::size::bpf3 1.55e9 0.05]
+
+test size-idd {supply current at ss and 80 C at the code that meets -3 dB} -body {
+    set current [dict get $sizing idd current]
+    list [expr {$current <= 5.4e-3}] [format %.3f [expr {$current * 1e3}]]
+} -match glob -result {1 *}
+
+test size-q-range-bottom {three Q codes to spare at the bottom after 3 sigma} -body {
+    expr {[dict get $sizing mirror margin_low] >= 3}
+} -result 1
+
+test size-q-range-top {three Q codes to spare at the top after 3 sigma} -body {
+    expr {[dict get $sizing mirror margin_high] >= 3}
+} -result 1
+
+test size-bank-covers {the f0 bank covers every point with a code to spare at both ends} -body {
+    set layout [dict get $sizing layout]
+    list [expr {[dict get $layout low] >= 1}] [expr {[dict get $layout high] <= 14}]
+} -result {1 1}
+
+test size-bank-steps {every step of the f0 bank is under 1 % of f0} -body {
+    expr {[dict get $sizing worst_step] < 1.0}
+} -result 1
+
+test size-common-mode {the common-mode resonance lies above 3.5 f0} -body {
+    expr {[dict get $sizing common ratio] > 3.5}
+} -result 1
+
+test size-mirror-units {the base and the code's 31 units fit the mirror's 128} -body {
+    set plan [dict get $sizing mirror]
+    list [expr {[dict get $plan base] >= 0}] [expr {[dict get $plan total_units] <= 128}]
+} -result {1 1}
+
+test size-report {the table names every part} -body {
+    set text [tauvane::size::report $sizing]
+    lmap heading {{## Prototype and inverters} {## Spiral} {## f0 bank} {## Loss and the pair} \
+            {## Reference and Q mirror} {## Checks}} {
+        expr {[string first $heading $text] >= 0}
+    }
+} -result {1 1 1 1 1 1}
+
+# One resonator in ngspice against the sizing
+
+test size-resonator-agrees {the AC run gives the sizing's resonance and b_X within 3 %} -body {
+    set build [file join $root build]
+    set simulated [resonator::simulate $sizing $build [file join $scratch_root resonator]]
+    lassign [resonator::compare [resonator::predicted $sizing] $simulated] pass lines
+    puts [join $lines \n]
+    set pass
+} -result 1
+
+test size-resonator-double-slope {a factor of 2 in b_X fails the comparison} -body {
+    set predicted [resonator::predicted $sizing]
+    dict set predicted b_x [expr {2 * [dict get $predicted b_x]}]
+    lindex [resonator::compare $predicted [resonator::predicted $sizing]] 0
+} -result 0
+
+foreach {name simulated pass} {
+    inside-above {f_res 1.0299 b_x 1.0} 1
+    past-above   {f_res 1.0301 b_x 1.0} 0
+    inside-below {f_res 1.0 b_x 0.9701} 1
+    past-below   {f_res 1.0 b_x 0.9699} 0
+} {
+    test size-resonator-limit-$name "the 3 % limit, $name" -body {
+        lindex [resonator::compare {f_res 1.0 b_x 1.0} $simulated] 0
+    } -result $pass
+}
+
+test size-resonator-garbled-figure {a figure that is no number fails} -body {
+    catch {resonator::compare {f_res 1.0 b_x 1.0} {f_res nan b_x 1.0}} message
+    string match {*simulated f_res is 'nan'*} $message
+} -result 1
+
+test size-resonator-missing-figure {an output without b_x fails} -body {
+    catch {resonator::figures "f_res = 1.55e9\n"} message
+    string match {*printed b_x 0 times*} $message
+} -result 1
+
+test size-resonator-garbled-output {a printed figure that is no number fails} -body {
+    catch {resonator::figures "f_res = 1.55e9\nb_x = failed\n"} message
+    string match {*printed b_x as 'failed'*} $message
+} -result 1
+
+file delete -force $scratch_root
+cleanupTests
