@@ -129,6 +129,11 @@ mirror-table: $(VIEWS) $(BENCHES)
 spiral-sheet: views
 	$(PYTHON_EXE) benches/spiral_sheet.py
 
+# The sizing's ideal inverter-coupled filter against the LC ladder peer
+.PHONY: ladder-peer
+ladder-peer:
+	$(TCLSH) benches/ladder_peer.tcl build/ladder
+
 test: views unit checks
 	signoff run signoff/bpf3.toml
 
