@@ -203,14 +203,14 @@ proc ladder_peer::figures {output} {
     }
     set values {}
     foreach name {edge_low_hz edge_high_hz ripple_db} {
-        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(.*?)\\s*\$" $output]
+        set found [regexp -all -inline -line [format {^[ \t]*%s[ \t]*=(.*)$} $name] $output]
         if {[llength $found] == 0} {
             error "ngspice printed no $name"
         }
         if {[llength $found] != 2} {
             error "ngspice printed $name [expr {[llength $found] / 2}] times"
         }
-        set value [lindex $found 1]
+        set value [string trim [lindex $found 1]]
         if {![regexp "^$number\$" $value]} {
             error "ngspice printed $name as '$value', which is no number"
         }
