@@ -119,6 +119,12 @@ lres alone, and `make spiral-sheet` runs it at -40, 27 and 80 C and writes
 `doc/spiral_figures.md` and `doc/spiral_sweep.png`; it needs matplotlib in
 `PYTHON_EXE`.
 
+`make ladder-peer` runs `benches/ladder_peer.tcl`, which simulates the
+sizing's ideal inverter-coupled filter and a lossless LC ladder of the same
+prototype in ngspice and compares their centre frequency, 3-dB bandwidth
+and ripple. `doc/filter.md` gives the figures, and the reference filter's Q
+that `tests/paper_q.test` recomputes.
+
 The kit has no model for its `inductor3`, and Magic writes none, so
 `make views` also writes our model, `build/models/inductor3.spice`, and our
 own extraction of each spiral cell, `build/own/NAME.spice`, which the
