@@ -76,10 +76,8 @@ proc ladder_peer::ladder_elements {g f0 bw z0} {
 # ripple between the outermost peaks, which are where the slope of the
 # gain falls through zero. A response with one peak has no ripple.
 
-proc ladder_peer::control {output} {
-    variable filter
+proc ladder_peer::control {output f0} {
     variable sweep
-    set f0 [dict get $filter f0]
     set low [expr {[dict get $sweep low] * $f0}]
     set high [expr {[dict get $sweep high] * $f0}]
     return [string map [list @OUT@ $output @POINTS@ [dict get $sweep points] \
@@ -120,7 +118,7 @@ proc ladder_peer::ladder_deck {sizing} {
     append text [format "L2 n1 m2 %.10e\nC2 m2 n3 %.10e\n" [dict get $elements L2] [dict get $elements C2]]
     append text [format "L3 n3 0 %.10e\nC3 n3 0 %.10e\n" [dict get $elements L3] [dict get $elements C3]]
     append text "R2 n3 0 $z0\n"
-    return $text[control n3]
+    return $text[control n3 [dict get $sizing f0]]
 }
 
 # Each resonator is two coupled halves from X to the grounded tap and from
@@ -147,7 +145,7 @@ proc ladder_peer::inverter_deck {sizing {c12_scale 1.0}} {
     append text [format "C12a x1 x2 %.10e\nC12b x2 x3 %.10e\n" $c12 $c12]
     append text [format "C01b x3 p2 %.10e\n" [dict get $sizing C01]]
     append text "R2 p2 0 $z0\n"
-    return $text[control p2]
+    return $text[control p2 [dict get $sizing f0]]
 }
 
 # Runs

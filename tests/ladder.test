@@ -218,7 +218,7 @@ foreach {name changes message} {
 # Runs that cannot be measured
 
 test ladder-run-flat {a flat response, which has no 3-dB edge, fails its measures} -body {
-    set deck "* flat\nV1 in 0 dc 0 ac 2\nR1 in p 50\nR2 p 0 50\n[ladder_peer::control p]"
+    set deck "* flat\nV1 in 0 dc 0 ac 2\nR1 in p 50\nR2 p 0 50\n[ladder_peer::control p 1.55e9]"
     ladder_peer::figures [ladder_peer::simulate [file join $scratch flat] flat $deck]
 } -returnCodes error -match glob -result {ngspice reported: Error: measure  low *}
 
