@@ -48,6 +48,18 @@ test ladder-bench-c12-doubled {with C12 doubled the bandwidth comparison fails a
     list $status [outcome $output "3-dB bandwidth"] [lindex [split [string trim $output] \n] end]
 } -result {1 fail FAIL}
 
+test ladder-bench-no-ngspice {with no ngspice on the path the bench fails and exits 2} -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $scratch empty]
+    file mkdir $env(PATH)
+    try {
+        lassign [bench no-ngspice] status output
+    } finally {
+        set env(PATH) $saved
+    }
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {2 FAIL}
+
 foreach {name arguments message} {
     no-value  {--c12-scale}         {--c12-scale needs a value}
     word      {--c12-scale double}  {--c12-scale must be a positive number, not 'double'}
