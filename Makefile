@@ -36,7 +36,7 @@ BALANCE_MISSES   := pair_least
 # is 11.8 % under the current sheet; doc/spiral.md gives the figures
 INDUCTANCE_MISSES := lres_least
 
-.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet tables
 
 all: views
 
@@ -128,6 +128,10 @@ mirror-table: $(VIEWS) $(BENCHES)
 
 spiral-sheet: views
 	$(PYTHON_EXE) benches/spiral_sheet.py
+
+# gm/ID and rppd tables, committed and left out of make test
+tables:
+	$(TCLSH) tables/generate.tcl
 
 test: views unit checks
 	signoff run signoff/bpf3.toml
