@@ -205,7 +205,7 @@ proc tauvane::emit {cell layout_command {writer magic}} {
     return [file join $build gds $name.gds]
 }
 
-foreach part {rules draw xschem magic klayout pair mirror inductor spiral} {
+foreach part {rules tables draw xschem magic klayout pair mirror inductor spiral} {
     source [file join $tauvane::home $part.tcl]
 }
 unset part

@@ -1,0 +1,327 @@
+# Reader of the generated device tables in tables/, the gm/ID curves of
+# sg13_lv_nmos and the resistance of rppd. Each file is read and checked
+# whole the first time it is needed and then kept by its path. The folder
+# is tables/ beside the package unless tauvane::tables::folder or the
+# environment variable TAUVANE_TABLES names another.
+
+namespace eval tauvane::tables {
+    variable folder ""
+    variable loaded [dict create]
+
+    variable mos_file sg13_lv_nmos.tsv
+    variable mos_columns {corner temp l vds vgs id gm gds gm_id cgg cgs cgd cdd}
+    variable rppd_file rppd.tsv
+    variable rppd_columns {corner temp w l r_ohm}
+
+    # Columns that select a curve or a row
+    variable mos_keys {corner temp l vds}
+    variable rppd_keys {corner temp w}
+}
+
+proc tauvane::tables::path {name} {
+    global env
+    variable folder
+    if {$folder ne ""} {
+        set base $folder
+    } elseif {[info exists env(TAUVANE_TABLES)] && $env(TAUVANE_TABLES) ne ""} {
+        set base $env(TAUVANE_TABLES)
+    } else {
+        set base [file join [file dirname $tauvane::home] tables]
+    }
+    return [file join [file normalize $base] $name]
+}
+
+# A number as the tables and the callers write it, or an empty string
+proc tauvane::tables::number {text} {
+    return [tauvane::inductor::real $text]
+}
+
+# The text by which a tabulated number is looked up, so that 27, 27.0 and
+# 2.7e1 find the same curve
+proc tauvane::tables::label {value} {
+    return [format %.12g $value]
+}
+
+# Reading
+#
+# Comment lines and blank lines are passed over. The first other line must
+# be the header, and every line after it a row of the header's columns.
+proc tauvane::tables::read_rows {path columns keys} {
+    set command tauvane::tables
+    if {![file isfile $path]} {
+        error "$command: no table file at $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set rows {}
+    set header ""
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            if {$fields ne $columns} {
+                error "$command: $path line $number must be the header '[join $columns { }]', not '$line'"
+            }
+            set header $number
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$command: $path line $number has [llength $fields] fields, not [llength $columns]"
+        }
+        set row [dict create line $number]
+        foreach column $columns field $fields {
+            if {$column eq "corner"} {
+                if {![regexp {^[a-z]+$} $field]} {
+                    error "$command: $path line $number has the corner '$field', which is no corner name"
+                }
+                dict set row $column $field
+                continue
+            }
+            if {$column eq "vds" && $field eq "diode"} {
+                dict set row $column $field
+                continue
+            }
+            set value [number $field]
+            if {$value eq ""} {
+                error "$command: $path line $number has $column '$field', which is no number"
+            }
+            dict set row $column [expr {$column in $keys ? [label $value] : $value}]
+        }
+        lappend rows $row
+    }
+    if {$header eq ""} {
+        error "$command: $path holds no header line"
+    }
+    if {$rows eq ""} {
+        error "$command: $path holds no rows after its header on line $header"
+    }
+    return $rows
+}
+
+# The rows of a file grouped by the values of the key columns, each group
+# sorted on the order column, which must not repeat within it. The result
+# maps a list of key labels to its rows, without their line numbers.
+proc tauvane::tables::group {path columns keys order} {
+    set groups [dict create]
+    foreach row [read_rows $path $columns $keys] {
+        set where [lmap key $keys {dict get $row $key}]
+        dict lappend groups $where $row
+    }
+
+    dict for {where rows} $groups {
+        set rows [lsort -command [list compare $order] $rows]
+        for {set i 1} {$i < [llength $rows]} {incr i} {
+            set previous [lindex $rows $i-1]
+            set row [lindex $rows $i]
+            if {[dict get $row $order] == [dict get $previous $order]} {
+                error "tauvane::tables: $path line [dict get $row line] repeats $order [dict get $row $order] of line [dict get $previous line]"
+            }
+        }
+        dict set groups $where [lmap row $rows {dict remove $row line}]
+    }
+    return $groups
+}
+
+proc tauvane::tables::compare {column a b} {
+    set x [dict get $a $column]
+    set y [dict get $b $column]
+    return [expr {$x < $y ? -1 : $x > $y}]
+}
+
+# A file's groups, read once
+proc tauvane::tables::load {name columns keys order} {
+    variable loaded
+    set path [path $name]
+    if {![dict exists $loaded $path]} {
+        dict set loaded $path [group $path $columns $keys $order]
+    }
+    return [list $path [dict get $loaded $path]]
+}
+
+# The rows of one group. Each value is matched in turn, so that an error
+# names the first one that the table lacks and what it has in its place.
+proc tauvane::tables::find {command path groups keys values} {
+    set known [dict keys $groups]
+    set matched {}
+    set context {}
+    foreach key $keys value $values {
+        set depth [llength $matched]
+        set choices {}
+        foreach where $known {
+            if {[lrange $where 0 $depth-1] eq $matched} {
+                lappend choices [lindex $where $depth]
+            }
+        }
+        set choices [lsort -unique $choices]
+        if {$value ni $choices} {
+            set where ""
+            if {[llength $context] == 1} {
+                set where " at [lindex $context 0]"
+            } elseif {[llength $context] > 1} {
+                set where " at [join [lrange $context 0 end-1] {, }] and [lindex $context end]"
+            }
+            error "$command: $path has no $key '$value'$where (it has [join [sort_labels $choices] {, }])"
+        }
+        lappend matched $value
+        lappend context "$key $value"
+    }
+    return [dict get $groups $matched]
+}
+
+proc tauvane::tables::sort_labels {labels} {
+    set numbers {}
+    set words {}
+    foreach label $labels {
+        if {[string is double -strict $label]} {
+            lappend numbers $label
+        } else {
+            lappend words $label
+        }
+    }
+    return [concat [lsort -real $numbers] [lsort $words]]
+}
+
+# A key value as the caller gives it, in the form the table is grouped by
+proc tauvane::tables::key_label {command name value} {
+    if {$name eq "corner" || ($name eq "vds" && $value eq "diode")} {
+        return $value
+    }
+    set number [number $value]
+    if {$number eq ""} {
+        error "$command: $name must be a number, not '$value'"
+    }
+    return [label $number]
+}
+
+# gm/ID curves
+
+proc tauvane::tables::mos {corner temp l vds} {
+    variable mos_file
+    variable mos_columns
+    variable mos_keys
+    set command tauvane::tables::mos
+    set values [lmap key $mos_keys value [list $corner $temp $l $vds] {key_label $command $key $value}]
+    lassign [load $mos_file $mos_columns $mos_keys vgs] path curves
+    return [find $command $path $curves {corner temperature length vds} $values]
+}
+
+# The rows that a key is looked up in, in their order along the curve. vgs
+# and id must rise over the whole curve.
+# gm/ID peaks in weak inversion and falls from there, so it is looked up on
+# its falling part at the high end of the curve, among the rows where id is
+# positive. A value that the low end also reaches is therefore found in
+# stronger inversion.
+proc tauvane::tables::key_rows {command curve key what} {
+    if {[llength $curve] < 2} {
+        error "$command: the curve $what has one row only"
+    }
+    if {$key in {vgs id}} {
+        for {set i 1} {$i < [llength $curve]} {incr i} {
+            set previous [dict get [lindex $curve $i-1] $key]
+            set value [dict get [lindex $curve $i] $key]
+            if {!($value > $previous)} {
+                error "$command: $key does not rise over the curve $what, from $previous to $value at vgs [dict get [lindex $curve $i] vgs]"
+            }
+        }
+        return $curve
+    }
+
+    set rows {}
+    foreach row $curve {
+        if {[dict get $row id] > 0} {
+            lappend rows $row
+        }
+    }
+    set first [expr {[llength $rows] - 1}]
+    while {$first > 0 && [dict get [lindex $rows $first-1] gm_id] > [dict get [lindex $rows $first] gm_id]} {
+        incr first -1
+    }
+    if {[llength $rows] - $first < 2} {
+        error "$command: gm_id does not fall at the high end of the curve $what, so it cannot be looked up"
+    }
+    return [lrange $rows $first end]
+}
+
+proc tauvane::tables::at {corner temp l vds key value} {
+    variable mos_columns
+    variable mos_keys
+    set command tauvane::tables::at
+    if {$key ni {vgs id gm_id}} {
+        error "$command: the key must be vgs, id or gm_id, not '$key'"
+    }
+    set target [number $value]
+    if {$target eq ""} {
+        error "$command: the $key value must be a number, not '$value'"
+    }
+    set what [expr {$vds eq "diode" ? "at $corner, $temp C, l = $l um, diode" : "at $corner, $temp C, l = $l um, vds = $vds V"}]
+    set rows [key_rows $command [mos $corner $temp $l $vds] $key $what]
+
+    # Rising keys are searched as they are, gm_id with its sign turned
+    set sign [expr {$key eq "gm_id" ? -1 : 1}]
+    set keys [lmap row $rows {expr {$sign * [dict get $row $key]}}]
+    set wanted [expr {$sign * $target}]
+    set least [lindex $keys 0]
+    set most [lindex $keys end]
+    if {$wanted < $least || $wanted > $most} {
+        set range [lsort -real [list [dict get [lindex $rows 0] $key] [dict get [lindex $rows end] $key]]]
+        set part [expr {$key eq "gm_id" ? "the falling part of the curve $what, from vgs [dict get [lindex $rows 0] vgs] up," : "the curve $what,"}]
+        error "$command: $key $value lies outside $part which runs from [lindex $range 0] to [lindex $range 1]"
+    }
+
+    set upper 1
+    while {[lindex $keys $upper] < $wanted} {
+        incr upper
+    }
+    set lower [expr {$upper - 1}]
+    set fraction [expr {($wanted - [lindex $keys $lower]) / double([lindex $keys $upper] - [lindex $keys $lower])}]
+    set below [lindex $rows $lower]
+    set above [lindex $rows $upper]
+    set point [dict create]
+    foreach column $mos_columns {
+        if {$column in $mos_keys} {
+            dict set point $column [dict get $below $column]
+        } else {
+            set a [dict get $below $column]
+            set b [dict get $above $column]
+            dict set point $column [expr {$a + $fraction * ($b - $a)}]
+        }
+    }
+    dict set point $key $target
+    return $point
+}
+
+# rppd
+
+# The resistance is linear in l, so a length off the table's is
+# interpolated, or extrapolated from the two nearest lengths
+proc tauvane::tables::rppd {corner temp w l} {
+    variable rppd_file
+    variable rppd_columns
+    variable rppd_keys
+    set command tauvane::tables::rppd
+    set values [lmap key $rppd_keys value [list $corner $temp $w] {key_label $command $key $value}]
+    set length [number $l]
+    if {$length eq "" || !($length > 0)} {
+        error "$command: l must be a positive length in um, not '$l'"
+    }
+    lassign [load $rppd_file $rppd_columns $rppd_keys l] path groups
+    set rows [find $command $path $groups {corner temperature width} $values]
+    if {[llength $rows] < 2} {
+        error "$command: $path gives rppd at $corner, $temp C and w = $w um at one length only"
+    }
+
+    set upper 1
+    while {$upper < [llength $rows] - 1 && [dict get [lindex $rows $upper] l] < $length} {
+        incr upper
+    }
+    set below [lindex $rows $upper-1]
+    set above [lindex $rows $upper]
+    set slope [expr {([dict get $above r_ohm] - [dict get $below r_ohm]) / ([dict get $above l] - [dict get $below l])}]
+    return [expr {[dict get $below r_ohm] + $slope * ($length - [dict get $below l])}]
+}
