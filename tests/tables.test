@@ -1,0 +1,460 @@
+# Tests of the table reader and of the committed tables against ngspice
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root benches mirror_check.tcl]
+
+set cases [file join $root tests cases tables]
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech ngspice]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tauvane-tables-[pid]]
+file mkdir $scratch
+unset -nocomplain env(TAUVANE_TABLES)
+
+proc use {folder} {
+    global cases
+    set tauvane::tables::folder [file join $cases $folder]
+}
+
+# A dict's values, each to 6 significant digits
+proc rounded {point columns} {
+    set result {}
+    foreach column $columns {
+        set value [dict get $point $column]
+        if {[string is double -strict $value]} {
+            set value [format %.6g $value]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# True when measured lies within pct percent of expected
+proc agrees {measured expected pct} {
+    foreach {what value} [list measured $measured expected $expected] {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "the $what value '$value' is no number"
+        }
+    }
+    if {$expected == 0} {
+        error "the expected value is 0"
+    }
+    return [expr {abs($measured - $expected) * 100 <= $pct * abs($expected)}]
+}
+
+# Curves
+
+test tables-mos-order {a curve comes back in vgs order, whatever the file's order} -body {
+    use small
+    lmap row [tauvane::tables::mos tt 27 0.13 0.6] {dict get $row vgs}
+} -result {0.4 0.5 0.6 0.7}
+
+test tables-mos-row {each row is a dict of every column} -body {
+    use small
+    dict keys [lindex [tauvane::tables::mos tt 27 0.13 0.6] 0]
+} -result {corner temp l vds vgs id gm gds gm_id cgg cgs cgd cdd}
+
+test tables-mos-spelling {27.0, 1.3e-1 and 0.60 find the curve of 27, 0.13 and 0.6} -body {
+    use small
+    expr {[tauvane::tables::mos tt 27.0 1.3e-1 0.60] eq [tauvane::tables::mos tt 27 0.13 0.6]}
+} -result 1
+
+test tables-mos-corner {the curve of another corner has its own rows} -body {
+    use small
+    lmap row [tauvane::tables::mos ss 80 0.13 0.6] {dict get $row id}
+} -result {5e-7 2e-6}
+
+foreach {name arguments message} {
+    corner      {xx 27 0.13 0.6}     {*has no corner 'xx' (it has ff, ss, tt)}
+    temperature {tt 25 0.13 0.6}     {*has no temperature '25' at corner tt (it has 27)}
+    length      {tt 27 0.2 0.6}      {*has no length '0.2' at corner tt and temperature 27 (it has 0.13, 0.5)}
+    vds         {tt 27 0.13 0.3}     {*has no vds '0.3' at corner tt, temperature 27 and length 0.13 (it has 0.6, diode)}
+    word        {tt warm 0.13 0.6}   {*temp must be a number, not 'warm'}
+    octal       {tt 27 0.13 0x1}     {*vds must be a number, not '0x1'}
+} {
+    test tables-mos-$name "a curve with an unknown $name is refused" -body {
+        use small
+        tauvane::tables::mos {*}$arguments
+    } -returnCodes error -match glob -result $message
+}
+
+# Interpolation
+
+set columns {vgs id gm gds gm_id cgg cgs cgd cdd}
+
+test tables-at-vgs {vgs halfway between two rows gives the mean of every column} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 vgs 0.55] $columns
+} -result {0.55 7e-06 0.000125 3.5e-07 20 1.4e-15 8e-16 3.4e-16 5.4e-16}
+
+test tables-at-id {id halfway between the last two rows} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 id 1.5e-5] $columns
+} -result {0.65 1.5e-05 0.000125 7.5e-07 10 1.8e-15 9.5e-16 3.8e-16 5.8e-16}
+
+# The first row has a gm/ID of 20 too, below the peak of 25
+test tables-at-gm-id {gm/ID of 20 is found past the peak, between 25 and 15} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 gm_id 20] {vgs id gm_id}
+} -result {0.55 7e-06 20}
+
+test tables-at-gm-id-quarter {gm/ID of 12.5 lies a quarter of the way from 15 to 5} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 gm_id 12.5] {vgs id}
+} -result {0.625 1.25e-05}
+
+test tables-at-keys {the point keeps the curve's corner, temperature, length and vds} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 vgs 0.55] {corner temp l vds}
+} -result {tt 27 0.13 0.6}
+
+test tables-at-row {a value on a row gives that row} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.13 0.6 id 4e-6] {vgs gm_id}
+} -result {0.5 25}
+
+foreach {name key value} {
+    vgs-low    vgs   0.4
+    vgs-high   vgs   0.7
+    id-low     id    1e-6
+    id-high    id    2e-5
+    gm-id-high gm_id 25
+    gm-id-low  gm_id 5
+} {
+    test tables-at-end-$name "$key $value, at the end of the range, is taken" -body {
+        use small
+        format %.6g [dict get [tauvane::tables::at tt 27 0.13 0.6 $key $value] $key]
+    } -result [format %.6g $value]
+}
+
+foreach {name key value range} {
+    vgs-low    vgs   0.399     {0.4 to 0.7}
+    vgs-high   vgs   0.701     {0.4 to 0.7}
+    id-low     id    0.999e-6  {1e-6 to 2e-5}
+    id-high    id    2.001e-5  {1e-6 to 2e-5}
+    gm-id-high gm_id 25.001    {5.0 to 25.0}
+    gm-id-low  gm_id 4.999     {5.0 to 25.0}
+} {
+    test tables-at-past-$name "$key $value, just past the range, is refused with the range" -body {
+        use small
+        tauvane::tables::at tt 27 0.13 0.6 $key $value
+    } -returnCodes error -match glob -result "*$key $value lies outside * which runs from $range"
+}
+
+test tables-at-gm-id-part {the gm/ID range names where its falling part starts} -body {
+    use small
+    tauvane::tables::at tt 27 0.13 0.6 gm_id 21
+    tauvane::tables::at tt 27 0.13 0.6 gm_id 26
+} -returnCodes error -match glob -result {*outside the falling part of the curve at tt, 27 C, l = 0.13 um, vds = 0.6 V, from vgs 0.5 up,*}
+
+# The diode's first row carries no current and a gm/ID of 40
+test tables-at-gm-id-no-current {gm/ID is looked up only where id is positive} -body {
+    use small
+    list [rounded [tauvane::tables::at tt 27 0.13 diode gm_id 20] vgs] \
+        [catch {tauvane::tables::at tt 27 0.13 diode gm_id 35} message] [string match {*runs from 10.0 to 30.0} $message]
+} -result {0.45 1 1}
+
+test tables-at-id-falling {id that falls along the curve is refused as a key} -body {
+    use small
+    tauvane::tables::at tt 27 0.5 0.6 id 2.5e-6
+} -returnCodes error -match glob -result {*id does not rise over the curve at tt, 27 C, l = 0.5 um, vds = 0.6 V, from 3e-6 to 2e-6 at vgs 0.6}
+
+test tables-at-vgs-on-falling-id {the same curve is still looked up by vgs} -body {
+    use small
+    rounded [tauvane::tables::at tt 27 0.5 0.6 vgs 0.55] id
+} -result 2.5e-06
+
+test tables-at-gm-id-rising-end {gm/ID that rises at the curve's end is refused as a key} -body {
+    use small
+    tauvane::tables::at tt 27 0.5 0.05 gm_id 11
+} -returnCodes error -match glob -result {*gm_id does not fall at the high end of the curve at tt, 27 C, l = 0.5 um, vds = 0.05 V*}
+
+test tables-at-one-row {a curve of one row is refused} -body {
+    use small
+    tauvane::tables::at ff 27 0.13 0.6 vgs 0.5
+} -returnCodes error -match glob -result {*the curve at ff, 27 C, l = 0.13 um, vds = 0.6 V has one row only}
+
+foreach {name key value message} {
+    unknown-key   gds   1e-6   {*the key must be vgs, id or gm_id, not 'gds'}
+    word-value    vgs   half   {*the vgs value must be a number, not 'half'}
+    nan-value     vgs   NaN    {*the vgs value must be a number, not 'NaN'}
+    empty-value   id    {}     {*the id value must be a number, not ''}
+} {
+    test tables-at-$name "a lookup with a $name is refused" -body {
+        use small
+        tauvane::tables::at tt 27 0.13 0.6 $key $value
+    } -returnCodes error -match glob -result $message
+}
+
+# rppd
+
+foreach {name w l expected} {
+    interpolated     1   15  3950
+    upper-segment    1   30  7750
+    on-a-row         1   20  5200
+    below-table      1   5   1450
+    above-table      1   50  12850
+    narrow           0.5 15  7450
+} {
+    test tables-rppd-$name "rppd of w = $w um and l = $l um is $expected ohm" -body {
+        use small
+        format %.6g [tauvane::tables::rppd tt 27 $w $l]
+    } -result $expected
+}
+
+foreach {name arguments message} {
+    width       {tt 27 0.7 10}   {*has no width '0.7' at corner tt and temperature 27 (it has 0.5, 1)}
+    temperature {tt 80 1 10}     {*has no temperature '80' at corner tt (it has 27)}
+    corner      {ff 27 1 10}     {*has no corner 'ff' (it has ss, tt)}
+    zero-length {tt 27 1 0}      {*l must be a positive length in um, not '0'}
+    negative    {tt 27 1 -5}     {*l must be a positive length in um, not '-5'}
+    word-length {tt 27 1 long}   {*l must be a positive length in um, not 'long'}
+    one-length  {ss 80 1 10}     {*gives rppd at ss, 80 C and w = 1 um at one length only}
+} {
+    test tables-rppd-$name "rppd with a bad $name is refused" -body {
+        use small
+        tauvane::tables::rppd {*}$arguments
+    } -returnCodes error -match glob -result $message
+}
+
+# Broken files
+
+foreach {name folder message} {
+    garbled      garbled      {*garbled/sg13_lv_nmos.tsv line 4 has gm '1e-4x', which is no number}
+    short-row    short_row    {*short_row/sg13_lv_nmos.tsv line 4 has 12 fields, not 13}
+    empty        empty        {*empty/sg13_lv_nmos.tsv holds no header line}
+    no-header    no_header    {*no_header/sg13_lv_nmos.tsv line 2 must be the header 'corner temp l vds vgs id gm gds gm_id cgg cgs cgd cdd', not 'tt*}
+    header-only  header_only  {*header_only/sg13_lv_nmos.tsv holds no rows after its header on line 2}
+    repeated     repeated     {*repeated/sg13_lv_nmos.tsv line 5 repeats vgs 0.4 of line 3}
+    bad-corner   bad_corner   {*bad_corner/sg13_lv_nmos.tsv line 4 has the corner 't-t', which is no corner name}
+    missing      missing      {*no table file at */tests/cases/tables/missing/sg13_lv_nmos.tsv}
+} {
+    test tables-file-$name "a gm/ID table that is $name fails, naming the file" -body {
+        use $folder
+        tauvane::tables::mos tt 27 0.13 0.6
+    } -returnCodes error -match glob -result $message
+}
+
+foreach {name folder message} {
+    garbled      garbled      {*garbled/rppd.tsv line 4 has r_ohm '0x10', which is no number}
+    short-row    short_row    {*short_row/rppd.tsv line 4 has 4 fields, not 5}
+    empty        empty        {*empty/rppd.tsv holds no header line}
+    missing      no_header    {*no table file at */tests/cases/tables/no_header/rppd.tsv}
+} {
+    test tables-rppd-file-$name "an rppd table that is $name fails, naming the file" -body {
+        use $folder
+        tauvane::tables::rppd tt 27 1 10
+    } -returnCodes error -match glob -result $message
+}
+
+test tables-folder-environment {TAUVANE_TABLES names the folder when the variable is empty} -body {
+    set tauvane::tables::folder ""
+    set env(TAUVANE_TABLES) [file join $cases small]
+    set path [tauvane::tables::path rppd.tsv]
+    unset env(TAUVANE_TABLES)
+    expr {$path eq [file join $cases small rppd.tsv]}
+} -result 1
+
+test tables-folder-default {the package's tables/ is the default} -body {
+    set tauvane::tables::folder ""
+    expr {[tauvane::tables::path rppd.tsv] eq [file join $root tables rppd.tsv]}
+} -result 1
+
+# The committed tables
+
+test tables-committed-header {each table says first that it is generated and by what} -body {
+    lmap name {sg13_lv_nmos.tsv rppd.tsv} {
+        string match "# Generated by tables/generate.tcl *Do not edit.\n*" [read_text [file join $root tables $name]]
+    }
+} -result {1 1}
+
+test tables-committed-curves {every corner, temperature, length and vds has its curve up to 1.2 V} -body {
+    set tauvane::tables::folder ""
+    set result {}
+    foreach corner {tt ss ff} {
+        foreach temperature {-40 27 80} {
+            foreach l {0.13 0.5} {
+                foreach vds {0.05 0.6 diode} {
+                    set curve [tauvane::tables::mos $corner $temperature $l $vds]
+                    lappend result [llength $curve] [dict get [lindex $curve end] vgs]
+                }
+            }
+        }
+    }
+    lsort -unique $result
+} -result {1.2 120 121}
+
+test tables-committed-rppd {every corner and temperature has rppd at each width} -body {
+    set tauvane::tables::folder ""
+    set result {}
+    foreach corner {tt ss ff} {
+        foreach temperature {-40 27 80} {
+            foreach w {0.5 1 2} {
+                lappend result [expr {[tauvane::tables::rppd $corner $temperature $w 10] > 0}]
+            }
+        }
+    }
+    lsort -unique $result
+} -result 1
+
+# The comparison
+
+foreach {name measured result} {
+    at-upper   102.0    1
+    at-lower   98.0     1
+    past-upper 102.001  0
+    past-lower 97.999   0
+} {
+    test tables-agrees-$name "$measured against 100 within 2 % gives $result" -body {
+        agrees $measured 100.0 2
+    } -result $result
+}
+
+foreach {name measured expected} {
+    empty     {}      100.0
+    word      high    100.0
+    nan       NaN     100.0
+    zero      100.0   0
+} {
+    test tables-agrees-$name "a comparison with a value that is $name fails" -body {
+        catch {agrees $measured $expected 2}
+    } -result 1
+}
+
+# ngspice against the tables
+#
+# Runs a deck in a folder of its own beside the kit's start-up file and
+# returns what ngspice printed. A run that fails or reports an error is an
+# error here.
+set runs 0
+proc simulate {text} {
+    global env kit scratch runs
+    set folder [file join $scratch run[incr runs]]
+    file mkdir $folder
+    file copy [file join $kit .spiceinit] $folder
+    set channel [open [file join $folder deck.spice] w]
+    puts $channel $text
+    close $channel
+
+    # The kit's start-up file finds its OSDI models through PDK
+    set saved [array get env PDK*]
+    set env(PDK_ROOT) [file dirname [file dirname [file dirname $kit]]]
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} output]
+    cd $here
+    array unset env PDK*
+    array set env $saved
+    if {$failed} {
+        error "ngspice failed in $folder: $output"
+    }
+    set errors [regexp -all -inline -line {^.*\y(?:Error|ERROR|Fatal|Warning)\y.*$} $output]
+    if {$errors ne ""} {
+        error "ngspice reported in $folder: [lindex $errors 0]"
+    }
+    return $output
+}
+
+# The direct operating point at ss and 80 C, L = 0.13 um and vds = 0.6 V,
+# at a vgs between the table's 10 mV steps, run once inside the first test
+# that needs it
+set vgs 0.555
+proc direct {} {
+    global kit vgs direct
+    if {![info exists direct]} {
+        set output [simulate [subst {sg13_lv_nmos at ss and 80 C, vgs = $vgs V
+.lib [file join $kit models cornerMOSlv.lib] mos_ss
+.temp 80
+Vd d 0 0.6
+Vg g 0 $vgs
+XM1 d g 0 0 sg13_lv_nmos w=10u l=0.13u ng=2
+.control
+set num_threads=1
+op
+let id_per_um = -i(vd) / 10
+let gm_id = @n.xm1.nsg13_lv_nmos\[gm\] / -i(vd)
+print id_per_um gm_id
+.endc
+.end}]]
+        if {![regexp -line {^Doing analysis at TEMP = 80\.0+ } $output]} {
+            error "ngspice did not run at 80 C"
+        }
+        set direct [dict create id [mirror_check::figure $output id_per_um] gm_id [mirror_check::figure $output gm_id]]
+    }
+    return $direct
+}
+
+proc compare_point {label} {
+    global vgs
+    set point [tauvane::tables::at ss 80 0.13 0.6 vgs $vgs]
+    set result {}
+    foreach column {id gm_id} {
+        set measured [dict get [direct] $column]
+        set tabulated [dict get $point $column]
+        puts [format "%s: %s at vgs = %s V, ngspice %.6g, table %.6g, %+.3f %%" $label $column $vgs \
+            $measured $tabulated [expr {($tabulated / $measured - 1) * 100}]]
+        lappend result [agrees $tabulated $measured 2]
+    }
+    return $result
+}
+
+test tables-spice-mos {the table's id and gm/ID at ss, 80 C and vgs = 0.555 V agree with an operating point within 2 %} -body {
+    set tauvane::tables::folder ""
+    compare_point table
+} -result {1 1}
+
+# A copy of the table with every id doubled
+proc doubled_folder {} {
+    global root scratch
+    set folder [file join $scratch doubled]
+    file mkdir $folder
+    set lines {}
+    set columns {}
+    foreach line [split [string trimright [read_text [file join $root tables sg13_lv_nmos.tsv]] \n] \n] {
+        set fields [split $line \t]
+        if {[string index $line 0] eq "#"} {
+            lappend lines $line
+        } elseif {$columns eq ""} {
+            set columns $fields
+            lappend lines $line
+        } else {
+            set index [lsearch -exact $columns id]
+            lset fields $index [expr {2 * [lindex $fields $index]}]
+            lappend lines [join $fields \t]
+        }
+    }
+    set channel [open [file join $folder sg13_lv_nmos.tsv] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+test tables-spice-mos-doubled {a table with id doubled fails the comparison of id} -body {
+    set tauvane::tables::folder [doubled_folder]
+    compare_point doubled
+} -result {0 1}
+
+test tables-spice-rppd {rppd of w = 1 um and l = 14.75 um at ss and 80 C agrees with an operating point within 2 %} -body {
+    set output [simulate [subst {rppd at ss and 80 C, w = 1 um and l = 14.75 um
+.lib [file join $kit models cornerRES.lib] res_wcs
+.temp 80
+V1 n1 0 0.5
+XR1 n1 0 0 rppd w=1e-6 l=14.75e-6 b=0
+.control
+set num_threads=1
+op
+let r_ohm = 0.5 / -i(v1)
+print r_ohm
+.endc
+.end}]]
+    set measured [mirror_check::figure $output r_ohm]
+    set tauvane::tables::folder ""
+    set tabulated [tauvane::tables::rppd ss 80 1 14.75]
+    puts [format "rppd: w = 1 um, l = 14.75 um at ss and 80 C, ngspice %.6g ohm, table %.6g ohm, %+.3f %%" \
+        $measured $tabulated [expr {($tabulated / $measured - 1) * 100}]]
+    agrees $tabulated $measured 2
+} -result 1
+
+file delete -force $scratch
+cleanupTests
