@@ -33,8 +33,6 @@ namespace eval generate {
     # PSP103 operating-point values read at each bias
     variable quantities {gm gds cgg cgs cgd cdd cgsol cgdol cjd}
     variable geometry {as ad ps pd}
-
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 proc generate::models {} {
@@ -196,7 +194,6 @@ proc generate::read_columns {path names} {
 
 # One printed value
 proc generate::printed {output name} {
-    variable number
     set pattern "^[regsub -all {[][@.()]} $name {\\&}] = (\\S+)\$"
     set found [regexp -all -inline -line $pattern $output]
     if {[llength $found] != 2} {
@@ -205,57 +202,62 @@ proc generate::printed {output name} {
     return [finite [lindex $found 1] "ngspice's $name"]
 }
 
-# Rows of one MOS run, with the drain geometry of each length as ngspice
-# took it
-proc generate::mos_run {corner temperature} {
+# Rows of one device's sweep, written by wrdata at path
+proc generate::device_rows {path index corner temperature l vds} {
     variable devices
     variable sweep
     variable quantities
-    variable geometry
-    lassign [simulate mos_${corner}_$temperature [mos_deck $corner $temperature] $temperature] folder output
     dict with sweep {}
     set points [expr {int(round(($stop - $start) / $step)) + 1}]
+    set width [dict get $devices $l w]
+    set names [list v-sweep i(vd$index) {*}[lmap quantity $quantities {probe $index $quantity}]]
+    set columns [read_columns $path $names]
+    set sweeps [dict get $columns v-sweep]
+    if {[llength $sweeps] != $points} {
+        error "$path has [llength $sweeps] points, not $points"
+    }
 
+    set rows {}
+    for {set k 0} {$k < $points} {incr k} {
+        set vgs [expr {$start + $k * $step}]
+        if {abs([lindex $sweeps $k] - $vgs) > 1e-9} {
+            error "$path point $k is at [lindex $sweeps $k] V, not $vgs V"
+        }
+        set current [lindex [dict get $columns i(vd$index)] $k]
+        set id [expr {$vds eq "diode" ? $current : -$current}]
+
+        # gm/ID has no value where no current flows, as in the diode at vgs = 0
+        if {!($id > 0)} {
+            continue
+        }
+        set value [dict create]
+        foreach quantity $quantities {
+            dict set value $quantity [lindex [dict get $columns [probe $index $quantity]] $k]
+        }
+        dict with value {
+            set figures [list [expr {$id / $width}] [expr {$gm / $width}] [expr {$gds / $width}] [expr {$gm / $id}] \
+                [expr {($cgg + $cgsol + $cgdol) / $width}] \
+                [expr {($cgs + $cgsol) / $width}] \
+                [expr {($cgd + $cgdol) / $width}] \
+                [expr {($cdd + $cgdol + $cjd) / $width}]]
+        }
+        lappend rows [list $corner $temperature $l $vds [format %.6g $vgs] {*}[lmap figure $figures {format %.6g $figure}]]
+    }
+    return $rows
+}
+
+# Rows of one MOS run, with the drain geometry of each length as ngspice
+# took it
+proc generate::mos_run {corner temperature} {
+    variable geometry
+    lassign [simulate mos_${corner}_$temperature [mos_deck $corner $temperature] $temperature] folder output
     set rows {}
     set drawn {}
     foreach device [mos_devices] {
         lassign $device index l vds
-        set width [dict get $devices $l w]
-        set names [list v-sweep i(vd$index) {*}[lmap quantity $quantities {probe $index $quantity}]]
-        set columns [read_columns [file join $folder m$index.txt] $names]
-        set sweeps [dict get $columns v-sweep]
-        if {[llength $sweeps] != $points} {
-            error "$folder/m$index.txt has [llength $sweeps] points, not $points"
-        }
-
+        lappend rows {*}[device_rows [file join $folder m$index.txt] $index $corner $temperature $l $vds]
         foreach quantity $geometry {
             dict set drawn $l $quantity [printed $output [probe $index $quantity]]
-        }
-
-        for {set k 0} {$k < $points} {incr k} {
-            set vgs [expr {$start + $k * $step}]
-            if {abs([lindex $sweeps $k] - $vgs) > 1e-9} {
-                error "$folder/m$index.txt point $k is at [lindex $sweeps $k] V, not $vgs V"
-            }
-            set current [lindex [dict get $columns i(vd$index)] $k]
-            set id [expr {$vds eq "diode" ? $current : -$current}]
-
-            # gm/ID has no value where no current flows, as in the diode at vgs = 0
-            if {!($id > 0)} {
-                continue
-            }
-            set value [dict create]
-            foreach quantity $quantities {
-                dict set value $quantity [lindex [dict get $columns [probe $index $quantity]] $k]
-            }
-            dict with value {
-                set figures [list [expr {$id / $width}] [expr {$gm / $width}] [expr {$gds / $width}] [expr {$gm / $id}] \
-                    [expr {($cgg + $cgsol + $cgdol) / $width}] \
-                    [expr {($cgs + $cgsol) / $width}] \
-                    [expr {($cgd + $cgdol) / $width}] \
-                    [expr {($cdd + $cgdol + $cjd) / $width}]]
-            }
-            lappend rows [list $corner $temperature $l $vds [format %.6g $vgs] {*}[lmap figure $figures {format %.6g $figure}]]
         }
     }
     return [list $rows $drawn]
@@ -337,8 +339,7 @@ proc generate::main {} {
     variable corners
     variable temperatures
     variable devices
-    variable widths
-    variable lengths
+    variable drains
     variable voltage
     variable sweep
 
@@ -367,7 +368,7 @@ proc generate::main {} {
         "Generated by tables/generate.tcl (make tables) from the kit's ngspice models. Do not edit." \
         "Models: the sections [join [lrange $sections 0 end-1] {, }] and [lindex $sections end] of cornerMOSlv.lib, with sg13g2_moslv_mod.lib and psp103.osdi." \
         "sg13_lv_nmos with vbs = 0 and vgs swept from [dict get $sweep start] to [dict get $sweep stop] V in [format %g [expr {[dict get $sweep step] * 1000}]] mV steps." \
-        "vds is 0.05 V, 0.6 V or diode (vds = vgs)."]
+        "vds is [join [lmap vds [lrange $drains 0 end-1] {string cat "$vds V"}] {, }] or diode (vds = vgs)."]
     dict for {l size} $devices {
         set geometry [dict get $drawn $l]
         lappend header [format "L = %s um: w = %s um, ng = %s, as = %s pm2, ad = %s pm2, ps = %s um, pd = %s um (the kit's default)." \
@@ -390,6 +391,11 @@ proc generate::main {} {
     write_table rppd.tsv $header {corner temp w l r_ohm} $resistors
 
     puts [format "generate: %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# Only as a script, so that the tests can source the procedures
+if {[info script] ne $argv0} {
+    return
 }
 
 if {[catch {generate::main} message]} {

@@ -456,5 +456,119 @@ print r_ohm
     agrees $tabulated $measured 2
 } -result 1
 
+# The generator
+#
+# Its procedures are sourced, and each check is fed a small file or text
+# of the kind that ngspice writes
+
+source [file join $root tables generate.tcl]
+set generate::scratch [file join $scratch generate]
+
+proc write_case {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# A wrdata file of device 1 with one line per {vgs current}, every other
+# value as given, and the ngspice vector names
+proc sweep_file {name points {names ""}} {
+    if {$names eq ""} {
+        set names [list v-sweep i(vd1) {*}[lmap quantity $generate::quantities {generate::probe 1 $quantity}]]
+    }
+    set text " [join $names]\n"
+    foreach point $points {
+        append text " [join $point]\n"
+    }
+    return [write_case $name $text]
+}
+
+# gm gds cgg cgs cgd cdd cgsol cgdol cjd
+set device_values {1e-4 1e-6 1e-14 6e-15 1e-17 1e-17 2e-15 2e-15 3e-15}
+set short_sweep {start 0 stop 0.02 step 0.01}
+
+proc device_rows {name points vds} {
+    global short_sweep
+    set saved $generate::sweep
+    set generate::sweep $short_sweep
+    set failed [catch {generate::device_rows [sweep_file $name $points] 1 tt 27 0.13 $vds} result options]
+    set generate::sweep $saved
+    return -options $options $result
+}
+
+test tables-generate-rows {a sweep becomes rows per um of width with gm/ID and the capacitances with their overlaps} -body {
+    device_rows rows.txt [list [list 0 -1e-5 {*}$device_values] [list 0.01 -2e-5 {*}$device_values] \
+        [list 0.02 -4e-5 {*}$device_values]] 0.6
+} -result {{tt 27 0.13 0.6 0 1e-06 1e-05 1e-07 10 1.4e-15 8e-16 2.01e-16 5.01e-16} {tt 27 0.13 0.6 0.01 2e-06 1e-05 1e-07 5 1.4e-15 8e-16 2.01e-16 5.01e-16} {tt 27 0.13 0.6 0.02 4e-06 1e-05 1e-07 2.5 1.4e-15 8e-16 2.01e-16 5.01e-16}}
+
+test tables-generate-diode {the diode's current is taken with its own sign, and a row without current is left out} -body {
+    lmap row [device_rows diode.txt [list [list 0 0 {*}$device_values] [list 0.01 1e-5 {*}$device_values] \
+        [list 0.02 2e-5 {*}$device_values]] diode] {lrange $row 3 5}
+} -result {{diode 0.01 1e-06} {diode 0.02 2e-06}}
+
+foreach {name points message} {
+    few-points  {{0 -1e-5} {0.01 -2e-5}}                 {*few-points.txt has 2 points, not 3}
+    off-grid    {{0 -1e-5} {0.015 -2e-5} {0.02 -4e-5}}   {*off-grid.txt point 1 is at 0.015 V, not 0.01 V}
+    nan         {{0 -1e-5} {0.01 nan} {0.02 -4e-5}}      {*nan.txt line 3, i(vd1), is 'nan', which is no number}
+} {
+    test tables-generate-$name "a sweep file with $name fails" -body {
+        device_rows $name.txt [lmap point $points {concat $point $device_values}] 0.6
+    } -returnCodes error -match glob -result $message
+}
+
+test tables-generate-short-line {a line with a value missing fails} -body {
+    device_rows short.txt [list [list 0 -1e-5 {*}$device_values] [list 0.01 -2e-5 {*}[lrange $device_values 1 end]] \
+        [list 0.02 -4e-5 {*}$device_values]] 0.6
+} -returnCodes error -match glob -result {*short.txt line 3 has 10 values, not 11}
+
+test tables-generate-columns {a file of other vectors fails} -body {
+    generate::read_columns [sweep_file columns.txt {{0 1}} {v-sweep i(vd2)}] {v-sweep i(vd1)}
+} -returnCodes error -match glob -result {*columns.txt has the columns 'v-sweep i(vd2)', not 'v-sweep i(vd1)'}
+
+test tables-generate-empty {an empty sweep file fails} -body {
+    generate::read_columns [write_case empty.txt ""] {v-sweep i(vd1)}
+} -returnCodes error -match glob -result {*empty.txt has the columns '', not 'v-sweep i(vd1)'}
+
+foreach {name output message} {
+    missing  {}                                                           {ngspice printed @n.xm1.nsg13_lv_nmos[ad] 0 times, not once}
+    twice    "@n.xm1.nsg13_lv_nmos\[ad\] = 1e-12\n@n.xm1.nsg13_lv_nmos\[ad\] = 1e-12"  {ngspice printed @n.xm1.nsg13_lv_nmos[ad] 2 times, not once}
+    garbled  "@n.xm1.nsg13_lv_nmos\[ad\] = 1e-12x"                          {ngspice's @n.xm1.nsg13_lv_nmos[ad] is '1e-12x', which is no number}
+    other    "@n.xm2.nsg13_lv_nmos\[ad\] = 1e-12"                           {ngspice printed @n.xm1.nsg13_lv_nmos[ad] 0 times, not once}
+} {
+    test tables-generate-printed-$name "a printed value that is $name fails" -body {
+        generate::printed $output {@n.xm1.nsg13_lv_nmos[ad]}
+    } -returnCodes error -result $message
+}
+
+test tables-generate-printed {a printed value is read} -body {
+    generate::printed "@n.xm1.nsg13_lv_nmos\[ad\] = 1.900000000e-12" {@n.xm1.nsg13_lv_nmos[ad]}
+} -result 1.900000000e-12
+
+test tables-generate-no-kit {a kit folder without the models fails} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+    set failed [catch {generate::models} message]
+    set env(PDK_ROOT) $saved
+    list $failed $message
+} -match glob -result {1 {the kit has no */nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit}}
+
+test tables-generate-unknown-device {a deck with an unknown device fails} -body {
+    generate::simulate unknown "nokit_nmos probe\n.temp 27\nXM1 d g 0 0 nokit_nmos w=1u l=0.13u\nVd d 0 0.6\nVg g 0 0.6\n.control\nop\n.endc\n.end\n" 27
+} -returnCodes error -match glob -result {ngspice*}
+
+test tables-generate-temperature {a run at another temperature than the one asked for fails} -body {
+    generate::simulate warm "resistor at 27 C\n.temp 27\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n" 80
+} -returnCodes error -match glob -result {ngspice in * did not run once at 80 C}
+
+test tables-generate-sections {the decks take ss from mos_ss and res_wcs, and ff from mos_ff and res_bcs} -body {
+    lmap corner {tt ss ff} {
+        list [lindex [regexp -inline -line {^\.lib .*cornerMOSlv\.lib (\S+)$} [generate::mos_deck $corner 27]] 1] \
+            [lindex [regexp -inline -line {^\.lib .*cornerRES\.lib (\S+)$} [generate::rppd_deck $corner 27]] 1]
+    }
+} -result {{mos_tt res_typ} {mos_ss res_wcs} {mos_ff res_bcs}}
+
 file delete -force $scratch
 cleanupTests
