@@ -124,6 +124,10 @@ The kit has no model for its `inductor3`, and Magic writes none, so
 own extraction of each spiral cell, `build/own/NAME.spice`, which the
 sign-off simulates in place of Magic's netlist.
 
+The sizing reads gm/ID curves of `sg13_lv_nmos` and the resistance of rppd
+from `tables/`, which `make tables` regenerates from the kit's models and
+which `doc/tables.md` describes.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has
