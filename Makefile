@@ -36,7 +36,7 @@ BALANCE_MISSES   := pair_least
 # is 11.8 % under the current sheet; doc/spiral.md gives the figures
 INDUCTANCE_MISSES := lres_least
 
-.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet tables
 
 all: views
 
@@ -133,6 +133,10 @@ spiral-sheet: views
 .PHONY: ladder-peer
 ladder-peer:
 	$(TCLSH) benches/ladder_peer.tcl build/ladder
+
+# gm/ID and rppd tables, committed and left out of make test
+tables:
+	$(TCLSH) tables/generate.tcl
 
 test: views unit checks
 	signoff run signoff/bpf3.toml
