@@ -90,7 +90,7 @@ build/own/%.spice: $(VIEWS) extraction/spiral.py
 drc lvs pex:
 	signoff run $(CONFIG) --only $@
 
-unit: $(VIEWS)
+unit: views
 	$(TCLSH) tests/all.tcl
 
 checks: check-centroid check-balance check-rings check-inductance

@@ -74,10 +74,13 @@ test size-ideal-quarter {Z_X of an ideal resonator is Zd/4 + Zc/2} -body {
     set capacitance 2e-12
     set frequency 1.6e9
     set omega [expr {2 * 3.141592653589793 * $frequency}]
-    set zd [expr {1.0 / ($omega * $capacitance + 0.5 * $omega * $load - 1.0 / ($omega * $inductance))}]
     set common [expr {$inductance / (2 * (1 + $coupling)) * (1 - $coupling)}]
-    set zc [expr {1.0 / ($omega * $load - 1.0 / ($omega * $common))}]
-    set expected [expr {-1.0 / ($zd / 4 + $zc / 2)}]
+
+    # Zd = 1 / (j Bd) and Zc = 1 / (j Bc), so 1 / (Zd/4 + Zc/2) is
+    # j / (1/(4 Bd) + 1/(2 Bc))
+    set differential [expr {$omega * $capacitance + 0.5 * $omega * $load - 1.0 / ($omega * $inductance)}]
+    set node [expr {$omega * $load - 1.0 / ($omega * $common)}]
+    set expected [expr {1.0 / (0.25 / $differential + 0.5 / $node)}]
     set admittance [tauvane::size::input_admittance \
         [list tauvane::size::ideal_resonator $inductance $coupling $load $load $capacitance] $frequency]
     format %.6f [expr {[lindex $admittance 1] / $expected}]
