@@ -139,6 +139,42 @@ test size-report {the table names every part} -body {
     }
 } -result {1 1 1 1 1 1}
 
+# The plain reference against the mirror bench, whose rppd is 1 um by
+# 14.75 um into qdac's diode, at ss and 80 C: a second simulation of the
+# sizing's reference current
+
+proc bench_reference {folder} {
+    global root
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim signoff/bpf3.toml mirror --corner ss --at temp=80 \
+        --schematic --out $folder 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "signoff sim failed: $output"
+    }
+    set logs [glob -nocomplain -directory $folder -join * * * run.log]
+    if {[llength $logs] != 1} {
+        error "expected one run.log under $folder, found [llength $logs]"
+    }
+    if {![regexp -line {^iref_ua = (\S+)$} [read_text [lindex $logs 0]] - value]
+            || ![string is double -strict $value]} {
+        error "no iref_ua in [lindex $logs 0]"
+    }
+    return [expr {$value * 1e-6}]
+}
+
+test size-reference-bench {the plain reference's current agrees with the mirror bench within 2 %} -body {
+    set bench [bench_reference [file join $scratch_root mirror]]
+    namespace eval tauvane::size {
+        set mirror [defaults $tauvane::mirror::spec]
+        set width [expr {[dict get $mirror refw] * [dict get $mirror reffingers]}]
+        set ::sized [root [list tauvane::size::plain_balance ss 80 $width [rppd_value ss 80 14.75]] 1e-6 1e-3]
+    }
+    puts "reference at ss and 80 C: sizing [format %.2f [expr {$sized * 1e6}]] uA, bench [format %.2f [expr {$bench * 1e6}]] uA"
+    expr {abs($sized / $bench - 1) < 0.02}
+} -result 1
+
 # One resonator in ngspice against the sizing
 
 test size-resonator-agrees {the AC run gives the sizing's resonance and b_X within 3 %} -body {
