@@ -11,9 +11,8 @@ namespace eval resonator {
     # factor of 2 in b_X, which halves C12, must fail.
     variable tolerance 0.03
 
-    # Sweep around f0 for the resonance, and the half width of the slope's
-    # difference, as shares of f0
-    variable sweep {low 0.85 high 1.15 points 601 half 0.001}
+    # Sweep around f0 for the resonance and its slope, as shares of f0
+    variable sweep {low 0.85 high 1.15 points 601}
 }
 
 proc resonator::read_text {path} {
@@ -71,12 +70,11 @@ proc resonator::deck {sizing build} {
         "op" \
         "ac lin [dict get $sweep points] [expr {[dict get $sweep low] * $f0}] [expr {[dict get $sweep high] * $f0}]" \
         "let susceptance = imag(1 / v(x))" \
-        "meas ac f_res when susceptance=0 rise=1" \
-        "let below = f_res * (1 - [dict get $sweep half])" \
-        "let above = f_res * (1 + [dict get $sweep half])" \
-        "ac lin 2 \$&below \$&above" \
-        "let ends = imag(1 / v(x))" \
-        "let b_x = f_res / 2 * (ends\[1\] - ends\[0\]) / (above - below)" \
+        "let rise = deriv(susceptance)" \
+        "meas ac crossing when susceptance=0 rise=1" \
+        "meas ac rise_at find rise at=crossing" \
+        "let f_res = crossing" \
+        "let b_x = crossing / 2 * rise_at" \
         "print f_res b_x" \
         ".endc" \
         ".end"
