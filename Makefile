@@ -134,6 +134,11 @@ spiral-sheet: views
 ladder-peer:
 	$(TCLSH) benches/ladder_peer.tcl build/ladder
 
+# The sizing's tables, committed as doc/sizing_table.md
+.PHONY: sizing
+sizing:
+	$(TCLSH) benches/sizing_sheet.tcl
+
 # gm/ID and rppd tables, committed and left out of make test
 tables:
 	$(TCLSH) tables/generate.tcl

@@ -1,0 +1,126 @@
+# The sizing
+
+`tauvane::size` turns the filter's centre frequency and bandwidth into the
+values of its parts. The filter call will run it, and it can be run alone.
+
+```tcl
+package require tauvane
+tauvane::size bpf3 -f0 1.55e9 -bw 0.05
+```
+
+It prints its tables in Markdown and returns them as a dict. `make sizing`
+writes the tables for the filter's 1.55 GHz and 5 % into
+`doc/sizing_table.md`, which is generated and must not be edited. The run
+takes about 20 s on one core.
+
+## Options
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-f0` | `1.55e9` | centre frequency in Hz |
+| `-bw` | `0.05` | fractional ripple bandwidth of the prototype, from 0.005 to 0.2 |
+
+Numbers are plain decimals and may carry an exponent, as in `1.55e9`, so
+`0x10`, `-1.55e9` and `Inf` are refused. A design that no value of a part
+can reach, such as `-f0 10e9`, stops with an error that names both options
+and the part that cannot be tuned.
+
+## How it sizes
+
+The prototype is a third-order Chebyshev low-pass with 0.1 dB ripple, whose
+g values come from the usual closed forms. Cohn's sum gives the unloaded Q
+that keeps the midband loss at 3 dB, 93 at 5 %. A 0.1 dB prototype at 5 %
+ripple bandwidth has a 3-dB bandwidth of about 6.9 %.
+
+Each resonator is described by its admittances at one frequency: a branch
+across X and Y and a node admittance from each of X and Y to ground, with
+the loads on X and Y apart. Driving X alone then gives the admittance at X
+from the two-node matrix, which for equal loads is the inverse of
+Zd/4 + Zc/2. The sizing never uses b_X = 4 w0 C as a formula. It finds the
+resonance at X by bisection and takes b_X = (w/2) dB/dw there.
+
+| Part | Admittances |
+|---|---|
+| spiral lres | 1/Zd of the pi model across X and Y, its common-mode half (half R_dc and L_cm) from each node to the tap, and a quarter of the closed-form oxide capacitance on each node |
+| pair xcp | -gm/2 + gds/2 and 2 cgd across X and Y; the rest of cgg and cdd on each node, as with the tail at rest |
+| f0 bank | each bit's half circuit, a unit MIM in series with the node's junctions and pull-down, and twice the switch in the differential mode |
+| fixed MIM | across X and Y |
+| loads | C01' and C12 on X of an end resonator, C12 twice on X of the middle one, and a balancing capacitor of the same value on Y |
+
+The transistors come from the gm/ID tables of `doc/tables.md`, at the pair's
+80 um and the mirror's L = 0.5 um. The MIMs scale by 1.1 at ss (cap_wcs)
+and 0.9 at ff (cap_bcs).
+
+The sizing then goes through these steps.
+
+1. The inverters C01 and C12 follow Matthaei, Young and Jones (pp. 427-440)
+   from the slopes b_X of the resonators as built at tt and 27 C, in two
+   passes from the ideal resonators' slopes.
+2. The pair's current at each of the nine points is the one that cancels
+   the loss at X. It sets the pair's capacitance for the next step.
+3. The bank's unit MIM is the largest whose steps of f0 stay under 1 % at
+   every point and both positions. The fixed MIM of each position puts tt at
+   27 C on a nominal code, which moves until the codes of the nine points
+   sit in the middle of the range. The bank must then keep at least one
+   code to spare at both ends.
+4. At each point, with the bank at its nearest code, the pair's current
+   that meets 3 dB of loss and the current that cancels the loss follow by
+   bisection over the table.
+5. Both references are sized for the mirror's diode: a plain rppd from the
+   supply, and a constant-gm loop with a device four times wider and the
+   rppd in its source. The one whose tail current spans less over the
+   points is taken. The unit width then spans the cancelling tails of all
+   points with three codes and three sigma of mismatch to spare at both
+   ends, and the base follows.
+6. The supply current at ss and 80 C is three tails at the least code that
+   meets 3 dB, and the reference's branches.
+7. The common-mode resonance of X and Y together, through the spiral's
+   halves, the tap's 100 pF decoupling and the rail, is found in a scan from
+   f0/2 to 20 f0, at the bank's codes 0 and 15 and rails of 0.07 and 1 nH.
+
+## The figures
+
+The run `make sizing` gives these figures for the filter. The tables in
+`doc/sizing_table.md` hold the rest.
+
+| Figure | Value | Bound |
+|---|---|---|
+| C01, C12 | 1140.3 fF, 458.9 fF | |
+| unit MIM of the bank | 7.90 um square, 94.9 fF | |
+| largest f0 step | 0.995 % | under 1 % |
+| bank codes over the nine points | 1.15 to 13.84 | within 0 to 15 with one to spare |
+| reference | constant-gm loop, 3.27 um rppd | |
+| mirror unit and base | 5.02 um, 26 units | |
+| Q codes to spare after 3 sigma, bottom and top | 3.1, 3.9 | at least 3 |
+| supply current at ss and 80 C at the -3 dB code | 3.588 mA | at most 5.4 mA |
+| common-mode resonance | 3.71 f0 | above 3.5 f0 |
+
+The plain rppd reference would need its tail to span 2.31 to 1 over the
+points, against 1.56 to 1 for the loop, because its current rises with
+temperature more slowly than the spiral's loss.
+
+## Second computations
+
+`tests/size.test` holds the sizing to the following.
+
+| Figure | Compared with | Result |
+|---|---|---|
+| g values | the prototype tables at 0.1 dB (orders 2 and 3) and 0.5 dB | equal to 4 digits |
+| J01, C01, C12 | a calculation written in the test for b = 0.1 S at 1 GHz | equal to the printed digits |
+| Z_X of an ideal resonator | Zd/4 + Zc/2 written out in the test | equal to 6 digits |
+| resonance and b_X at tt and 27 C | `benches/resonator.tcl`, one resonator in ngspice with xcp, ftrim, the own extraction of lres and the kit's cap_cmim | within 3 %; twice b_X fails |
+| plain reference current at ss and 80 C | the mirror bench through `signoff sim`, 1 um by 14.75 um rppd | within 2 % |
+| inverters and tank correction | the ideal LC ladder peer (`make ladder-peer`) | f0, bandwidth and ripple, see `doc/filter.md` |
+
+## What is not in the sizing
+
+The common-mode check leaves out the lead inductance of vss, and the
+pair's capacitance in the common mode is taken with the tail at rest,
+which overstates the node capacitance and so errs towards a low resonance.
+The constant-gm loop's wide device is taken at vbs = 0, although its source
+sits I R above vss, and its PMOS mirror is not sized here. The mismatch
+covers the threshold and current factor of the mirror's devices and the
+loop's two devices, and leaves out the rppd's own mismatch. The loop has no
+bench yet, so its currents rest on the tables alone. The MIMs' bottom-plate
+capacitance and the bank's pull-downs in the differential mode beyond their
+conductance are left out.
