@@ -119,3 +119,9 @@ proc tauvane::draw::ring {x1 y1 x2 y2 width} {
     rect psc $cx1 $cy1 [expr {$cx1 + $contact}] $cy2
     rect psc [expr {$cx2 - $contact}] $cy1 $cx2 $cy2
 }
+
+# A kit MIM capacitor of one unit. Without the guard ring, which would make
+# it a cap_rfcmim.
+proc tauvane::draw::capacitor {model w l} {
+    return [magic::gencell_makecell sg13g2::$model w $w l $l guard 0 doports 0]
+}

@@ -1,8 +1,13 @@
 # SG13G2 values used by the tauvane generators, in um. The layout rules come
-# from the kit's KLayout deck (sg13g2_tech_default.json); the gen.* entries
-# are offsets that the kit's Magic MOS generator draws with gate contacts at
-# top and bottom, from its bounding box and its contact centres; gen.top is
-# the same at both ends.
+# from the kit's KLayout deck (sg13g2_tech_default.json), except the Via4
+# space from a MIM, which is Magic's MIM.i, and the Vmim square, which is
+# the one that Magic writes; the gen.* entries are offsets
+# that the kit's Magic generators draw. For the MOS generator, with gate
+# contacts at top and bottom, they come from its bounding box and its
+# contact centres, gen.top is the same at both ends, and gen.strip_end is
+# the end of a Metal2 strip inside the diffusion. For the MIM
+# generator, gen.mim_contact is the inset of the Vmim area from the MIM's
+# edge and gen.vmim_border the border that its Vmim squares keep inside it.
 
 namespace eval tauvane::rules {
     variable table [dict create \
@@ -23,6 +28,14 @@ namespace eval tauvane::rules {
         topvia2.size      0.9 \
         topvia2.space     1.06 \
         topvia2.enc       0.5 \
+        metal.huge.space  0.6 \
+        mim.width         1.14 \
+        mim.space         0.6 \
+        mim.metal5_enc    0.6 \
+        mim.min_area      1.3 \
+        mim.max_area      5625 \
+        mim.via4_space    0.81 \
+        vmim.size         0.42 \
         gen.gate_to_contact 0.19 \
         gen.diff_edge     0.15 \
         gen.strip_inset   0.135 \
@@ -30,6 +43,10 @@ namespace eval tauvane::rules {
         gen.bar_metal1    0.115 \
         gen.pad_half      0.1 \
         gen.top           0.37 \
+        gen.strip_end     0.03 \
+        gen.size_step     0.01 \
+        gen.mim_contact   0.2 \
+        gen.vmim_border   0.36 \
     ]
 }
 

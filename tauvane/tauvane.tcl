@@ -9,7 +9,7 @@ package provide tauvane 0.1
 namespace eval tauvane {
     variable home [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
-    namespace export pair mirror spiral
+    namespace export pair mirror capbank spiral
 
     # Devices that the kit's Magic generators draw. Magic names each cell it
     # generates after its device, as in sg13_lv_nmos_6QPYAN, and the fixed
@@ -205,7 +205,7 @@ proc tauvane::emit {cell layout_command {writer magic}} {
     return [file join $build gds $name.gds]
 }
 
-foreach part {rules draw xschem magic klayout pair mirror inductor spiral} {
+foreach part {rules draw xschem magic klayout pair mirror capbank inductor spiral} {
     source [file join $tauvane::home $part.tcl]
 }
 unset part

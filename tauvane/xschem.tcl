@@ -5,14 +5,17 @@ namespace eval tauvane::xschem {
     # Kit symbol of each model, the symbol's names for pins that the cell
     # names otherwise, such as {PLUS c0 MINUS c1} for cap_cmim, the
     # attribute that holds the model name, and the instance's own netlist
-    # format where the model is our subcircuit. The kit's inductor3 symbol
-    # writes m=, which ngspice can drop on a subcircuit, so ours leaves it out.
+    # format where the model is our subcircuit. The kit's inductor3 and
+    # cap_cmim symbols write m=, which ngspice can drop on a subcircuit, so
+    # ours leave it out.
     variable symbols {
         sg13_lv_nmos {sg13g2_pr/sg13_lv_nmos.sym {} model {}}
         sg13_lv_pmos {sg13g2_pr/sg13_lv_pmos.sym {} model {}}
         sg13_hv_nmos {sg13g2_pr/sg13_hv_nmos.sym {} model {}}
         inductor3    {sg13g2_pr/inductor3.sym {} device
             {@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r}}
+        cap_cmim     {sg13g2_pr/cap_cmim.sym {PLUS c0 MINUS c1} model
+            {@spiceprefix@name @pinlist @model w=@w l=@l}}
     }
     variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}"
 }
