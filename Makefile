@@ -36,7 +36,7 @@ BALANCE_MISSES   := pair_least
 # is 11.8 % under the current sheet; doc/spiral.md gives the figures
 INDUCTANCE_MISSES := lres_least
 
-.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table spiral-sheet
+.PHONY: all views drc lvs pex unit checks check-centroid check-balance check-rings check-inductance test clean mirror-table capbank-table spiral-sheet
 
 all: views
 
@@ -125,6 +125,9 @@ check-inductance: $(VIEWS)
 
 mirror-table: $(VIEWS) $(BENCHES)
 	$(TCLSH) benches/mirror_table.tcl
+
+capbank-table: $(VIEWS) $(BENCHES)
+	$(TCLSH) benches/capbank_table.tcl
 
 spiral-sheet: views
 	$(PYTHON_EXE) benches/spiral_sheet.py

@@ -1,0 +1,211 @@
+# Sizes and figures of the f0 bank, and the check of its on-state capacitance
+
+namespace eval capbank_check {
+    # Area and edge capacitance of cap_cmim at the typical corner, in fF
+    # per um2 and fF per um: cap_carea of cornerCAP.lib and CJSW of
+    # cmim_core in capacitors_mod.lib
+    variable area_ff 1.5
+    variable edge_ff 0.04
+
+    # With every bit on, the switches add about 0.1 % in series and the
+    # wiring 1.6 % in parallel. 3 % holds both and refuses a factor of 2.
+    variable tolerance_pct 3
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc capbank_check::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A size such as 8u, in um
+proc capbank_check::microns {value what} {
+    variable number
+    if {![regexp "^($number)u\$" $value - microns]} {
+        error "$what: '$value' is not a size in um"
+    }
+    return $microns
+}
+
+# Unit side lengths and code bits of the bank, from the MIM lines of its
+# netlist. Every unit must have the same w and l, bit k must have 2^k
+# units on each side, and no unit may carry m.
+proc capbank_check::netlist_sizes {text} {
+    set units {}
+    set sides {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {"cap_cmim" ni $words} {
+            continue
+        }
+        if {![regexp {^XC([PN])([0-9]+)_([0-9]+)$} [lindex $words 0] - side bit unit]} {
+            error "MIM [lindex $words 0] is not named for its side, bit and unit: $line"
+        }
+        set fields {}
+        foreach word [lrange $words 4 end] {
+            if {![regexp {^(\w+)=(\S+)$} $word - key value]} {
+                error "MIM [lindex $words 0] has a field '$word' that is no parameter: $line"
+            }
+            dict set fields $key $value
+        }
+        if {[dict exists $fields m]} {
+            error "MIM [lindex $words 0] has m=[dict get $fields m], which the bank never uses: $line"
+        }
+        foreach key {w l} {
+            if {![dict exists $fields $key]} {
+                error "MIM [lindex $words 0] has no $key: $line"
+            }
+            dict lappend sides $key [format %.6g [microns [dict get $fields $key] [lindex $words 0]]]
+        }
+        dict incr units $side$bit
+    }
+    if {[dict size $units] == 0} {
+        error "no MIM in the netlist"
+    }
+
+    foreach key {w l} {
+        set values [lsort -unique [dict get $sides $key]]
+        if {[llength $values] != 1} {
+            error "the units have different $key: $values"
+        }
+    }
+    set bits 0
+    while {[dict exists $units P$bits] || [dict exists $units N$bits]} {
+        incr bits
+    }
+    if {[dict size $units] != 2 * $bits} {
+        error "the MIMs do not run from bit 0 up without a gap: [lsort [dict keys $units]]"
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach side {P N} {
+            set count [expr {[dict exists $units $side$bit] ? [dict get $units $side$bit] : 0}]
+            if {$count != (1 << $bit)} {
+                error "bit $bit has $count units on side $side, not [expr {1 << $bit}]"
+            }
+        }
+    }
+    return [dict create w [lindex [dict get $sides w] 0] l [lindex [dict get $sides l] 0] bits $bits]
+}
+
+# The capacitance of one unit MIM, in fF
+proc capbank_check::unit_ff {w l} {
+    variable area_ff
+    variable edge_ff
+    return [expr {$area_ff * $w * $l + $edge_ff * 2 * ($w + $l)}]
+}
+
+# The on-state capacitance across p and n with every bit on: each LSB
+# step is a unit from p in series with one from n
+proc capbank_check::expected_on {sizes} {
+    dict with sizes {}
+    return [expr {((1 << $bits) - 1) * [unit_ff $w $l] / 2}]
+}
+
+# 1 if the measured capacitance lies within the tolerance of the expected
+# one, else 0. A value that is no number is an error, never a pass.
+proc capbank_check::within {measured expected} {
+    variable number
+    variable tolerance_pct
+    foreach {what value} [list measured $measured expected $expected] {
+        if {![regexp "^$number\$" $value]} {
+            error "the $what capacitance '$value' is no number"
+        }
+    }
+    if {$expected <= 0} {
+        error "the expected capacitance $expected is not positive"
+    }
+    return [expr {abs($measured - $expected) * 100 <= $tolerance_pct * $expected}]
+}
+
+# Every value that ngspice printed under a name, which must be numbers
+proc capbank_check::all_figures {output name} {
+    variable number
+    set result {}
+    foreach {- value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output] {
+        if {![regexp "^$number\$" $value]} {
+            error "ngspice printed $name as '$value', which is no number"
+        }
+        lappend result [expr {double($value)}]
+    }
+    return $result
+}
+
+# The one value that ngspice printed under a name
+proc capbank_check::figure {output name} {
+    set values [all_figures $output $name]
+    if {[llength $values] == 0} {
+        error "ngspice printed no $name"
+    }
+    if {[llength $values] != 1} {
+        error "ngspice printed $name [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
+# The figures of one run's folder as signoff leaves it, checked against
+# each other: the per-code capacitance and Q, and the bench's own ends,
+# steps, least step and least Q recomputed from them
+proc capbank_check::point_figures {folder codes} {
+    set run [read_text [file join $folder run.sp]]
+    if {![regexp -line {^\* run at (\w+), [0-9.]+ V, (-?[0-9.]+) C} $run - process temperature]} {
+        error "no corner line in [file join $folder run.sp]"
+    }
+    set log [read_text [file join $folder run.log]]
+    set analyses [lsort -unique -real [lmap {- value} \
+        [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log] {set value}]]
+    if {[llength $analyses] != 1 || abs([lindex $analyses 0] - $temperature) > 0.01} {
+        error "$folder: ngspice ran at '$analyses' C, not at $temperature C"
+    }
+    set cells [read_text [file join $folder cells.spice]]
+    if {[regexp -line {^\* ftrim, extracted by Magic$} $cells]} {
+        set netlist extracted
+    } elseif {[regexp -line {^\* ftrim$} $cells]} {
+        set netlist schematic
+    } else {
+        error "$folder: cells.spice does not say which netlist of ftrim it holds"
+    }
+
+    set figures [dict create process $process temperature [expr {double($temperature)}] netlist $netlist]
+    foreach name {c q} {
+        set values {}
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend values [figure $log ${name}_code_$code]
+        }
+        if {[regexp -line "^\\s*${name}_code_$codes\\s*=" $log]} {
+            error "$folder: ngspice printed more than $codes codes"
+        }
+        dict set figures $name $values
+    }
+    foreach name {c_off_ff c_on_ff step_min_ff q_min} {
+        dict set figures $name [figure $log $name]
+    }
+
+    set capacitances [dict get $figures c]
+    set scale [expr {abs([lindex $capacitances end]) + abs([lindex $capacitances 0])}]
+    set steps [all_figures $log step_ff]
+    if {[llength $steps] != $codes - 1} {
+        error "$folder: ngspice printed [llength $steps] steps, not [expr {$codes - 1}]"
+    }
+    for {set code 1} {$code < $codes} {incr code} {
+        set difference [expr {[lindex $capacitances $code] - [lindex $capacitances $code-1]}]
+        if {abs([lindex $steps $code-1] - $difference) > 1e-6 * $scale} {
+            error "$folder: step $code is [lindex $steps $code-1] fF, but the capacitances differ by $difference fF"
+        }
+    }
+    foreach {name value} [list \
+            c_off_ff [lindex $capacitances 0] \
+            c_on_ff [lindex $capacitances end] \
+            step_min_ff [tcl::mathfunc::min {*}$steps]] {
+        if {abs([dict get $figures $name] - $value) > 1e-9 * $scale} {
+            error "$folder: $name is [dict get $figures $name] fF, not $value fF"
+        }
+    }
+    set least [tcl::mathfunc::min {*}[dict get $figures q]]
+    if {abs([dict get $figures q_min] - $least) > 1e-9 * abs($least)} {
+        error "$folder: q_min is [dict get $figures q_min], not the least Q $least"
+    }
+    return $figures
+}
