@@ -12,11 +12,12 @@ schematic.
 package require tauvane
 tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 tauvane::mirror qdac -ratios {1 2 4 8 16}
+tauvane::capbank ftrim -dev cap_cmim -bits 4 -switch sg13_lv_nmos
 tauvane::spiral lres -metal TopMetal2 -model pi
 ```
 
 The pair is described in `doc/pair.md`, the Q mirror in `doc/mirror.md`,
-the spiral and its model in `doc/spiral.md`, the filter's rules found so far
+the f0 bank in `doc/capbank.md`, the spiral and its model in `doc/spiral.md`, the filter's rules found so far
 in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The filter's specification is
 `signoff/bpf3.limits.toml`, which is locked.
 
@@ -26,6 +27,7 @@ in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The f
 |---|---|---|
 | `tauvane::pair` | xcp | Two matched `sg13_lv_nmos` devices in common-centroid or interdigitated order, with dummy fingers at both ends and a ptap guard ring; with `-cross` each drain is the other device's gate |
 | `tauvane::mirror` | qdac | A diode-connected reference and binary-weighted output branches, each branch a repetition of one unit finger with its switch to the output, inside a ptap guard ring |
+| `tauvane::capbank` | ftrim | A binary-weighted differential bank of unit MIMs, each bit a main switch between its two groups of units with a pull-down on each side, the switches inside a ptap guard ring |
 | `tauvane::spiral` | lres | A symmetric centre-tapped octagonal spiral on TopMetal2, drawn to the kit's `inductor3` conventions, with its closed-form pi model |
 
 The pair's options are below. Sizes are in um.
@@ -62,6 +64,8 @@ the k-th ratio.
 | `-ring` | `ptap` | guard ring; `ptap`, tied to vss, is the only one |
 
 The base and the ratios add up to at most 128 units.
+
+The f0 bank's options, its limits and its layout are in `doc/capbank.md`.
 
 The spiral's options are below, with sizes in um. `doc/spiral.md` gives
 its layout, model and figures.
@@ -114,7 +118,9 @@ Benches are xschem testbench schematics in `benches/`, which `make views`
 netlists into ngspice decks in `build/benches/` for the sign-off. The
 mirror bench `benches/mirror.sch` steps the Q code of qdac, and
 `make mirror-table` runs it at every corner and temperature and writes
-`doc/mirror_currents.md`. The spiral bench `benches/spiral.sch` measures
+`doc/mirror_currents.md`. The bank bench `benches/capbank.sch` steps the
+f0 code of ftrim, and `make capbank-table` runs it likewise and writes
+`doc/capbank_figures.md`. The spiral bench `benches/spiral.sch` measures
 lres alone, and `make spiral-sheet` runs it at -40, 27 and 80 C and writes
 `doc/spiral_figures.md` and `doc/spiral_sweep.png`; it needs matplotlib in
 `PYTHON_EXE`.
