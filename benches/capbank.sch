@@ -71,9 +71,9 @@ repeat 16
   let admittance = (i(vn) - i(vp)) / 2
   let c_ff[$&code] = imag(admittance) / (2 * pi * real(frequency)) * 1e15
   let quality[$&code] = imag(admittance) / real(admittance)
-  let c_code_$&code = c_ff[$&code]
+  let c_code_\{$&code\}_ff = c_ff[$&code]
   let q_code_$&code = quality[$&code]
-  print c_code_$&code q_code_$&code
+  print c_code_\{$&code\}_ff q_code_$&code
   let code[0] = code + 1
 end
 

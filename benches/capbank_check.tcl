@@ -169,12 +169,12 @@ proc capbank_check::point_figures {folder codes} {
     }
 
     set figures [dict create process $process temperature [expr {double($temperature)}] netlist $netlist]
-    foreach name {c q} {
+    foreach {name suffix} {c _ff q {}} {
         set values {}
         for {set code 0} {$code < $codes} {incr code} {
-            lappend values [figure $log ${name}_code_$code]
+            lappend values [figure $log ${name}_code_$code$suffix]
         }
-        if {[regexp -line "^\\s*${name}_code_$codes\\s*=" $log]} {
+        if {[regexp -line "^\\s*${name}_code_$codes$suffix\\s*=" $log]} {
             error "$folder: ngspice printed more than $codes codes"
         }
         dict set figures $name $values

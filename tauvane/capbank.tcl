@@ -228,10 +228,11 @@ proc tauvane::capbank::plan {options} {
     set plate_height [expr {max($l - 2 * [rule gen.mim_contact], [rule topmetal1.width])}]
     set plate_inset [expr {($unit_width - $plate_width) / 2}]
 
-    # Neighbouring groups keep the wide Metal5 space and the TopMetal1
-    # space between their top plates
+    # Neighbouring groups keep the wide Metal5 space, the TopMetal1 space
+    # between their top plates and the MIM space
     set gap [tauvane::rules::snap [expr {max([rule metal.huge.space], \
-        [rule topmetal1.space] - 2 * $plate_inset, [rule activ.space])}]]
+        [rule topmetal1.space] - 2 * $plate_inset, [rule mim.space] - 2 * $enc, \
+        [rule activ.space])}]]
 
     set columns {}
     set x 0.0
@@ -262,7 +263,7 @@ proc tauvane::capbank::plan {options} {
         unit_width $unit_width unit_height $unit_height \
         plate_inset $plate_inset plate_height $plate_height \
         bus_bottom $bus_bottom bus_top [expr {$bus_bottom + $plate_bus}] \
-        columns $columns right [expr {$x - $gap}]]
+        columns $columns]
 }
 
 # A y range of the p side, or its mirror image about the switch row's line

@@ -303,7 +303,7 @@ proc run_folder {name capacitances qualities {changes {}}} {
     file mkdir $folder
     set log "Doing analysis at TEMP = 27.000000\n"
     foreach c $capacitances q $qualities code [lsearch -all $capacitances *] {
-        append log "Doing analysis at TEMP = 27.000000\nc_code_$code = [format %.10e $c]\nq_code_$code = [format %.10e $q]\n"
+        append log "Doing analysis at TEMP = 27.000000\nc_code_${code}_ff = [format %.10e $c]\nq_code_$code = [format %.10e $q]\n"
     }
     append log "c_off_ff = [format %.10e [lindex $capacitances 0]]\nc_on_ff = [format %.10e [lindex $capacitances end]]\n"
     set steps {}
@@ -366,11 +366,11 @@ foreach {name qualities least} {
 }
 
 foreach {name changes} {
-    no-code        {{^c_code_5 = .*$} {}}
+    no-code        {{^c_code_5_ff = .*$} {}}
     no-q           {{^q_code_9 = .*$} {}}
-    garbled-code   {{^(c_code_7 = \S+)$} {\1x}}
+    garbled-code   {{^(c_code_7_ff = \S+)$} {\1x}}
     nan-q          {{^q_code_3 = .*$} {q_code_3 = nan}}
-    extra-code     {{^c_off_ff} "c_code_16 = 7.4e+02\nc_off_ff"}
+    extra-code     {{^c_off_ff} "c_code_16_ff = 7.4e+02\nc_off_ff"}
     twice          {{^(c_on_ff = .*)$} "\\1\n\\1"}
     few-steps      {{^step_ff = .*\n} {} {^step_min_ff} "step_ff = 4.0e+01\nstep_min_ff"}
     step-unlike    {{^step_min_ff = .*$} {step_min_ff = 3.9e+01}}

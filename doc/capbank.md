@@ -113,7 +113,7 @@ The bench holds p and n at vdd and drives them in antiphase with 0.5 V
 each, so that the current into p is the admittance across the bank. It
 sets each code from 0 to 15 on the code pins from the supply and runs one
 AC point at 1.55 GHz. It prints the capacitance and Q at each code
-(c_code_N_ff is printed as c_code_N), the capacitance at code 0 and 15,
+(c_code_N_ff and q_code_N), the capacitance at code 0 and 15,
 every step from one code to the next, the least step and the least Q.
 The row bank_step requires every step to be above 0.01 fF, because the
 calibration searches the f code and relies on the capacitance rising with
