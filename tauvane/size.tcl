@@ -262,10 +262,10 @@ namespace eval tauvane::size {
     # V um and um, for one sigma
     variable mismatch {vt 0.0039 beta 0.005 sigmas 3}
 
-    # Bank: bits, switch fingers per unit and their width, gate length, the
-    # pull-down width. The unit MIM is sized here, and the search stops at
-    # a side at which the switch's resistance would spoil the bank's Q.
-    variable bank {bits 4 switchw 5 fingers 2 switchl 0.13 pullw 1 largest_unit 25}
+    # The bank's unit MIM is sized here, and its search stops at a side at
+    # which the switch's resistance would spoil the bank's Q. The bits and
+    # the switches are the generator's defaults.
+    variable bank {largest_unit 25}
 
     # Mirror: the units and the reference share this gate length, the unit
     # branches sit at the pair's tail voltage, and the plain reference is an
@@ -282,6 +282,12 @@ namespace eval tauvane::size {
     # Supply return in the common-mode check, from the study of the shared
     # VDD return: rail from 0.07 to 1 nH, 100 pF at each tap through 20 pH
     variable supply_return {rails {0.07e-9 1e-9} decoupling 100e-12 connection 20e-12 series 0.2}
+}
+
+# The bank's generator options with the sizing's own
+proc tauvane::size::bank_options {} {
+    variable bank
+    return [dict merge [defaults $tauvane::capbank::spec] $bank]
 }
 
 proc tauvane::size::defaults {spec} {
@@ -358,7 +364,7 @@ proc tauvane::size::unit_mim {side corner} {
 # given side: per bit its weight, its capacitance on each side, and its
 # switch and pull-downs on and off
 proc tauvane::size::bank_parts {side corner temperature} {
-    variable bank
+    set bank [bank_options]
     dict with bank {}
     set parts {}
     for {set k 0} {$k < $bits} {incr k} {
@@ -407,7 +413,7 @@ proc tauvane::size::series {a b} {
 # The bank at a code between two integers, by linear interpolation of its
 # admittances, which lets a bisection find the code that tunes a resonator
 proc tauvane::size::bank_between {parts code frequency} {
-    variable bank
+    set bank [bank_options]
     set most [expr {(1 << [dict get $bank bits]) - 1}]
     set low [expr {min($most - 1, max(0, int(floor($code))))}]
     set fraction [expr {$code - $low}]
@@ -446,7 +452,7 @@ proc tauvane::size::filter_resonator {state extra frequency} {
 # f0; outside that range the code is extended linearly from the nearest two
 # codes' susceptances at f0, so that a corner out of reach reports how far.
 proc tauvane::size::tune_code {state f0} {
-    variable bank
+    set bank [bank_options]
     variable search
     set most [expr {(1 << [dict get $bank bits]) - 1}]
     set susceptance {}
@@ -630,7 +636,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     variable temperatures
     variable targets
     variable mim
-    variable bank
+    set bank [bank_options]
     variable tail
     variable mismatch
     set command tauvane::size
@@ -697,7 +703,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     # Bank unit: the largest side whose steps stay under the bound at every
     # point, which leaves the most codes to spare at both ends. A side too
     # large for the fixed MIM to take up fails as well.
-    set lower [tauvane::rules::get mim.width]
+    set lower [tauvane::capbank::least_side]
     set upper [dict get $bank largest_unit]
     if {![fine_steps $base_state $positions $devices $points $f0 $lower]} {
         error "even a bank of the least unit MIM steps f0 by [dict get $targets step_pct] % or more" "" {TAUVANE REACH}
@@ -821,7 +827,7 @@ proc tauvane::size::fine_steps {base positions devices points f0 side} {
 # The bank's steps of f0 in %, from each code to the next, at every point
 # and position, or only from code 0 and into the top bit
 proc tauvane::size::bank_steps {base positions devices points f0 side layout which} {
-    variable bank
+    set bank [bank_options]
     set top [expr {(1 << [dict get $bank bits]) - 1}]
     set half [expr {1 << ([dict get $bank bits] - 1)}]
     set pairs [list 0 [expr {$half - 1}]]
@@ -862,7 +868,7 @@ proc tauvane::size::bank_steps {base positions devices points f0 side layout whi
 # of all points sit in the middle of the range; the points must then keep
 # codes to spare at both ends.
 proc tauvane::size::bank_layout {base positions devices points f0 side} {
-    variable bank
+    set bank [bank_options]
     variable targets
     variable pi
     set top [expr {(1 << [dict get $bank bits]) - 1}]
@@ -940,7 +946,7 @@ proc tauvane::size::mirror_plan {kind references rows points diode_width pair_wi
     variable targets
     variable mismatch
     variable reference
-    variable bank
+    set bank [bank_options]
     set top [expr {(1 << [dict get $tail code_bits]) - 1}]
     set margin [dict get $targets code_margin]
     set sigmas [dict get $mismatch sigmas]
@@ -1069,7 +1075,7 @@ proc tauvane::size::common_resonance {state rail f0} {
 }
 
 proc tauvane::size::common_mode {base positions devices points side layout f0} {
-    variable bank
+    set bank [bank_options]
     variable supply_return
     set top [expr {(1 << [dict get $bank bits]) - 1}]
     set lowest Inf
