@@ -175,6 +175,49 @@ test size-reference-bench {the plain reference's current agrees with the mirror 
     expr {abs($sized / $bench - 1) < 0.02}
 } -result 1
 
+# The bank against its bench on the schematic at tt and 27 C: the mean
+# step of its capacitance from code 0 to 15, a second simulation of the
+# sizing's bank, and the generator drawing the sizing's unit
+
+test size-bank-unit {ftrim's default unit is the sizing's} -body {
+    set options [tauvane::size::defaults $tauvane::capbank::spec]
+    list [expr {abs([dict get $options w] - [dict get $sizing side]) < 1e-9}] \
+        [expr {abs([dict get $options l] - [dict get $sizing side]) < 1e-9}]
+} -result {1 1}
+
+proc bench_bank {folder} {
+    global root
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim signoff/bpf3.toml capbank --corner tt --at temp=27 \
+        --schematic --out $folder 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "signoff sim failed: $output"
+    }
+    set logs [glob -nocomplain -directory $folder -join * * * run.log]
+    if {[llength $logs] != 1} {
+        error "expected one run.log under $folder, found [llength $logs]"
+    }
+    set text [read_text [lindex $logs 0]]
+    set result {}
+    foreach code {0 15} {
+        if {![regexp -line "^c_code_${code}_ff = (\\S+)\$" $text - value] || ![string is double -strict $value]} {
+            error "no c_code_${code}_ff in [lindex $logs 0]"
+        }
+        lappend result [expr {$value * 1e-15}]
+    }
+    return $result
+}
+
+test size-bank-bench {the bank's mean step agrees with its bench within 5 %} -body {
+    lassign [bench_bank [file join $scratch_root capbank]] lowest highest
+    set bench [expr {($highest - $lowest) / 15}]
+    set sized [dict get $sizing layout step]
+    puts "bank step at tt and 27 C: sizing [format %.2f [expr {$sized * 1e15}]] fF, bench [format %.2f [expr {$bench * 1e15}]] fF"
+    expr {abs($sized / $bench - 1) < 0.05}
+} -result 1
+
 # One resonator in ngspice against the sizing
 
 test size-resonator-agrees {the AC run gives the sizing's resonance and b_X within 3 %} -body {
