@@ -52,8 +52,13 @@ First review
      - The pair is sized at ss and 80 C, counting gds, bank-switch and
        substrate loss, for a gm/ID of about 14 (roughly 75 to 100 um at
        L = 0.13 um). One reference serves all three mirrors.
-     - Step 4: sizing test that the current at ss and 80 C, at the code
-       meeting -3 dB, is at most 5.4 mA. Step 6: spec row idd.
+     - Step 4, built: ``tauvane::size`` sizes the pair's current at each
+       point for the gm that cancels the spiral, bank and drain loss at X,
+       with the pair at its 80 um. At ss and 80 C the -3 dB code needs
+       0.554 mA a device at a gm/ID of 13.4, and three tails with the
+       reference draw 3.588 mA (``make sizing``, ``doc/sizing_table.md``).
+       ``size-idd`` in ``tests/size.test`` holds it at 5.4 mA. Step 6: spec
+       row idd.
    * - 3
      - The own extraction of lres holds none of Magic's spiral capacitance
      - ``signoff`` requires the own extraction to hold at least half of
@@ -117,8 +122,16 @@ First review
      - medium
      - The plan and the sizing code use Z_X = Zd/4 + Zc/2,
        b_X = 4 w0 C_tank, and a tank correction of (C01' + C12 + C_bal)/4.
-     - Step 4: an AC test of one resonator that holds b_X and the resonant
-       frequency within 3 %.
+     - Step 4, built: the sizing finds the resonance at X and b_X from the
+       two-node admittance of each resonator, never from b_X = 4 w0 C, and
+       ``size-ideal-quarter`` holds its ideal resonator to Zd/4 + Zc/2.
+       ``size-resonator-agrees`` runs one resonator in ngspice
+       (``benches/resonator.tcl``) with xcp, ftrim, lres's own extraction
+       and the kit's MIM: at tt and 27 C the resonance is 0.31 % and b_X
+       0.57 % from the sizing's, and twice b_X fails. ``make ladder-peer``
+       holds the inverters and the quarter correction to a lossless LC
+       ladder within 0.07 % in f0 and 1.0 % in bandwidth, and C12 doubled
+       fails it.
    * - 7
      - The growth test misreads saturation, and Gear integration hides a step
      - An over-driven deck kicked with 0.1 pC swung 0.387 V peak-to-peak at
@@ -151,8 +164,16 @@ First review
        ff, each at -40, 27 and 80 C. The row mirror_step holds every code
        step above zero. In that run Iref spans 170.2 to 233.3 uA (1.37 to 1)
        and rises with temperature, so the review's temperature direction is
-       not reproduced; ``doc/mirror.md`` gives the figures. Step 4: a sizing
-       test of the range. Step 6: the 40 samples of the mismatch rows.
+       not reproduced; ``doc/mirror.md`` gives the figures. Step 4, built:
+       the sizing compares both references over the nine points. The plain
+       rppd needs its tail to span 2.31 to 1, the constant-gm loop 1.56 to
+       1, so it takes the loop, with a 5.02 um unit and a base of 26, which
+       leaves 3.1 codes at the bottom and 3.9 at the top after 3 sigma of
+       the mirror's and the loop's mismatch (``size-q-range-*``). The
+       sizing's plain reference agrees with the mirror bench at ss and
+       80 C within 0.01 % (``size-reference-bench``). The loop has no bench
+       yet, and qdac is still drawn to its old defaults until the repairs
+       to the mirror. Step 6: the 40 samples of the mismatch rows.
    * - 9
      - Two planted faults fail elsewhere than first stated
      - cap_wcs is +10 %, so ss at 80 C needs the least bank capacitance and

@@ -1177,7 +1177,7 @@ proc tauvane::size::report {sizing} {
         "| capacitance step across X and Y at tt | [fF [dict get $layout step]] |" \
         "| codes needed over the points | [format %.2f [dict get $layout low]] to [format %.2f [dict get $layout high]] |" \
         "| codes to spare at the nearer end | [format %.2f [dict get $layout spare]], for a tank capacitance [format %.1f [expr {[dict get $layout allowance] * 100}]] % off |" \
-        "| largest f0 step | [format %.3f $worst_step] %, at [dict get $steps where] |" ""
+        "| largest f0 step | [format %.3f $worst_step] %, [place {*}[dict get $steps where]] |" ""
 
     lappend lines "## Loss and the pair" "" \
         "| Point | f code | spiral | bank | drains | Q without the pair | gm/ID | current at -3 dB | current at cancellation |" \
@@ -1207,8 +1207,14 @@ proc tauvane::size::report {sizing} {
         "| Q codes to spare at the bottom | [format %.1f [dict get $mirror margin_low]] | at least [dict get $targets code_margin] |" \
         "| Q codes to spare at the top | [format %.1f [dict get $mirror margin_high]] | at least [dict get $targets code_margin] |" \
         "| largest f0 step | [format %.3f $worst_step] % | under [dict get $targets step_pct] % |" \
-        "| common-mode resonance | [format %.2f [dict get $common ratio]] f0, at [dict get $common where] | above [dict get $targets cm_ratio] f0 |"
+        "| common-mode resonance | [format %.2f [dict get $common ratio]] f0, [place {*}[lrange [dict get $common where] 0 3]] and [format %g [expr {[lindex [dict get $common where] 4] * 1e9}]] nH of rail | above [dict get $targets cm_ratio] f0 |"
     return [join $lines \n]
+}
+
+# Where a figure was found: corner, temperature, position and code
+proc tauvane::size::place {corner temperature position code} {
+    set resonator [expr {$position eq "end" ? "an end resonator" : "the middle resonator"}]
+    return "at $corner and $temperature C, $resonator, code $code"
 }
 
 proc tauvane::size::fF {value} {

@@ -136,6 +136,17 @@ The kit has no model for its `inductor3`, and Magic writes none, so
 own extraction of each spiral cell, `build/own/NAME.spice`, which the
 sign-off simulates in place of Magic's netlist.
 
+## Sizing
+
+`tauvane::size bpf3 -f0 1.55e9 -bw 0.05` turns the filter's centre
+frequency and ripple bandwidth into the values of its parts: the inverter
+capacitors, the tanks, the bank's unit, the pair's currents, the Q
+mirror's reference, unit and base, and the common-mode resonance, at every
+corner and temperature. It prints them as tables and returns them as a
+dict. `doc/sizing.md` describes it, and `make sizing` writes its tables for
+the filter into `doc/sizing_table.md`. `benches/resonator.tcl` simulates one
+resonator in ngspice as the second computation of its resonance and slope.
+
 The sizing reads gm/ID curves of `sg13_lv_nmos` and the resistance of rppd
 from `tables/`, which `make tables` regenerates from the kit's models and
 which `doc/tables.md` describes.

@@ -19,7 +19,8 @@ only their own nodes. With every unit of C_u, the bank adds about
     C(code) = code * C_u / 2 + C_off
 
 where C_off is what the open bits and the wiring leave across p and n.
-For ftrim C_u is 97.28 fF from the kit's 1.5 fF/um2 and 40 aF/um.
+For ftrim C_u is 94.88 fF from the kit's 1.5 fF/um2 and 40 aF/um. The
+unit of 7.9 um square is the sizing's, which `doc/sizing.md` describes.
 
 ## Ports
 
@@ -39,8 +40,8 @@ Sizes are in um and must be multiples of 0.01 um.
 | `-dev` | `cap_cmim` | MIM model, and the only one |
 | `-bits` | 4 | code bits, 1 to 8 |
 | `-switch` | `sg13_lv_nmos` | switch model, and the only one |
-| `-w` | 8 | unit MIM width, at least 1.54 |
-| `-l` | 8 | unit MIM length, at least 1.54 |
+| `-w` | 7.9 | unit MIM width, at least 1.54 |
+| `-l` | 7.9 | unit MIM length, at least 1.54 |
 | `-switchw` | 5 | finger width of the main switches, at least 1.21 |
 | `-fingers` | 2 | switch fingers for each unit MIM on one side |
 | `-switchl` | 0.13 | gate length of all switches, at least 0.13 |
@@ -118,7 +119,7 @@ every step from one code to the next, the least step and the least Q.
 The row bank_step requires every step to be above 0.01 fF, because the
 calibration searches the f code and relies on the capacitance rising with
 it. `signoff run signoff/bpf3.toml --only spec` passes it, with its least
-step of 36.24 fF at ff and 80 C.
+step of 35.20 fF at ff and 80 C.
 
 `make capbank-table` runs the bench on the extracted ftrim at the nine
 points and writes `doc/capbank_figures.md`, which also holds the
@@ -128,25 +129,25 @@ capacitance and Q at each code. The figures below are from that run,
 
 | Point | C at code 0 (fF) | C at code 15 (fF) | Least step (fF) | Largest step (fF) | Least Q |
 |---|---:|---:|---:|---:|---:|
-| tt, -40 C | 108.9 | 741.4 | 40.88 | 44.96 | 37.8 |
-| tt, 27 C | 109.1 | 741.4 | 40.85 | 44.99 | 34.2 |
-| tt, 80 C | 109.5 | 741.4 | 40.81 | 45.00 | 30.8 |
-| ss, -40 C | 110.7 | 813.1 | 45.48 | 49.77 | 33.2 |
-| ss, 27 C | 111.1 | 813.1 | 45.45 | 49.79 | 30.0 |
-| ss, 80 C | 111.5 | 813.0 | 45.40 | 49.80 | 26.9 |
-| ff, -40 C | 106.8 | 669.6 | 36.29 | 40.15 | 42.4 |
-| ff, 27 C | 107.0 | 669.6 | 36.27 | 40.18 | 37.9 |
-| ff, 80 C | 107.4 | 669.6 | 36.24 | 40.19 | 34.1 |
+| tt, -40 C | 108.3 | 723.3 | 39.72 | 43.77 | 38.8 |
+| tt, 27 C | 108.6 | 723.3 | 39.69 | 43.79 | 35.1 |
+| tt, 80 C | 109.0 | 723.3 | 39.66 | 43.81 | 31.6 |
+| ss, -40 C | 110.2 | 793.2 | 44.20 | 48.46 | 34.0 |
+| ss, 27 C | 110.6 | 793.2 | 44.17 | 48.48 | 30.7 |
+| ss, 80 C | 111.0 | 793.2 | 44.12 | 48.49 | 27.6 |
+| ff, -40 C | 106.3 | 653.2 | 35.25 | 39.08 | 43.4 |
+| ff, 27 C | 106.5 | 653.3 | 35.23 | 39.10 | 38.9 |
+| ff, 80 C | 106.8 | 653.3 | 35.20 | 39.12 | 35.0 |
 
 The capacitance rises with the code at all nine points, by at least
-36.24 fF a step. The on-state end follows the MIM corner, +9.7 % at ss
+35.20 fF a step. The on-state end follows the MIM corner, +9.7 % at ss
 (cap_wcs) and -9.7 % at ff (cap_bcs). The least Q is always the one at
 code 15, where every main switch's on resistance is in series with its
 units. It falls with temperature and is lowest at ss and 80 C.
 
-Code 0 leaves 109 fF across p and n at tt and 27 C, where the same bench
+Code 0 leaves 108.6 fF across p and n at tt and 27 C, where the same bench
 on the schematic (`signoff sim signoff/bpf3.toml capbank --corner tt --at
-temp=27 --schematic`) gives 49.3 fF, so more than half of it is wiring.
+temp=27 --schematic`) gives 49.2 fF, so more than half of it is wiring.
 Most of that is the coupling between each bit's ak and bk over its main
 switch, which Magic extracts as 27.7 fF for f3, and which lies in series
 with the bit's units while the bit is open. At all nine points the step
@@ -159,17 +160,19 @@ the least.
 tt --at temp=27` on the extracted ftrim and compares its c_on_ff with 15
 LSB steps of C_u / 2, where C_u comes from the unit's w and l read from
 the netlist and the kit's 1.5 fF/um2 and 40 aF/um. The run gives
-741.41 fF against 729.60 fF, 1.6 % high, within the 3 % tolerance. The
-schematic run above gives 728.93 fF, so the difference is the wiring that
+723.31 fF against 711.59 fF, 1.6 % high, within the 3 % tolerance. The
+schematic run above gives 710.97 fF, so the difference is the wiring that
 lies in parallel with the units. The comparison refuses the figure doubled
 or halved, and a count of 15 whole units in place of series pairs.
 
 ## Not done
 
-- The bank is sized with the starting values of the brief. The sizing code
-  has not yet set the unit, the switch width or the number of bits, and
-  whether the Q of about 27 at ss and 80 C is enough is for the sizing of
-  the pair to show.
+- The sizing sets the unit from the schematic's step, 44.0 fF at tt and
+  27 C, while the extracted bank steps by 41.0 fF on average, because the
+  wiring over each open bit adds to code 0. The switch width and the four
+  bits are the generator's defaults, and the sizing counts the bank's
+  loss, which at a Q of about 28 at ss and 80 C is a small share of the
+  tank's (`doc/sizing_table.md`).
 - The bench measures the differential capacitance only. The capacitance
   of p and n to vss, which matters to the common-mode resonance near 2f0,
   is not measured here.
