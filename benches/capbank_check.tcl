@@ -1,5 +1,7 @@
 # Sizes and figures of the f0 bank, and the check of its on-state capacitance
 
+source [file join [file dirname [file normalize [info script]]] bench_reading.tcl]
+
 namespace eval capbank_check {
     # Area and edge capacitance of cap_cmim at the typical corner, in fF
     # per um2 and fF per um: cap_carea of cornerCAP.lib and CJSW of
@@ -11,23 +13,8 @@ namespace eval capbank_check {
     # wiring 1.6 % in parallel. 3 % holds both and refuses a factor of 2.
     variable tolerance_pct 3
 
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
-
-proc capbank_check::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# A size such as 8u, in um
-proc capbank_check::microns {value what} {
-    variable number
-    if {![regexp "^($number)u\$" $value - microns]} {
-        error "$what: '$value' is not a size in um"
-    }
-    return $microns
+    namespace path ::bench_reading
+    variable number $::bench_reading::number
 }
 
 # Unit side lengths and code bits of the bank, from the MIM lines of its
@@ -149,24 +136,7 @@ proc capbank_check::figure {output name} {
 # each other: the per-code capacitance and Q, and the bench's own ends,
 # steps, least step and least Q recomputed from them
 proc capbank_check::point_figures {folder codes} {
-    set run [read_text [file join $folder run.sp]]
-    if {![regexp -line {^\* run at (\w+), [0-9.]+ V, (-?[0-9.]+) C} $run - process temperature]} {
-        error "no corner line in [file join $folder run.sp]"
-    }
-    set log [read_text [file join $folder run.log]]
-    set analyses [lsort -unique -real [lmap {- value} \
-        [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log] {set value}]]
-    if {[llength $analyses] != 1 || abs([lindex $analyses 0] - $temperature) > 0.01} {
-        error "$folder: ngspice ran at '$analyses' C, not at $temperature C"
-    }
-    set cells [read_text [file join $folder cells.spice]]
-    if {[regexp -line {^\* ftrim, extracted by Magic$} $cells]} {
-        set netlist extracted
-    } elseif {[regexp -line {^\* ftrim$} $cells]} {
-        set netlist schematic
-    } else {
-        error "$folder: cells.spice does not say which netlist of ftrim it holds"
-    }
+    lassign [run_point $folder ftrim] process temperature log netlist
 
     set figures [dict create process $process temperature [expr {double($temperature)}] netlist $netlist]
     foreach {name suffix} {c _ff q {}} {

@@ -71,7 +71,7 @@ proc capbank_table::write_doc {points} {
             lappend keys [list $corner $temperature]
         }
     }
-    set sizes [capbank_check::netlist_sizes [capbank_check::read_text [file join $root $netlist]]]
+    set sizes [capbank_check::netlist_sizes [bench_reading::read_text [file join $root $netlist]]]
     set unit [capbank_check::unit_ff [dict get $sizes w] [dict get $sizes l]]
 
     set text "# f0 bank figures\n\n"

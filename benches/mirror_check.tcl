@@ -1,29 +1,16 @@
 # Sizes and figures of the Q mirror, and the check of its current
 
+source [file join [file dirname [file normalize [info script]]] bench_reading.tcl]
+
 namespace eval mirror_check {
     # At tt and 27 C the branches' drains sit 0.14 V above the diode's,
     # which at L = 0.5 um gives 6.4 % more current than the ratio. 10 %
     # holds that, and still refuses a factor of 2 or a swapped bit order.
     variable tolerance_pct 10
 
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    namespace path ::bench_reading
+    variable number $::bench_reading::number
     variable size_names {base_units unit_width reference_width reference_fingers}
-}
-
-proc mirror_check::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# A width such as 24u, in um
-proc mirror_check::microns {value what} {
-    variable number
-    if {![regexp "^($number)u\$" $value - microns]} {
-        error "$what: '$value' is not a width in um"
-    }
-    return $microns
 }
 
 # Base units, unit width, reference finger width and reference fingers of

@@ -49,25 +49,7 @@ proc mirror_table::all_figures {output name} {
 # The figures of one run's folder, checked against each other
 proc mirror_table::point_figures {folder} {
     variable codes
-    set run [mirror_check::read_text [file join $folder run.sp]]
-    if {![regexp -line {^\* run at (\w+), [0-9.]+ V, (-?[0-9.]+) C} $run - process temperature]} {
-        error "no corner line in [file join $folder run.sp]"
-    }
-    set log [mirror_check::read_text [file join $folder run.log]]
-    set analyses [lsort -unique -real [lmap {- value} \
-        [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log] {set value}]]
-    if {[llength $analyses] != 1 || abs([lindex $analyses 0] - $temperature) > 0.01} {
-        error "$folder: ngspice ran at '$analyses' C, not at $temperature C"
-    }
-
-    set cells [mirror_check::read_text [file join $folder cells.spice]]
-    if {[regexp -line {^\* qdac, extracted by Magic$} $cells]} {
-        set netlist extracted
-    } elseif {[regexp -line {^\* qdac$} $cells]} {
-        set netlist schematic
-    } else {
-        error "$folder: cells.spice does not say which netlist of qdac it holds"
-    }
+    lassign [bench_reading::run_point $folder qdac] process temperature log netlist
 
     set figures [dict create process $process temperature [expr {double($temperature)}] netlist $netlist]
     foreach name {iref_ua ratio_err_pct step_min_ua} {
@@ -180,7 +162,7 @@ proc mirror_table::measure {} {
 proc mirror_table::deck_facts {} {
     variable root
     variable deck
-    set text [mirror_check::read_text [file join $root $deck]]
+    set text [bench_reading::read_text [file join $root $deck]]
     if {![regexp -line -nocase {^X\S+\s+\S+\s+iref\s+\S+\s+rppd\s.*\yw=(\S+)u\s.*\yl=(\S+)u} $text - width length]} {
         error "no rppd into iref in $deck"
     }

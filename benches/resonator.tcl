@@ -3,9 +3,11 @@
 # simulation of the sizing: the resonant frequency at X and the susceptance
 # slope b_X there, against the sizing's own figures at tt and 27 C.
 
+source [file join [file dirname [file normalize [info script]]] bench_reading.tcl]
+
 namespace eval resonator {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable number $::bench_reading::number
 
     # The sizing's figures and ngspice's must agree within this share. A
     # factor of 2 in b_X, which halves C12, must fail.
@@ -13,13 +15,6 @@ namespace eval resonator {
 
     # Sweep around f0 for the resonance and its slope, as shares of f0
     variable sweep {low 0.85 high 1.15 points 601}
-}
-
-proc resonator::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Deck

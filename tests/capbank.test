@@ -191,7 +191,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 
 proc sizes {} {
     global netlist
-    return [capbank_check::netlist_sizes [capbank_check::read_text $netlist]]
+    return [capbank_check::netlist_sizes [bench_reading::read_text $netlist]]
 }
 
 # One signoff sim run, read once inside the first test that needs it, so
@@ -282,7 +282,7 @@ foreach {name change} {
 } {
     test capbank-reader-$name "the reader refuses a netlist with a $name MIM" -body {
         lassign $change pattern replacement
-        catch {capbank_check::netlist_sizes [regsub -line $pattern [capbank_check::read_text $netlist] $replacement]}
+        catch {capbank_check::netlist_sizes [regsub -line $pattern [bench_reading::read_text $netlist] $replacement]}
     } -result 1
 }
 

@@ -51,12 +51,12 @@ set reference 200
 # tests and never stops the file
 proc sizes {} {
     global netlist
-    return [mirror_check::netlist_sizes [mirror_check::read_text $netlist]]
+    return [mirror_check::netlist_sizes [bench_reading::read_text $netlist]]
 }
 
 proc tail {} {
     global deck
-    set params [mirror_check::deck_params [mirror_check::read_text $deck]]
+    set params [mirror_check::deck_params [bench_reading::read_text $deck]]
     if {![dict exists $params tail_voltage]} {
         error "no .param tail_voltage in $deck"
     }
@@ -172,14 +172,14 @@ foreach {name change} {
 } {
     test mirror-reader-$name "the reader refuses a netlist with $name devices" -body {
         lassign $change pattern replacement
-        catch {mirror_check::netlist_sizes [regsub -line $pattern [mirror_check::read_text $netlist] $replacement]}
+        catch {mirror_check::netlist_sizes [regsub -line $pattern [bench_reading::read_text $netlist] $replacement]}
     } -result 1
 }
 
 # The bench's own numbers
 
 test mirror-bench-sizes {the sizes in the bench deck are those of the built qdac} -body {
-    set deck_sizes [mirror_check::deck_sizes [mirror_check::read_text $deck]]
+    set deck_sizes [mirror_check::deck_sizes [bench_reading::read_text $deck]]
     set built_sizes [sizes]
     lmap name $mirror_check::size_names {expr {[dict get $deck_sizes $name] == [dict get $built_sizes $name]}}
 } -result {1 1 1 1}
@@ -297,7 +297,7 @@ foreach {name moved least} {
 
 test mirror-table-least-wrong {a printed least step that is not the least fails} -body {
     lassign [run_currents least_wrong {0 2.0}] folder
-    set text [mirror_check::read_text [file join $folder run.log]]
+    set text [bench_reading::read_text [file join $folder run.log]]
     set channel [open [file join $folder run.log] w]
     puts -nonewline $channel [regsub -line {^step_min_ua = .*$} $text {step_min_ua = 1.0000000000e+01}]
     close $channel

@@ -1,0 +1,47 @@
+# Reading what the benches leave: files, sizes in um, and the run folders
+# that signoff sim writes
+
+namespace eval bench_reading {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc bench_reading::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A size such as 8u, in um
+proc bench_reading::microns {value what} {
+    variable number
+    if {![regexp "^($number)u\$" $value - microns]} {
+        error "$what: '$value' is not a size in um"
+    }
+    return $microns
+}
+
+# One run folder of a bench on a cell: its corner and temperature from the
+# deck's first line, its log, which must have run at that temperature
+# alone, and whether the cell was the extracted or the schematic netlist
+proc bench_reading::run_point {folder cell} {
+    set run [read_text [file join $folder run.sp]]
+    if {![regexp -line {^\* run at (\w+), [0-9.]+ V, (-?[0-9.]+) C} $run - process temperature]} {
+        error "no corner line in [file join $folder run.sp]"
+    }
+    set log [read_text [file join $folder run.log]]
+    set analyses [lsort -unique -real [lmap {- value} \
+        [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log] {set value}]]
+    if {[llength $analyses] != 1 || abs([lindex $analyses 0] - $temperature) > 0.01} {
+        error "$folder: ngspice ran at '$analyses' C, not at $temperature C"
+    }
+    set cells [read_text [file join $folder cells.spice]]
+    if {[regexp -line "^\\* $cell, extracted by Magic\$" $cells]} {
+        set netlist extracted
+    } elseif {[regexp -line "^\\* $cell\$" $cells]} {
+        set netlist schematic
+    } else {
+        error "$folder: cells.spice does not say which netlist of $cell it holds"
+    }
+    return [list $process $temperature $log $netlist]
+}
