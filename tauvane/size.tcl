@@ -635,10 +635,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     variable corners
     variable temperatures
     variable targets
-    variable mim
     set bank [bank_options]
-    variable tail
-    variable mismatch
     set command tauvane::size
     if {!($bw >= [dict get $reach least_bw] && $bw <= [dict get $reach most_bw])} {
         error "$command: option -bw must lie from [dict get $reach least_bw] to [dict get $reach most_bw], where the narrow-band inverters hold, not [format %g $bw]"
@@ -754,7 +751,7 @@ proc tauvane::size::bpf3 {f0 bw} {
     set references [references $points $diode_width]
     set choices [dict create]
     foreach kind {plain loop} {
-        dict set choices $kind [mirror_plan $kind $references $rows $points $diode_width $pair_width]
+        dict set choices $kind [mirror_plan $kind $references $rows $points $diode_width]
     }
     set chosen [expr {[dict get $choices loop span] < [dict get $choices plain span] ? "loop" : "plain"}]
     set plan [dict get $choices $chosen]
@@ -941,12 +938,10 @@ proc tauvane::size::loss_terms {state f0} {
 # code that the whole base may take, the base,
 # and the codes of each point. A tail of U um of unit width has its
 # branches' total width U, so its mismatch does not depend on the unit.
-proc tauvane::size::mirror_plan {kind references rows points diode_width pair_width} {
+proc tauvane::size::mirror_plan {kind references rows points diode_width} {
     variable tail
     variable targets
     variable mismatch
-    variable reference
-    set bank [bank_options]
     set top [expr {(1 << [dict get $tail code_bits]) - 1}]
     set margin [dict get $targets code_margin]
     set sigmas [dict get $mismatch sigmas]
