@@ -21,6 +21,21 @@ proc bench_reading::microns {value what} {
     return $microns
 }
 
+# 1 if a measured figure lies within a tolerance in % of the expected
+# one, else 0. A value that is no number is an error, never a pass.
+proc bench_reading::within {measured expected tolerance_pct what} {
+    variable number
+    foreach {side value} [list measured $measured expected $expected] {
+        if {![regexp "^$number\$" $value]} {
+            error "the $side $what '$value' is no number"
+        }
+    }
+    if {$expected <= 0} {
+        error "the expected $what $expected is not positive"
+    }
+    return [expr {abs($measured - $expected) * 100 <= $tolerance_pct * $expected}]
+}
+
 # One run folder of a bench on a cell: its corner and temperature from the
 # deck's first line, its log, which must have run at that temperature
 # alone, and whether the cell was the extracted or the schematic netlist

@@ -91,20 +91,10 @@ proc capbank_check::expected_on {sizes} {
     return [expr {((1 << $bits) - 1) * [unit_ff $w $l] / 2}]
 }
 
-# 1 if the measured capacitance lies within the tolerance of the expected
-# one, else 0. A value that is no number is an error, never a pass.
+# The measured capacitance against the expected one, within the tolerance
 proc capbank_check::within {measured expected} {
-    variable number
     variable tolerance_pct
-    foreach {what value} [list measured $measured expected $expected] {
-        if {![regexp "^$number\$" $value]} {
-            error "the $what capacitance '$value' is no number"
-        }
-    }
-    if {$expected <= 0} {
-        error "the expected capacitance $expected is not positive"
-    }
-    return [expr {abs($measured - $expected) * 100 <= $tolerance_pct * $expected}]
+    return [bench_reading::within $measured $expected $tolerance_pct capacitance]
 }
 
 # Every value that ngspice printed under a name, which must be numbers

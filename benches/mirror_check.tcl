@@ -123,18 +123,8 @@ proc mirror_check::expected {reference code sizes} {
     return [expr {double($reference) * ($base_units + $code) * $unit_width / ($reference_width * $reference_fingers)}]
 }
 
-# 1 if the measured current lies within the tolerance of the expected one,
-# else 0. A value that is no number is an error, never a pass.
+# The measured current against the expected one, within the tolerance
 proc mirror_check::within {measured expected} {
-    variable number
     variable tolerance_pct
-    foreach {what value} [list measured $measured expected $expected] {
-        if {![regexp "^$number\$" $value]} {
-            error "the $what current '$value' is no number"
-        }
-    }
-    if {$expected <= 0} {
-        error "the expected current $expected is not positive"
-    }
-    return [expr {abs($measured - $expected) * 100 <= $tolerance_pct * $expected}]
+    return [bench_reading::within $measured $expected $tolerance_pct current]
 }
