@@ -21,6 +21,31 @@ proc bench_reading::microns {value what} {
     return $microns
 }
 
+# Every value that ngspice printed under a name, which must be numbers
+proc bench_reading::all_figures {output name} {
+    variable number
+    set result {}
+    foreach {- value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output] {
+        if {![regexp "^$number\$" $value]} {
+            error "ngspice printed $name as '$value', which is no number"
+        }
+        lappend result [expr {double($value)}]
+    }
+    return $result
+}
+
+# The one value that ngspice printed under a name
+proc bench_reading::figure {output name} {
+    set values [all_figures $output $name]
+    if {[llength $values] == 0} {
+        error "ngspice printed no $name"
+    }
+    if {[llength $values] != 1} {
+        error "ngspice printed $name [llength $values] times"
+    }
+    return [lindex $values 0]
+}
+
 # 1 if a measured figure lies within a tolerance in % of the expected
 # one, else 0. A value that is no number is an error, never a pass.
 proc bench_reading::within {measured expected tolerance_pct what} {
@@ -59,4 +84,30 @@ proc bench_reading::run_point {folder cell} {
         error "$folder: cells.spice does not say which netlist of $cell it holds"
     }
     return [list $process $temperature $log $netlist]
+}
+
+# The figures of the run folders of one bench over the corners and
+# temperatures, keyed by {corner temperature}, from a command that reads
+# one folder. Each point must be there once and no other.
+proc bench_reading::points {folders corners temperatures out reader} {
+    set points {}
+    foreach folder $folders {
+        set figures [{*}$reader $folder]
+        set key [list [dict get $figures process] [format %g [dict get $figures temperature]]]
+        if {[dict exists $points $key]} {
+            error "two runs at $key in $out"
+        }
+        dict set points $key $figures
+    }
+    foreach corner $corners {
+        foreach temperature $temperatures {
+            if {![dict exists $points [list $corner $temperature]]} {
+                error "no run at $corner and $temperature C in $out"
+            }
+        }
+    }
+    if {[dict size $points] != [llength $corners] * [llength $temperatures]} {
+        error "[dict size $points] runs in $out, not [expr {[llength $corners] * [llength $temperatures]}]"
+    }
+    return $points
 }

@@ -97,30 +97,7 @@ proc capbank_check::within {measured expected} {
     return [bench_reading::within $measured $expected $tolerance_pct capacitance]
 }
 
-# Every value that ngspice printed under a name, which must be numbers
-proc capbank_check::all_figures {output name} {
-    variable number
-    set result {}
-    foreach {- value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output] {
-        if {![regexp "^$number\$" $value]} {
-            error "ngspice printed $name as '$value', which is no number"
-        }
-        lappend result [expr {double($value)}]
-    }
-    return $result
-}
 
-# The one value that ngspice printed under a name
-proc capbank_check::figure {output name} {
-    set values [all_figures $output $name]
-    if {[llength $values] == 0} {
-        error "ngspice printed no $name"
-    }
-    if {[llength $values] != 1} {
-        error "ngspice printed $name [llength $values] times"
-    }
-    return [lindex $values 0]
-}
 
 # The figures of one run's folder as signoff leaves it, checked against
 # each other: the per-code capacitance and Q, and the bench's own ends,

@@ -29,27 +29,13 @@ proc capbank_table::read_points {} {
     variable corners
     variable temperatures
     variable codes
-    set points {}
-    foreach folder [glob -nocomplain -type d -directory [file join $root $out spec capbank] *] {
-        set figures [capbank_check::point_figures $folder $codes]
-        set key [list [dict get $figures process] [format %g [dict get $figures temperature]]]
-        if {[dict exists $points $key]} {
-            error "two runs at $key in $out"
-        }
+    set folders [glob -nocomplain -type d -directory [file join $root $out spec capbank] *]
+    set points [bench_reading::points $folders $corners $temperatures $out \
+        [list apply {{codes folder} {capbank_check::point_figures $folder $codes}} $codes]]
+    dict for {key figures} $points {
         if {[dict get $figures netlist] ne "extracted"} {
             error "the run at $key in $out is on the schematic of ftrim, not its extracted netlist"
         }
-        dict set points $key $figures
-    }
-    foreach corner $corners {
-        foreach temperature $temperatures {
-            if {![dict exists $points [list $corner $temperature]]} {
-                error "no run at $corner and $temperature C in $out"
-            }
-        }
-    }
-    if {[dict size $points] != [llength $corners] * [llength $temperatures]} {
-        error "[dict size $points] runs in $out, not [expr {[llength $corners] * [llength $temperatures]}]"
     }
     return $points
 }

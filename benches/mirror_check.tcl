@@ -100,22 +100,6 @@ proc mirror_check::deck_sizes {text} {
     return $result
 }
 
-# The one value that ngspice printed as "name = number"
-proc mirror_check::figure {output name} {
-    variable number
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output]
-    if {[llength $found] == 0} {
-        error "ngspice printed no $name"
-    }
-    if {[llength $found] != 2} {
-        error "ngspice printed $name [expr {[llength $found] / 2}] times"
-    }
-    set value [lindex $found 1]
-    if {![regexp "^$number\$" $value]} {
-        error "ngspice printed $name as '$value', which is no number"
-    }
-    return [expr {double($value)}]
-}
 
 # The output current at a code, in the unit of the reference current
 proc mirror_check::expected {reference code sizes} {

@@ -33,18 +33,6 @@ proc mirror_table::run_bench {schematic} {
     return [list $status $output]
 }
 
-# Every value that ngspice printed under a name, which must be numbers
-proc mirror_table::all_figures {output name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $output]
-    set result {}
-    foreach {- value} $found {
-        if {![regexp "^$mirror_check::number\$" $value]} {
-            error "ngspice printed $name as '$value', which is no number"
-        }
-        lappend result [expr {double($value)}]
-    }
-    return $result
-}
 
 # The figures of one run's folder, checked against each other
 proc mirror_table::point_figures {folder} {
@@ -53,11 +41,11 @@ proc mirror_table::point_figures {folder} {
 
     set figures [dict create process $process temperature [expr {double($temperature)}] netlist $netlist]
     foreach name {iref_ua ratio_err_pct step_min_ua} {
-        dict set figures $name [mirror_check::figure $log $name]
+        dict set figures $name [bench_reading::figure $log $name]
     }
     set currents {}
     for {set code 0} {$code < $codes} {incr code} {
-        lappend currents [mirror_check::figure $log i_code_$code]
+        lappend currents [bench_reading::figure $log i_code_$code]
     }
     if {[regexp -line "^\\s*i_code_$codes\\s*=" $log]} {
         error "$folder: ngspice printed more than $codes codes"
@@ -65,7 +53,7 @@ proc mirror_table::point_figures {folder} {
     dict set figures currents $currents
 
     # The printed steps must be the differences of the printed currents
-    set steps [all_figures $log step_ua]
+    set steps [bench_reading::all_figures $log step_ua]
     if {[llength $steps] != $codes - 1} {
         error "$folder: ngspice printed [llength $steps] steps, not [expr {$codes - 1}]"
     }
@@ -87,26 +75,8 @@ proc mirror_table::read_points {} {
     variable out
     variable corners
     variable temperatures
-    set points {}
     set folders [glob -nocomplain -type d -directory [file join $root $out spec mirror] *]
-    foreach folder $folders {
-        set figures [point_figures $folder]
-        set key [list [dict get $figures process] [format %g [dict get $figures temperature]]]
-        if {[dict exists $points $key]} {
-            error "two runs at $key in $out"
-        }
-        dict set points $key $figures
-    }
-    foreach corner $corners {
-        foreach temperature $temperatures {
-            if {![dict exists $points [list $corner $temperature]]} {
-                error "no run at $corner and $temperature C in $out"
-            }
-        }
-    }
-    if {[dict size $points] != [llength $corners] * [llength $temperatures]} {
-        error "[dict size $points] runs in $out, not [expr {[llength $corners] * [llength $temperatures]}]"
-    }
+    set points [bench_reading::points $folders $corners $temperatures $out mirror_table::point_figures]
     set kinds [lsort -unique [lmap {key figures} $points {dict get $figures netlist}]]
     if {[llength $kinds] != 1} {
         error "the runs in $out used different netlists: $kinds"

@@ -7,7 +7,6 @@ source [file join [file dirname [file normalize [info script]]] bench_reading.tc
 
 namespace eval resonator {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable number $::bench_reading::number
 
     # The sizing's figures and ngspice's must agree within this share. A
     # factor of 2 in b_X, which halves C12, must fail.
@@ -87,18 +86,9 @@ proc resonator::bits {code} {
 
 # The figures that ngspice printed, which must all be there and be numbers
 proc resonator::figures {output} {
-    variable number
     set result [dict create]
     foreach name {f_res b_x} {
-        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $output]
-        if {[llength $found] != 2} {
-            error "resonator: ngspice printed $name [expr {[llength $found] / 2}] times, not once"
-        }
-        set value [lindex $found 1]
-        if {![regexp "^$number\$" $value]} {
-            error "resonator: ngspice printed $name as '$value', which is no number"
-        }
-        dict set result $name [expr {double($value)}]
+        dict set result $name [bench_reading::figure $output $name]
     }
     return $result
 }

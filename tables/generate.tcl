@@ -4,6 +4,8 @@
 # decks and their logs stay in build/tables, and a table is replaced only
 # when every run behind it has been read and checked.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench_reading.tcl]
+
 namespace eval generate {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable scratch build/tables
@@ -48,13 +50,6 @@ proc generate::models {} {
         }
     }
     return $folder
-}
-
-proc generate::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc generate::write_text {path text} {
@@ -169,7 +164,7 @@ proc generate::mos_deck {corner temperature} {
 
 # The columns of one wrdata file, as a dict of lists keyed by vector name
 proc generate::read_columns {path names} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [bench_reading::read_text $path]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$header ne $names} {
         error "$path has the columns '$header', not '$names'"

@@ -460,7 +460,7 @@ Isubstrate 0 b4 dc 0 ac 1
         incr index
         foreach name [dict keys $measures] {
             dict set result $frequency $name [list \
-                [mirror_check::figure $output ${name}_real_$index] [mirror_check::figure $output ${name}_imag_$index]]
+                [bench_reading::figure $output ${name}_real_$index] [bench_reading::figure $output ${name}_imag_$index]]
         }
     }
     return $result

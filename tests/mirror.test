@@ -105,20 +105,20 @@ print swapped_ua
 # The simulated mirror
 
 test mirror-current-code-1 {the current at code 1 lies within the tolerance of Iref (base + 1) w / (refw reffingers)} -body {
-    set measured [mirror_check::figure [code_output] code_1_ua]
+    set measured [bench_reading::figure [code_output] code_1_ua]
     puts "code 1: $measured uA against [expected] uA"
     mirror_check::within $measured [expected]
 } -result 1
 
 test mirror-current-swapped {code 1 with q0 weighing 16 units fails} -body {
-    set measured [mirror_check::figure [code_output] swapped_ua]
+    set measured [bench_reading::figure [code_output] swapped_ua]
     puts "code 1 with the bits reversed: $measured uA against [expected] uA"
     mirror_check::within $measured [expected]
 } -result 0
 
 foreach {name factor} {double 2.0 half 0.5} {
     test mirror-current-factor-$name "the current at code 1 times $factor fails" -body {
-        mirror_check::within [expr {[mirror_check::figure [code_output] code_1_ua] * $factor}] [expected]
+        mirror_check::within [expr {[bench_reading::figure [code_output] code_1_ua] * $factor}] [expected]
     } -result 0
 }
 
@@ -152,7 +152,7 @@ foreach {name text} {
     twice     "code_1_ua = 3.19309e+02\ncode_1_ua = 3.19309e+02\n"
 } {
     test mirror-check-output-$name "ngspice output that is $name fails" -body {
-        catch {mirror_check::within [mirror_check::figure $text code_1_ua] 300.0}
+        catch {mirror_check::within [bench_reading::figure $text code_1_ua] 300.0}
     } -result 1
 }
 
@@ -201,7 +201,7 @@ let tail_v = v(s)
 print tail_v
 .endc
 .end}]]
-    set measured [mirror_check::figure $pair_output tail_v]
+    set measured [bench_reading::figure $pair_output tail_v]
     puts "tail of xcp: $measured V, deck [tail] V"
     expr {abs($measured - [tail]) <= 0.0005}
 } -result 1

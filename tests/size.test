@@ -252,7 +252,7 @@ test size-resonator-garbled-figure {a figure that is no number fails} -body {
 
 test size-resonator-missing-figure {an output without b_x fails} -body {
     catch {resonator::figures "f_res = 1.55e9\n"} message
-    string match {*printed b_x 0 times*} $message
+    string match {*printed no b_x*} $message
 } -result 1
 
 test size-resonator-garbled-output {a printed figure that is no number fails} -body {

@@ -380,7 +380,7 @@ print id_per_um gm_id
         if {![regexp -line {^Doing analysis at TEMP = 80\.0+ } $output]} {
             error "ngspice did not run at 80 C"
         }
-        set direct [dict create id [mirror_check::figure $output id_per_um] gm_id [mirror_check::figure $output gm_id]]
+        set direct [dict create id [bench_reading::figure $output id_per_um] gm_id [bench_reading::figure $output gm_id]]
     }
     return $direct
 }
@@ -448,7 +448,7 @@ let r_ohm = 0.5 / -i(v1)
 print r_ohm
 .endc
 .end}]]
-    set measured [mirror_check::figure $output r_ohm]
+    set measured [bench_reading::figure $output r_ohm]
     set tauvane::tables::folder ""
     set tabulated [tauvane::tables::rppd ss 80 1 14.75]
     puts [format "rppd: w = 1 um, l = 14.75 um at ss and 80 C, ngspice %.6g ohm, table %.6g ohm, %+.3f %%" \
