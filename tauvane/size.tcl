@@ -449,8 +449,9 @@ proc tauvane::size::filter_resonator {state extra frequency} {
 # Tuning a resonator
 #
 # The code of the bank, between 0 and its top, that puts the resonance on
-# f0; outside that range the code is extended linearly from the nearest two
-# codes' susceptances at f0, so that a corner out of reach reports how far.
+# f0; outside that range the code is extended linearly from the
+# susceptances at f0 of codes 0 and the top, so that a corner out of reach
+# reports how far.
 proc tauvane::size::tune_code {state f0} {
     set bank [bank_options]
     variable search
@@ -462,7 +463,7 @@ proc tauvane::size::tune_code {state f0} {
     }
     lassign $susceptance lowest highest
     if {$lowest >= 0 || $highest <= 0} {
-        return [expr {$lowest >= 0 ? -$lowest / ($highest - $lowest) * $most : $most * (1 - $highest / ($highest - $lowest))}]
+        return [expr {-$lowest / ($highest - $lowest) * $most}]
     }
     set lower 0.0
     set upper $most
