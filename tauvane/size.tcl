@@ -274,7 +274,10 @@ namespace eval tauvane::size {
     # The unit is found in passes at its own finger width, and the last
     # pass must move it by less than settle, in um.
     variable tail {l 0.5 vds 0.6 code_bits 5 most_units 128 least_w 1.21 passes 8 settle 1e-3}
-    variable reference {target 200e-6 rppd_w 1 loop_ratio 4}
+    # One reference serves the three Q mirrors. A plain one is an rppd into
+    # each mirror's diode; the loop's PMOS mirror has one more output for
+    # each diode after the first, which closes the loop.
+    variable reference {target 200e-6 rppd_w 1 loop_ratio 4 mirrors 3}
 
     # Source above the bulk
     #
@@ -661,8 +664,9 @@ proc tauvane::size::references {points width} {
     }
     set loop_length [rppd_length [expr {$drop / $loop_target}]]
 
-    set result [dict create plain [dict create length $plain_length branches 1] \
-        loop [dict create length $loop_length branches 2 ratio $ratio]]
+    set mirrors [dict get $reference mirrors]
+    set result [dict create plain [dict create length $plain_length branches $mirrors] \
+        loop [dict create length $loop_length branches [expr {1 + $mirrors}] ratio $ratio]]
     foreach point $points {
         lassign $point corner temperature
         set resistance [rppd_value $corner $temperature $plain_length]
