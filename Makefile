@@ -2,7 +2,10 @@
 
 TCLSH   ?= tclsh
 CONFIG  := signoff/bpf3.toml
-DESIGNS := $(wildcard designs/*.tcl)
+# The filter holds the primitives' cells and checks them against its
+# sizing, so they are drawn first
+FILTERS := designs/filter.tcl
+DESIGNS := $(filter-out $(FILTERS),$(sort $(wildcard designs/*.tcl))) $(FILTERS)
 SOURCES := $(wildcard tauvane/*.tcl) $(DESIGNS)
 VIEWS   := build/views.done
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))

@@ -1211,22 +1211,29 @@ proc tauvane::size::common_mode {base positions devices points side layout f0} {
 # tauvane::size bpf3 -f0 1.55e9 -bw 0.05 prints the sizing as tables and
 # returns it as a dict.
 proc tauvane::size {design args} {
-    set command tauvane::size
     if {$design ne "bpf3"} {
-        error "$command: the only design is bpf3, not '$design'"
+        error "tauvane::size: the only design is bpf3, not '$design'"
     }
+    set sizing [size::run tauvane::size $args]
+    puts [size::report $sizing]
+    return $sizing
+}
+
+# The sizing of bpf3 from a command's options -f0 and -bw, with errors that
+# name the command and the option
+proc tauvane::size::run {command arguments} {
     set values [dict create f0 1.55e9 bw 0.05]
-    if {[llength $args] % 2} {
-        error "$command: options come in pairs, not '$args'"
+    if {[llength $arguments] % 2} {
+        error "$command: options come in pairs, not '$arguments'"
     }
-    foreach {option value} $args {
+    foreach {option value} $arguments {
         if {$option ni {-f0 -bw}} {
             error "$command: unknown option $option (known: -bw, -f0)"
         }
-        dict set values [string range $option 1 end] [size::number $command $option $value]
+        dict set values [string range $option 1 end] [number $command $option $value]
     }
     set typed [dict create f0 1.55e9 bw 0.05]
-    foreach {option value} $args {
+    foreach {option value} $arguments {
         dict set typed [string range $option 1 end] $value
     }
     dict with values {}
@@ -1238,13 +1245,15 @@ proc tauvane::size {design args} {
     }
 
     # A resonator or pair that no value can tune is a design out of reach
-    if {[catch {size::bpf3 $f0 $bw} sizing options]} {
+    if {[catch {bpf3 $f0 $bw} sizing options]} {
         if {[dict get $options -errorcode] eq {TAUVANE REACH}} {
             error "$command: the sizing cannot reach -f0 [dict get $typed f0] and -bw [dict get $typed bw]: $sizing"
         }
+        if {[string match "tauvane::size: *" $sizing]} {
+            set sizing $command:[string range $sizing [string length tauvane::size:] end]
+        }
         return -options $options $sizing
     }
-    puts [size::report $sizing]
     return $sizing
 }
 

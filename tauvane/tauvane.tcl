@@ -9,7 +9,7 @@ package provide tauvane 0.1
 namespace eval tauvane {
     variable home [file dirname [file normalize [info script]]]
     variable kit ihp-sg13g2
-    namespace export pair mirror capbank spiral
+    namespace export pair mirror capbank spiral bpf3
 
     # Devices that the kit's Magic generators draw. Magic names each cell it
     # generates after its device, as in sg13_lv_nmos_6QPYAN, and the fixed
@@ -175,8 +175,10 @@ proc tauvane::check_cell_name {command name} {
 #
 # A cell description is a dict with name, ports (a list of {name direction})
 # and devices (a list of dicts with name, model, pins, and either w, l and ng
-# or the symbol's own parameters). The layout is drawn by Magic, or by the
-# klayout writer for a cell on layers that Magic's technology lacks.
+# or the symbol's own parameters), or with cell in place of model for one
+# of our cells. The layout is drawn by Magic, or by the klayout writer for a
+# cell on layers that Magic's technology lacks; with no writer the cell has
+# its schematic views only.
 proc tauvane::emit {cell layout_command {writer magic}} {
     set name [dict get $cell name]
     set build [build_dir]
@@ -189,7 +191,9 @@ proc tauvane::emit {cell layout_command {writer magic}} {
 
     if {[catch {
         xschem::write $cell $stage
-        ${writer}::write $name $layout_command $stage
+        if {$writer ne ""} {
+            ${writer}::write $name $layout_command $stage
+        }
     } message options]} {
         file delete -force $stage
         return -options $options $message
@@ -202,10 +206,13 @@ proc tauvane::emit {cell layout_command {writer magic}} {
         }
     }
     file delete -force $stage
+    if {$writer eq ""} {
+        return [file join $build spice $name.spice]
+    }
     return [file join $build gds $name.gds]
 }
 
-foreach part {rules tables draw xschem magic klayout pair mirror capbank inductor spiral size} {
+foreach part {rules tables draw xschem magic klayout pair mirror capbank inductor spiral size bpf3} {
     source [file join $tauvane::home $part.tcl]
 }
 unset part

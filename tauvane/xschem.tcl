@@ -16,6 +16,8 @@ namespace eval tauvane::xschem {
             {@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r ra=@ra rb=@rb va=@va vb=@vb ta=@ta tb=@tb}}
         cap_cmim     {sg13g2_pr/cap_cmim.sym {PLUS c0 MINUS c1} model
             {@spiceprefix@name @pinlist @model w=@w l=@l}}
+        rppd         {sg13g2_pr/rppd.sym {} model
+            {@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b m=1}}
     }
     variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}"
 }
@@ -27,7 +29,8 @@ proc tauvane::xschem::write {cell stage} {
     write_netlist $name [file join $stage xschem] [file join $stage spice] $devices
 }
 
-# The pins of a kit symbol, as a dict: pin name -> {x y} of its centre.
+# The pins of a symbol, as a dict: pin name -> {x y} of its centre. A
+# relative path is the kit's.
 proc tauvane::xschem::read_pins {symbol} {
     set path [file join [tauvane::kit_dir] libs.tech xschem $symbol]
     if {[catch {open $path} channel]} {
@@ -96,36 +99,50 @@ proc tauvane::xschem::write_schematic {cell path} {
     }
     set devices {}
     set column 0
-    set row 0
+    set top 0
+    set tallest 0
     foreach device [dict get $cell devices] {
-        set model [dict get $device model]
-        if {![dict exists $symbols $model]} {
-            error "tauvane: no xschem symbol for model $model (known: [join [dict keys $symbols] {, }])"
-        }
-        lassign [dict get $symbols $model] symbol rename model_key format
-        set pins [read_pins $symbol]
         set x [expr {$column * 300}]
-        set y [expr {$row * 200}]
-        set attributes "name=[dict get $device name]\n$model_key=$model"
-        if {[dict exists $device parameters]} {
-            dict for {key value} [dict get $device parameters] {
-                append attributes "\n$key=$value"
-            }
+        if {[dict exists $device cell]} {
+
+            # One of our cells, from the symbol that its generator wrote
+            set model [dict get $device cell]
+            set symbol $model.sym
+            set rename {}
+            set pins [read_pins [file join [tauvane::build_dir] xschem $symbol]]
+            set y [place_row $pins $top tallest]
+            lappend lines "C {$symbol} $x $y 0 0 {name=[dict get $device name]}"
+            set expected [dict get $device name]
         } else {
-            foreach key {w l} {
-                append attributes "\n$key=[format %.10g [dict get $device $key]]u"
+            set model [dict get $device model]
+            if {![dict exists $symbols $model]} {
+                error "tauvane: no xschem symbol for model $model (known: [join [dict keys $symbols] {, }])"
             }
-            if {[dict exists $device ng]} {
-                append attributes "\nng=[dict get $device ng]"
+            lassign [dict get $symbols $model] symbol rename model_key format
+            set pins [read_pins $symbol]
+            set y [place_row $pins $top tallest]
+            set attributes "name=[dict get $device name]\n$model_key=$model"
+            if {[dict exists $device parameters]} {
+                dict for {key value} [dict get $device parameters] {
+                    append attributes "\n$key=$value"
+                }
+            } else {
+                foreach key {w l} {
+                    append attributes "\n$key=[format %.10g [dict get $device $key]]u"
+                }
+                if {[dict exists $device ng]} {
+                    append attributes "\nng=[dict get $device ng]"
+                }
             }
+            if {$format eq ""} {
+                append attributes "\nm=1"
+            } else {
+                append attributes "\nformat=\"$format\""
+            }
+            append attributes "\nspiceprefix=X"
+            lappend lines "C {$symbol} $x $y 0 0 {$attributes\n}"
+            set expected X[dict get $device name]
         }
-        if {$format eq ""} {
-            append attributes "\nm=1"
-        } else {
-            append attributes "\nformat=\"$format\""
-        }
-        append attributes "\nspiceprefix=X"
-        lappend lines "C {$symbol} $x $y 0 0 {$attributes\n}"
         set nets [dict create]
         dict for {pin net} [dict get $device pins] {
             if {[dict exists $rename $pin]} {
@@ -133,7 +150,6 @@ proc tauvane::xschem::write_schematic {cell path} {
             }
             dict set nets $pin $net
         }
-        set expected X[dict get $device name]
         dict for {pin at} $pins {
             if {![dict exists $nets $pin]} {
                 error "tauvane: device [dict get $device name] leaves pin $pin of $symbol unconnected"
@@ -152,7 +168,8 @@ proc tauvane::xschem::write_schematic {cell path} {
         lappend devices $expected
         if {[incr column] == 6} {
             set column 0
-            incr row
+            set top [expr {$top + $tallest + 120}]
+            set tallest 0
         }
     }
     write_file $path [join $lines \n]
@@ -162,6 +179,17 @@ proc tauvane::xschem::write_schematic {cell path} {
 # Netlist NAME.sch as a subcircuit in a scratch folder beside it, check that
 # it holds the .subckt line and every device line, and keep only NAME.spice
 # without the comment that names this machine's path to the schematic.
+# The y of a symbol in the row that starts at top, whose tallest symbol so
+# far is kept in the caller's variable; rows are as tall as their symbols
+proc tauvane::xschem::place_row {pins top tallest_name} {
+    upvar 1 $tallest_name tallest
+    set ys [lmap at [dict values $pins] {lindex $at 1}]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set tallest [expr {max($tallest, $high - $low)}]
+    return [format %g [expr {$top - $low}]]
+}
+
 proc tauvane::xschem::write_netlist {name folder spice_folder devices} {
     global env
     set kit [tauvane::kit_dir]
@@ -174,7 +202,8 @@ proc tauvane::xschem::write_netlist {name folder spice_folder devices} {
     file delete -force $run
     file mkdir $run
     set failed [catch {
-        exec env PDK=[file tail $kit] xschem -n -s -q -x \
+        exec env PDK=[file tail $kit] XSCHEM_USER_LIBRARY_PATH=[file join [tauvane::build_dir] xschem] \
+            xschem -n -s -q -x \
             --tcl {set top_is_subckt 1; set undo_type memory} \
             --rcfile [file join $kit libs.tech xschem xschemrc] \
             -o $run [file join $folder $name.sch] 2>@1
@@ -201,9 +230,22 @@ proc tauvane::xschem::write_netlist {name folder spice_folder devices} {
             error "tauvane: the xschem netlist of $name.sch has no line '$device ...'"
         }
     }
-    set lines [split [string trimright $text \n] \n]
-    write_file [file join $spice_folder $name.spice] \
-        [join [lsearch -all -inline -not -glob $lines {\*\* sch_path:*}] \n]
+    # xschem adds the subcircuits of our cells below, which are their own
+    # netlists' to give
+    set lines {}
+    set inside 0
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase "^\\.subckt ${name}(\\s|\$)" $line]} {
+            set inside 1
+        }
+        if {$inside && ![string match {\*\* sch_path:*} $line]} {
+            lappend lines $line
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+    }
+    write_file [file join $spice_folder $name.spice] [join $lines \n]
 }
 
 proc tauvane::xschem::write_file {path text} {
