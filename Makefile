@@ -158,6 +158,18 @@ spiral-sheet: views
 ladder-peer:
 	$(TCLSH) benches/ladder_peer.tcl build/ladder
 
+# The spirals' pitch, and their stray couplings as K elements of the
+# response bench at both signs
+.PHONY: couplings
+couplings: views
+	$(TCLSH) benches/couplings.tcl -write build/couplings/plus.spice
+	$(TCLSH) benches/couplings.tcl -sign minus -write build/couplings/minus.spice
+
+# The sizing's ideal inverter-coupled filter with the spirals' stray couplings
+.PHONY: stray-coupling
+stray-coupling: views
+	$(TCLSH) studies/stray_coupling/stray_coupling.tcl
+
 # The sizing's tables, committed as doc/sizing_table.md
 .PHONY: sizing
 sizing:

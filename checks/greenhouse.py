@@ -560,8 +560,8 @@ def check(path, cell_name, pitches, expect_nh, expect_turns, tolerance, traced=F
           + (f", {spiral.idle} segments off the path from LA to LB" if traced else ""))
     print(f"inductance_nh = {value:.3f}")
     for pitch, coupling in couplings:
-        print(f"mutual_nh_{pitch_name(pitch)} = {coupling:.4f}")
-        print(f"coupling_pct_{pitch_name(pitch)} = {100 * abs(coupling) / value:.3f}")
+        print(f"mutual_nh_{pitch_name(pitch)} = {coupling:.6f}")
+        print(f"coupling_pct_{pitch_name(pitch)} = {100 * abs(coupling) / value:.4f}")
 
     failed = 0
     where = f"{CHECK} {cell.name}"
