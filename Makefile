@@ -16,6 +16,10 @@ SPIRALS := lres lres_two lres_six lres_least
 OWN     := $(SPIRALS:%=build/own/%.spice)
 MODELS  := build/models/inductor3.spice
 
+# K elements of the filter's spirals at the least pitch that keeps their
+# stray coupling at 0.5 %, which the response bench includes
+COUPLINGS := build/benches/couplings.spice
+
 export TCLLIBPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -72,7 +76,7 @@ define each_cell
 	exit $$status
 endef
 
-views: $(VIEWS) $(BENCHES) $(MODELS) $(OWN)
+views: $(VIEWS) $(BENCHES) $(MODELS) $(OWN) $(COUPLINGS)
 
 $(VIEWS): $(SOURCES)
 	@rm -f $@
@@ -90,6 +94,10 @@ build/benches/%.spice: benches/%.sch $(VIEWS)
 	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x \
 	    --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/benches $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no bench deck $@"; rm -f $@; exit 1; }
+
+$(COUPLINGS): $(VIEWS) benches/couplings.tcl checks/greenhouse.py
+	@mkdir -p build/benches
+	$(TCLSH) benches/couplings.tcl -write $@
 
 build/models/inductor3.spice: tauvane/inductor.tcl
 	@mkdir -p build/models

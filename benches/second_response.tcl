@@ -27,13 +27,19 @@ namespace eval second_response {
 # Decks
 #
 # The response bench as make views netlists it, with the kit's models at
-# the point, our spiral model, and the project's root for its includes
+# the point, our spiral model, and the project's root for its includes.
+# The sizing leaves out the spirals' stray couplings, so the comparison
+# does too; studies/stray_coupling gives their effect.
 proc second_response::response_deck {text} {
     variable root
     variable point
     set lines [lassign [split $text \n] title]
     set header [list $title {*}[reference_check::header {*}$point] \
         ".param vdd=1.2" ".include [file join $root build models inductor3.spice]"]
+    set lines [lmap line $lines {
+        expr {[string match {.include $ROOT/build/benches/couplings.spice} $line]
+            ? "* the spirals' stray couplings are left out, as the sizing leaves them out" : $line}
+    }]
     return [string map [list {$ROOT} $root] [join [concat $header $lines] \n]]
 }
 
@@ -109,11 +115,18 @@ proc second_response::resonator_deck {text sizing position f_code q_code} {
             lappend lines "V$prefix$bit $prefix$bit 0 [expr {($code >> $bit) & 1 ? 1.2 : 0}]"
         }
     }
+    return [join [concat $lines [measure_lines x$index y$index $f0]] \n]
+}
+
+# The admittance across two nodes driven by a floating 1 A: where its
+# susceptance crosses zero going up, its conductance and its slope there
+proc second_response::measure_lines {plus minus f0} {
+    variable sweep
     set low [expr {[dict get $sweep low] * $f0}]
     set high [expr {[dict get $sweep high] * $f0}]
-    lappend lines ".control" "set num_threads=1" "set numdgt=10" \
+    return [list ".control" "set num_threads=1" "set numdgt=10" \
         "ac lin [dict get $sweep points] $low $high" \
-        "let admittance = 1 / (v(x$index) - v(y$index))" \
+        "let admittance = 1 / (v($plus) - v($minus))" \
         "let susceptance = imag(admittance)" \
         "let conductance = real(admittance)" \
         "let slope = deriv(susceptance) / (2 * pi)" \
@@ -122,8 +135,7 @@ proc second_response::resonator_deck {text sizing position f_code q_code} {
         "meas ac rise find slope at=crossing" \
         "let resonance_hz = crossing" "let resonance_g = loss" "let resonance_slope = rise" \
         "print resonance_hz resonance_g resonance_slope" \
-        ".endc" ".end"
-    return [join $lines \n]
+        ".endc" ".end"]
 }
 
 # The unloaded Q at the resonance, (w/2) dB/dw over G
@@ -269,7 +281,7 @@ proc second_response::lines {rows} {
 #
 # Runs the response bench, the end and middle resonators and the ideal
 # filter in folder, and returns the figures and the rows
-proc second_response::run {folder deck_path {copy plain}} {
+proc second_response::run {folder deck_path copy sizing} {
     if {![file exists $deck_path]} {
         error "no response deck $deck_path; run make views first"
     }
@@ -279,7 +291,6 @@ proc second_response::run {folder deck_path {copy plain}} {
         c12_doubled {set text [c12_doubled $text]}
         default {error "unknown copy '$copy' (known: plain, c12_doubled)"}
     }
-    set sizing [tauvane::size::run second_response {-f0 1.55e9 -bw 0.05}]
     set schematic [schematic_figures [ladder_peer::simulate $folder response [response_deck $text]]]
     set qs [dict create]
     foreach position {end middle} {
@@ -302,7 +313,8 @@ proc second_response::main {arguments} {
             default {error "unknown option $word (known: --c12-doubled)"}
         }
     }
-    set result [run $folder $deck $copy]
+    set sizing [tauvane::size::run second_response {-f0 1.55e9 -bw 0.05}]
+    set result [run $folder $deck $copy $sizing]
     set schematic [dict get $result schematic]
     puts [format "schematic at tt and 27 C: f code %d, Q code %d, S21 %.2f dB" \
         [dict get $schematic f_code] [dict get $schematic q_code] [dict get $schematic s21]]
