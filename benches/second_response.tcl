@@ -29,17 +29,25 @@ namespace eval second_response {
 # The response bench as make views netlists it, with the kit's models at
 # the point, our spiral model, and the project's root for its includes.
 # The sizing leaves out the spirals' stray couplings, so the comparison
-# does too; studies/stray_coupling gives their effect.
-proc second_response::response_deck {text} {
+# does too; a K file given in couplings takes their place for the study.
+proc second_response::response_deck {text {couplings ""}} {
     variable root
     variable point
     set lines [lassign [split $text \n] title]
     set header [list $title {*}[reference_check::header {*}$point] \
         ".param vdd=1.2" ".include [file join $root build models inductor3.spice]"]
+    set found 0
     set lines [lmap line $lines {
-        expr {[string match {.include $ROOT/build/benches/couplings.spice} $line]
-            ? "* the spirals' stray couplings are left out, as the sizing leaves them out" : $line}
+        if {![string match {.include $ROOT/build/benches/couplings.spice} $line]} {
+            set line
+        } else {
+            incr found
+            expr {$couplings eq "" ? "* the spirals' stray couplings are left out" : ".include $couplings"}
+        }
     }]
+    if {$found != 1} {
+        error "the response deck includes the couplings $found times, not once"
+    }
     return [string map [list {$ROOT} $root] [join [concat $header $lines] \n]]
 }
 
@@ -302,6 +310,22 @@ proc second_response::run {folder deck_path copy sizing} {
     return [dict create schematic $schematic qs $qs ideal $ideal rows [compare $ideal $schematic]]
 }
 
+# The stray coupling study on the schematic: the response bench at tt and
+# 27 C, calibrated each time, without the spirals' couplings and with
+# them at both signs
+proc second_response::stray {folder deck_path plus minus} {
+    set text [bench_reading::read_text $deck_path]
+    set rows {}
+    foreach {name couplings} [list none "" plus $plus minus $minus] {
+        if {$couplings ne "" && ![file exists $couplings]} {
+            error "no K file $couplings; run make couplings first"
+        }
+        set figures [schematic_figures [ladder_peer::simulate $folder stray_$name [response_deck $text $couplings]]]
+        lappend rows [list $name $figures]
+    }
+    return $rows
+}
+
 proc second_response::main {arguments} {
     variable root
     set folder [file join $root build second_response]
@@ -310,8 +334,20 @@ proc second_response::main {arguments} {
     foreach word $arguments {
         switch -- $word {
             --c12-doubled {set copy c12_doubled}
-            default {error "unknown option $word (known: --c12-doubled)"}
+            --stray {set copy stray}
+            default {error "unknown option $word (known: --c12-doubled, --stray)"}
         }
+    }
+    if {$copy eq "stray"} {
+        set rows [stray $folder $deck [file join $root build couplings plus.spice] \
+            [file join $root build couplings minus.spice]]
+        foreach row $rows {
+            lassign $row name figures
+            puts [format "couplings %-5s f code %d, Q code %d, f0 %.2f MHz, fbw %.3f %%, S21 %.2f dB" $name \
+                [dict get $figures f_code] [dict get $figures q_code] [expr {[dict get $figures f0] / 1e6}] \
+                [expr {100 * [dict get $figures bw] / [dict get $figures f0]}] [dict get $figures s21]]
+        }
+        return 1
     }
     set sizing [tauvane::size::run second_response {-f0 1.55e9 -bw 0.05}]
     set result [run $folder $deck $copy $sizing]
