@@ -175,6 +175,17 @@ qrange: views
 tables:
 	$(TCLSH) tables/generate.tcl
 
+# Tables of the tap's decoupling devices, committed and left out of make test
+.PHONY: decoupling-table
+decoupling-table:
+	$(TCLSH) tables/decoupling.tcl
+
+# One resonator in common mode at the sizing's lowest case, against the
+# sizing; make unit runs it too
+.PHONY: common-mode
+common-mode: views
+	$(TCLSH) benches/common_mode.tcl
+
 test: views unit checks
 	signoff run signoff/bpf3.toml
 

@@ -1,8 +1,9 @@
 # Sizing of the bandpass filter bpf3. From the centre frequency and the
 # prototype's ripple bandwidth it derives the capacitive inverters and the
 # tank of each resonator, and then, from the spiral's pi model and the kit's
-# tables, the loss, the pair, the Q mirror with its reference, the f0 bank
-# and the common-mode resonance at every corner and temperature.
+# tables, the loss, the pair, the Q mirror with its reference, the f0 bank,
+# the tap's decoupling and the common-mode resonance at every corner and
+# temperature.
 
 namespace eval tauvane::size {
     namespace path ::tauvane::inductor
@@ -296,8 +297,22 @@ namespace eval tauvane::size {
     }
 
     # Supply return in the common-mode check, from the study of the shared
-    # VDD return: rail from 0.07 to 1 nH, 100 pF at each tap through 20 pH
-    variable supply_return {rails {0.07e-9 1e-9} decoupling 100e-12 connection 20e-12 series 0.2}
+    # VDD return: rail from 0.07 to 1 nH, and at each tap a decoupling of at
+    # least 100 pF through 20 pH
+    variable supply_return {rails {0.07e-9 1e-9} least 100e-12 connection 20e-12}
+
+    # Tap decoupling
+    #
+    # An sg13_lv_nmos MOS capacitor of 10 um fingers at L = 1 um, in rows
+    # under an array of square cap_cmim, with the bank's ptap ring around
+    # both. Magic's cap_cmim generator clips a side to 2 to 30 um with only
+    # a message, so no side outside that is taken. The array has at most
+    # most_columns in each direction, and one side at most twice the other.
+    variable decoupling {
+        finger_w 10 l 1 least_side 2 largest_side 30 most_columns 8 aspect 2
+        ring_margin 1.2 ring_width 0.5 gate_layer GatPoly
+        mos_table decoupling_mos.tsv mim_table decoupling_mim.tsv
+    }
 }
 
 # The bank's generator options with the sizing's own
@@ -824,22 +839,28 @@ proc tauvane::size::bpf3 {f0 bw} {
     set chosen [expr {[dict get $choices loop span] < [dict get $choices plain span] ? "loop" : "plain"}]
     set plan [dict get $choices $chosen]
 
-    # Supply current at ss and 80 C at the code that meets the loss
+    # Tap decoupling
+    lassign [size_decoupling $points $f0] decoupling decoupling_figures
+
+    # Supply current at ss and 80 C at the code that meets the loss, with
+    # the gate current of the three taps' MOS capacitors
     set point {ss 80}
     set unit [dict get $plan unit_current $point]
     set code [expr {int(ceil(2 * [dict get $rows $point needed] / $unit - [dict get $plan base] - 1e-9))}]
     set reference_current [expr {[dict get $references $chosen current $point] * [dict get $references $chosen branches]}]
-    set supply_current [expr {3 * ([dict get $plan base] + $code) * $unit + $reference_current}]
+    set leakage [expr {3 * [dict get $decoupling_figures points $point leakage]}]
+    set supply_current [expr {3 * ([dict get $plan base] + $code) * $unit + $reference_current + $leakage}]
 
-    # Common-mode resonance
-    set common [common_mode $base_state $positions $devices $points $side $layout $f0]
+    # Common-mode resonance through the tap's decoupling
+    set common [common_mode $base_state $positions $devices $points $side $layout $decoupling_figures $f0]
 
     return [dict create f0 $f0 bw $bw ideal $ideal coupling $coupling slopes $slopes positions $positions \
         devices $devices g $g q_target $q_target inductance $inductance \
         model $model pair $pair pair_width $pair_width side $side unit_mim [unit_mim $side tt] \
         layout $layout worst_step $worst_step steps $steps rows $rows points $points \
         references $references choices $choices reference $chosen mirror $plan \
-        idd [dict create point $point code $code current $supply_current] common $common \
+        idd [dict create point $point code $code current $supply_current leakage $leakage] common $common \
+        decoupling $decoupling decoupling_figures $decoupling_figures \
         b_x [dict get $rows {tt 27} b_x]]
 }
 
@@ -1124,14 +1145,250 @@ proc tauvane::size::loop_sigma {references point diode_width} {
     return [expr {abs($shifted / $nominal - 1)}]
 }
 
+# Tap decoupling
+#
+# The devices at a point, from the generated tables: for one finger of the
+# MOS capacitor its capacitance, the kit model's series resistance, its
+# gate current and its channel conductance, and for cap_cmim the area and
+# edge capacitance, solved from the two squares, and the resistance of one
+# instance
+proc tauvane::size::decoupling_devices {corner temperature} {
+    variable decoupling
+    variable decoupling_cache
+    set key [list [tauvane::tables::path [dict get $decoupling mos_table]] \
+        [tauvane::tables::path [dict get $decoupling mim_table]] $corner $temperature]
+    if {[info exists decoupling_cache] && [dict exists $decoupling_cache $key]} {
+        return [dict get $decoupling_cache $key]
+    }
+    set command tauvane::size::decoupling_devices
+    set labels [list $corner [tauvane::tables::key_label $command temp $temperature]]
+
+    lassign [tauvane::tables::load [dict get $decoupling mos_table] \
+        {corner temp l finger_w ng c_f r_ohm ig_a gch_s} {corner temp} ng] path groups
+    set rows [tauvane::tables::find $command $path $groups {corner temperature} $labels]
+    if {[llength $rows] != 1} {
+        error "$command: $path holds [llength $rows] MOS capacitors at $corner and $temperature C, not one"
+    }
+    set row [lindex $rows 0]
+    foreach column {l finger_w} {
+        if {abs([dict get $row $column] - [dict get $decoupling $column]) > 1e-9} {
+            error "$command: $path holds a MOS capacitor of $column [dict get $row $column] um, not [dict get $decoupling $column] um"
+        }
+    }
+    foreach column {c_f r_ohm ig_a gch_s} {
+        if {!([dict get $row $column] > 0)} {
+            error "$command: $path gives $column [dict get $row $column] at $corner and $temperature C, not a positive number"
+        }
+    }
+    set fingers [dict get $row ng]
+    set finger [dict create c [expr {[dict get $row c_f] / $fingers}] r [expr {[dict get $row r_ohm] * $fingers}] \
+        leakage [expr {[dict get $row ig_a] / $fingers}] channel [expr {[dict get $row gch_s] / $fingers}]]
+
+    lassign [tauvane::tables::load [dict get $decoupling mim_table] {corner temp side c_f r_ohm} {corner temp} side] path groups
+    set rows [tauvane::tables::find $command $path $groups {corner temperature} $labels]
+    if {[llength $rows] != 2} {
+        error "$command: $path holds [llength $rows] sides of cap_cmim at $corner and $temperature C, not two"
+    }
+    lassign [lmap row $rows {dict get $row side}] small large
+    lassign [lmap row $rows {dict get $row c_f}] c_small c_large
+    set resistances [lsort -unique [lmap row $rows {dict get $row r_ohm}]]
+    if {[llength $resistances] != 1 || !([lindex $resistances 0] > 0)} {
+        error "$command: $path gives cap_cmim the resistances [join $resistances {, }] at $corner and $temperature C, not one positive value"
+    }
+
+    # c = area s^2 + edge 4 s at both sides
+    set determinant [expr {$small ** 2 * 4 * $large - $large ** 2 * 4 * $small}]
+    set area [expr {($c_small * 4 * $large - $c_large * 4 * $small) / $determinant}]
+    set edge [expr {($small ** 2 * $c_large - $large ** 2 * $c_small) / $determinant}]
+    if {!($area > 0) || $edge < 0} {
+        error "$command: $path gives cap_cmim [format %.4g $area] F/um2 and [format %.4g $edge] F/um at $corner and $temperature C"
+    }
+    set mim [dict create area $area edge $edge r [lindex $resistances 0]]
+
+    set result [dict create finger $finger mim $mim]
+    dict set decoupling_cache $key $result
+    return $result
+}
+
+# The planned decoupling of an array of columns by rows of square MIMs of a
+# side, with the MOS capacitor's fingers in rows under them. Each MIM keeps
+# its Metal5 enclosure, neighbours keep the bank's gap, and the fingers sit
+# at the kit generator's pitch and height; the ring goes around the whole.
+# Sizes in um.
+proc tauvane::size::decoupling_layout {columns rows side} {
+    variable decoupling
+    dict with decoupling {}
+    set enclosure [tauvane::rules::get mim.metal5_enc]
+    set plate_inset [expr {$enclosure + [tauvane::rules::get gen.mim_contact]}]
+    set gap [tauvane::rules::snap [expr {max([tauvane::rules::get metal.huge.space], \
+        [tauvane::rules::get topmetal1.space] - 2 * $plate_inset, [tauvane::rules::get mim.space] - 2 * $enclosure)}]]
+    set pitch [expr {$side + 2 * $enclosure + $gap}]
+    set width [expr {$columns * $pitch - $gap}]
+    set height [expr {$rows * $pitch - $gap}]
+
+    set finger_pitch [expr {$l + 2 * [tauvane::rules::get gen.gate_to_contact]}]
+    set row_height [expr {$finger_w + 2 * [tauvane::rules::get gen.top]}]
+    set per_row [expr {int(floor(($width - 2 * [tauvane::rules::get gen.diff_edge]) / $finger_pitch + 1e-9))}]
+    set finger_rows [expr {int(floor($height / $row_height + 1e-9))}]
+    set border [expr {2 * ($ring_margin + $ring_width)}]
+    return [dict create columns $columns rows $rows side $side count [expr {$columns * $rows}] \
+        fingers [expr {max(0, $per_row) * $finger_rows}] per_row $per_row finger_rows $finger_rows \
+        width [expr {$width + $border}] height [expr {$height + $border}] \
+        area [expr {($width + $border) * ($height + $border)}]]
+}
+
+# The series resistance of one finger beyond the kit model's. The model is
+# quasi-static, so the channel's resistance and the gate's are left out of
+# it. Each is a line fed from both ends and adds a twelfth of its end-to-end
+# resistance: the channel 1 / gch along the length, and the gate's
+# silicided poly across the finger's width.
+proc tauvane::size::finger_distributed {finger} {
+    variable decoupling
+    variable gate_rpsq
+    if {![info exists gate_rpsq]} {
+        set gate_rpsq [dict get [tauvane::inductor::stack [tauvane::inductor::itf_path] [dict get $decoupling gate_layer]] rpsq]
+    }
+    set channel [expr {1.0 / (12 * [dict get $finger channel])}]
+    set gate [expr {$gate_rpsq * [dict get $decoupling finger_w] / [dict get $decoupling l] / 12}]
+    return [dict create channel $channel gate $gate]
+}
+
+# The decoupling of a layout at a point: each branch as a series R and C,
+# the gate current, and the whole as a series R and C at a frequency, also
+# with the kit model's resistance alone, as ngspice gives it
+proc tauvane::size::decoupling_values {layout corner temperature frequency} {
+    set devices [decoupling_devices $corner $temperature]
+    set finger [dict get $devices finger]
+    set mim [dict get $devices mim]
+    set fingers [dict get $layout fingers]
+    set count [dict get $layout count]
+    set side [dict get $layout side]
+    set extra [finger_distributed $finger]
+    set mos_r [expr {([dict get $finger r] + [dict get $extra channel] + [dict get $extra gate]) / $fingers}]
+    set mos_c [expr {$fingers * [dict get $finger c]}]
+    set mim_c [expr {$count * ([dict get $mim area] * $side ** 2 + [dict get $mim edge] * 4 * $side)}]
+    set mim_r [expr {[dict get $mim r] / $count}]
+    set branches [dict create mos [list $mos_r $mos_c] mim [list $mim_r $mim_c]]
+    set model [dict create mos [list [expr {[dict get $finger r] / $fingers}] $mos_c] mim [list $mim_r $mim_c]]
+    lassign [series_equivalent $branches $frequency] resistance capacitance
+    lassign [series_equivalent $model $frequency] model_resistance
+    return [dict create branches $branches leakage [expr {$fingers * [dict get $finger leakage]}] \
+        resistance $resistance capacitance $capacitance model_resistance $model_resistance]
+}
+
+# Branches side by side as one series R and C at a frequency
+proc tauvane::size::series_equivalent {branches frequency} {
+    variable pi
+    set impedance [complex_divide {1.0 0.0} [decoupling_admittance $branches $frequency]]
+    return [list [lindex $impedance 0] [expr {-1.0 / (2 * $pi * $frequency * [lindex $impedance 1])}]]
+}
+
+# The admittance of the branches, each {R C} in series, side by side
+proc tauvane::size::decoupling_admittance {branches frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set total {0.0 0.0}
+    dict for {name branch} $branches {
+        lassign $branch resistance capacitance
+        set total [complex_add $total [complex_divide {1.0 0.0} [list $resistance [expr {-1.0 / ($omega * $capacitance)}]]]]
+    }
+    return $total
+}
+
+# The least capacitance of a layout over the points at f0
+proc tauvane::size::decoupling_least {layout points f0} {
+    set values [lmap point $points {list [dict get [decoupling_values $layout {*}$point $f0] capacitance] $point}]
+    return [lindex [extreme least $values] 0]
+}
+
+# The least or greatest of a list of {value where}, the first of equals
+proc tauvane::size::extreme {which pairs} {
+    if {$pairs eq ""} {
+        error "tauvane::size::extreme: no values"
+    }
+    set best [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        set value [lindex $pair 0]
+        if {$which eq "least" ? $value < [lindex $best 0] : $value > [lindex $best 0]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+# The decoupling of least area whose least capacitance over the points holds
+# the study's value. For each shape of the MIM array the least side that
+# holds it is found by bisection on the generator's size step, since the
+# capacitance grows with the side, and the shape of least area is kept.
+proc tauvane::size::size_decoupling {points f0} {
+    variable decoupling
+    variable supply_return
+    set target [dict get $supply_return least]
+    set step [tauvane::rules::get gen.size_step]
+    set least [expr {max([tauvane::capbank::least_side], [dict get $decoupling least_side])}]
+    set lowest [expr {int(ceil($least / $step - 1e-6))}]
+    set highest [expr {int(floor([dict get $decoupling largest_side] / $step + 1e-6))}]
+    set most [dict get $decoupling most_columns]
+    set best {}
+    for {set columns 1} {$columns <= $most} {incr columns} {
+        for {set rows 1} {$rows <= $most} {incr rows} {
+            if {max($columns, $rows) > [dict get $decoupling aspect] * min($columns, $rows)} {
+                continue
+            }
+            set holds [list apply {{columns rows step points f0 target steps} {
+                set layout [tauvane::size::decoupling_layout $columns $rows [expr {$steps * $step}]]
+                expr {[dict get $layout fingers] > 0 && [tauvane::size::decoupling_least $layout $points $f0] >= $target}
+            }} $columns $rows $step $points $f0 $target]
+            if {![{*}$holds $highest]} {
+                continue
+            }
+            set lower $lowest
+            set upper $highest
+            if {[{*}$holds $lower]} {
+                set upper $lower
+            }
+            while {$upper - $lower > 1} {
+                set middle [expr {($lower + $upper) / 2}]
+                if {[{*}$holds $middle]} {
+                    set upper $middle
+                } else {
+                    set lower $middle
+                }
+            }
+            set layout [decoupling_layout $columns $rows [format %.2f [expr {$upper * $step}]]]
+            if {$best eq "" || [dict get $layout area] < [dict get $best area] - 1e-6} {
+                set best $layout
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "no decoupling of up to $most by $most cap_cmim of [dict get $decoupling largest_side] um over its MOS capacitor holds [format %.4g $target] F at every point"
+    }
+
+    set values [dict create]
+    foreach point $points {
+        dict set values $point [decoupling_values $best {*}$point $f0]
+    }
+    lassign [extreme least [lmap point $points {list [dict get $values $point capacitance] $point}]] capacitance least_point
+    lassign [extreme greatest [lmap point $points {list [dict get $values $point resistance] $point}]] resistance greatest_point
+    set fingers [dict get $best fingers]
+    set side [dict get $best side]
+    dict with decoupling {}
+    set sizes [dict create \
+        mos [dict create w [expr {$fingers * $finger_w}] l $l ng $fingers] \
+        mim [dict create w $side l $side count [dict get $best count]] \
+        capacitance $capacitance resistance $resistance area_um2 [dict get $best area]]
+    return [list $sizes [dict create layout $best points $values least_point $least_point greatest_point $greatest_point]]
+}
+
 # Common-mode resonance
 #
-# X and Y together, with the spiral's halves in parallel from both nodes to
-# the tap and the tap returned to ground through its decoupling and its
-# connection, in parallel with the rail. The resonance is where the
-# susceptance of the tied nodes first crosses zero going up, in a scan from
-# f0/2 to 20 f0; the lowest over the points, both positions, the bank's
-# codes 0 and top and the rail's extremes is kept.
+# X and Y together, with the spiral's halves side by side from both nodes
+# to the tap and the tap returned to ground through the connection and its
+# decoupling, in parallel with the rail. The state's decoupling holds the
+# tap's branches at its point, each {R C}; with none the tap has the rail
+# alone. A resonance is where the susceptance of the tied nodes crosses
+# zero going up.
 proc tauvane::size::common_admittance {state rail frequency} {
     variable pi
     variable supply_return
@@ -1139,25 +1396,54 @@ proc tauvane::size::common_admittance {state rail frequency} {
     dict with state {}
     lassign [filter_resonator $state 0.0 $frequency] branch node load_x load_y
     lassign [spiral_admittances $model $temperature $frequency] spiral_branch spiral_node
-    set scale [tauvane::inductor::temperature_scale $temperature]
-    set halves [list [expr {[dict get $model R_dc] / 4 * $scale}] [expr {$omega * [dict get $model L_cm] / 2}]]
+    set halves [spiral_common $model $temperature $frequency]
     set metal [list 0.0 [expr {$omega * [dict get $model C_ox] / 4}]]
     set others [complex_add [complex_subtract $node $spiral_node] $metal]
-    set local [list [dict get $supply_return series] [expr {$omega * [dict get $supply_return connection] \
-        - 1.0 / ($omega * [dict get $supply_return decoupling])}]]
     set rail_impedance [list 0.0 [expr {$omega * $rail}]]
-    set tap [complex_divide [complex_multiply $local $rail_impedance] [complex_add $local $rail_impedance]]
+    set tap $rail_impedance
+    if {[dict size $decoupling] > 0} {
+        set local [complex_add [list 0.0 [expr {$omega * [dict get $supply_return connection]}]] \
+            [complex_divide {1.0 0.0} [decoupling_admittance $decoupling $frequency]]]
+        set tap [complex_divide [complex_multiply $local $rail_impedance] [complex_add $local $rail_impedance]]
+    }
     set path [complex_divide {1.0 0.0} [complex_add $halves $tap]]
     return [complex_add [complex_add [complex_scale $others 2] [complex_add $load_x $load_y]] $path]
 }
 
-proc tauvane::size::common_resonance {state rail f0} {
+# The spiral's halves side by side in the common mode, from X and Y tied to
+# the tap. Each half is its own resistance, its ladder of the skin effect at
+# the frequency and the temperature, and its inductance less the coupling to
+# the other half, whose current runs the other way round the turns.
+proc tauvane::size::spiral_common {model temperature frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set scale [tauvane::inductor::temperature_scale $temperature]
+    set admittance {0.0 0.0}
+    foreach side {la lb} {
+        set share [expr {([dict get $model R_$side] - [dict get $model V_$side]) / [dict get $model R_metal]}]
+        set half [list [expr {[dict get $model R_$side] * $scale}] \
+            [expr {$omega * [dict get $model L_half] * (1 - [dict get $model k])}]]
+        foreach section [dict get $model sections] {
+            set resistance [list [expr {[dict get $section R] * $share * $scale}] 0.0]
+            set reactance [list 0.0 [expr {$omega * [dict get $section L] * $share}]]
+            set half [complex_add $half [complex_divide [complex_multiply $resistance $reactance] \
+                [complex_add $resistance $reactance]]]
+        }
+        set admittance [complex_add $admittance [complex_divide {1.0 0.0} $half]]
+    }
+    return [complex_divide {1.0 0.0} $admittance]
+}
+
+# Every resonance from f0/2 to 20 f0, found in a scan of 400 logarithmic
+# steps and each refined by bisection
+proc tauvane::size::common_resonances {state rail f0} {
     variable search
     set count 400
     set start [expr {$f0 / 2}]
     set ratio [expr {40.0 ** (1.0 / $count)}]
     set previous [lindex [common_admittance $state $rail $start] 1]
     set frequency $start
+    set found {}
     for {set k 1} {$k <= $count} {incr k} {
         set next [expr {$start * $ratio ** $k}]
         set value [lindex [common_admittance $state $rail $next] 1]
@@ -1172,38 +1458,65 @@ proc tauvane::size::common_resonance {state rail f0} {
                     set upper $middle
                 }
             }
-            return [expr {sqrt($lower * $upper)}]
+            lappend found [expr {sqrt($lower * $upper)}]
         }
         set previous $value
         set frequency $next
     }
-    return Inf
+    return $found
 }
 
-proc tauvane::size::common_mode {base positions devices points side layout f0} {
+# One resonator's state in the check, at a point, position and code
+proc tauvane::size::common_state {base positions devices side layout decoupling point position code} {
+    lassign $point corner temperature
+    set state [point_state $base $positions $position $corner $temperature $side \
+        [dict get $layout fixed $position] $code]
+    dict set state pair [dict get $devices $point]
+    dict set state decoupling [dict get $decoupling points $point branches]
+    return $state
+}
+
+# The lowest resonance over the check's cases, and the lowest of the
+# highest resonance of each case. Where a case has two, the lower one is
+# the rail's inductance against the tap's decoupling and the higher one the
+# nodes' capacitance against the spiral's halves.
+proc tauvane::size::common_mode {base positions devices points side layout decoupling f0} {
     set bank [bank_options]
     variable supply_return
     set top [expr {(1 << [dict get $bank bits]) - 1}]
-    set lowest Inf
-    set where {}
+    set cases {}
     foreach point $points {
-        lassign $point corner temperature
         foreach position {end middle} {
             foreach code [list 0 $top] {
-                set state [point_state $base $positions $position $corner $temperature $side \
-                    [dict get $layout fixed $position] $code]
-                dict set state pair [dict get $devices $point]
+                set state [common_state $base $positions $devices $side $layout $decoupling $point $position $code]
                 foreach rail [dict get $supply_return rails] {
-                    set frequency [common_resonance $state $rail $f0]
-                    if {$frequency < $lowest} {
-                        set lowest $frequency
-                        set where [list $corner $temperature $position $code $rail]
+                    set found [common_resonances $state $rail $f0]
+                    if {$found eq ""} {
+                        error "the common mode [place {*}$point $position $code] with [format %g [expr {$rail * 1e9}]] nH of rail has no resonance from [format %.4g [expr {$f0 / 2}]] to [format %.4g [expr {20 * $f0}]] Hz"
                     }
+                    lappend cases [list $found [list {*}$point $position $code $rail]]
                 }
             }
         }
     }
-    return [dict create frequency $lowest ratio [expr {$lowest / $f0}] where $where]
+    lassign [extreme least [lmap case $cases {list [lindex $case 0 0] $case}]] lowest worst
+    lassign [extreme least [lmap case $cases {list [lindex $case 0 end] [lindex $case 1]}]] spiral spiral_where
+    return [dict create frequency $lowest ratio [expr {$lowest / $f0}] where [lindex $worst 1] crossings [lindex $worst 0] \
+        spiral [dict create frequency $spiral ratio [expr {$spiral / $f0}] where $spiral_where]]
+}
+
+# The resonances of one case of a sizing's check, as the check finds them,
+# or with other decoupling branches at the tap, none for the rail alone
+proc tauvane::size::common_figures {sizing point position code rail args} {
+    set base [dict create model [dict get $sizing model] pair_options [dict get $sizing pair]]
+    set state [common_state $base [dict get $sizing positions] [dict get $sizing devices] [dict get $sizing side] \
+        [dict get $sizing layout] [dict get $sizing decoupling_figures] $point $position $code]
+    if {[llength $args] == 1} {
+        dict set state decoupling [lindex $args 0]
+    } elseif {[llength $args] > 1} {
+        error "tauvane::size::common_figures: at most one set of decoupling branches, not '$args'"
+    }
+    return [common_resonances $state $rail [dict get $sizing f0]]
 }
 
 # The command
@@ -1252,6 +1565,7 @@ proc tauvane::size {design args} {
 proc tauvane::size::report {sizing} {
     variable pi
     variable targets
+    variable supply_return
     dict with sizing {}
     set lines {}
     set mhz [format %.1f [expr {$f0 / 1e6}]]
@@ -1312,12 +1626,30 @@ proc tauvane::size::report {sizing} {
     }
     lappend lines ""
 
+    lappend lines "## Tap decoupling" "" "| Figure | Value |" "|---|---|"
+    set tap [dict get $decoupling_figures layout]
+    lappend lines "| MOS capacitor | sg13_lv_nmos, w = [format %g [dict get $decoupling mos w]] um, l = [format %g [dict get $decoupling mos l]] um, ng = [dict get $decoupling mos ng], in [dict get $tap finger_rows] rows of [dict get $tap per_row] fingers |" \
+        "| MIMs above it | [dict get $decoupling mim count] cap_cmim of [format %.2f [dict get $decoupling mim w]] um square, [dict get $tap columns] by [dict get $tap rows] |" \
+        "| footprint with the ring | [format %.1f [dict get $tap width]] um by [format %.1f [dict get $tap height]] um, [format %.0f [dict get $decoupling area_um2]] um2 |" \
+        "| least capacitance at f0 | [pF [dict get $decoupling capacitance]], at [join [dict get $decoupling_figures least_point] " "] C |" \
+        "| greatest series resistance at f0 | [format %.4f [dict get $decoupling resistance]] ohm, at [join [dict get $decoupling_figures greatest_point] " "] C |" ""
+    lappend lines "| Point | MOS | MIMs | capacitance | resistance | of it the kit model's | gate current |" "|---|---|---|---|---|---|---|"
+    foreach point $points {
+        set values [dict get $decoupling_figures points $point]
+        lassign [dict get $values branches mos] - mos_c
+        lassign [dict get $values branches mim] - mim_c
+        lappend lines "| [lindex $point 0] [lindex $point 1] C | [pF $mos_c] | [pF $mim_c] | [pF [dict get $values capacitance]] | [format %.4f [dict get $values resistance]] ohm | [format %.4f [dict get $values model_resistance]] ohm | [format %.2f [expr {[dict get $values leakage] * 1e6}]] uA |"
+    }
+    lappend lines "" "The resistance adds to the kit model's the channel's and the gate's, a twelfth of each end to end, which the quasi-static model leaves out." ""
+
     lappend lines "## Checks" "" "| Check | Figure | Bound |" "|---|---|---|"
-    lappend lines "| supply current at ss, 80 C, code [dict get $idd code] | [mA [dict get $idd current]] | at most [mA [dict get $targets idd]] |" \
+    lappend lines "| supply current at ss, 80 C, code [dict get $idd code], with [format %.1f [expr {[dict get $idd leakage] * 1e6}]] uA of the taps' gate current | [mA [dict get $idd current]] | at most [mA [dict get $targets idd]] |" \
         "| Q codes to spare at the bottom | [format %.1f [dict get $mirror margin_low]] | at least [dict get $targets code_margin] |" \
         "| Q codes to spare at the top | [format %.1f [dict get $mirror margin_high]] | at least [dict get $targets code_margin] |" \
         "| largest f0 step | [format %.3f $worst_step] % | under [dict get $targets step_pct] % |" \
-        "| common-mode resonance | [format %.2f [dict get $common ratio]] f0, [place {*}[lrange [dict get $common where] 0 3]] and [format %g [expr {[lindex [dict get $common where] 4] * 1e9}]] nH of rail | above [dict get $targets cm_ratio] f0 |"
+        "| tap decoupling, least over the points | [pF [dict get $decoupling capacitance]] | at least [pF [dict get $supply_return least]] |" \
+        "| common-mode resonance, the lowest | [format %.2f [dict get $common ratio]] f0, [place {*}[lrange [dict get $common where] 0 3]] and [format %g [expr {[lindex [dict get $common where] 4] * 1e9}]] nH of rail | above [dict get $targets cm_ratio] f0 |" \
+        "| common-mode resonance of the spiral's halves | [format %.2f [dict get $common spiral ratio]] f0, [place {*}[lrange [dict get $common spiral where] 0 3]] and [format %g [expr {[lindex [dict get $common spiral where] 4] * 1e9}]] nH of rail | above [dict get $targets cm_ratio] f0 |"
     return [join $lines \n]
 }
 
@@ -1325,6 +1657,10 @@ proc tauvane::size::report {sizing} {
 proc tauvane::size::place {corner temperature position code} {
     set resonator [expr {$position eq "end" ? "an end resonator" : "the middle resonator"}]
     return "at $corner and $temperature C, $resonator, code $code"
+}
+
+proc tauvane::size::pF {value} {
+    return "[format %.2f [expr {$value * 1e12}]] pF"
 }
 
 proc tauvane::size::fF {value} {

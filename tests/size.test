@@ -4,6 +4,11 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root benches resonator.tcl]
+source [file join $root benches reference_check.tcl]
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
 
 # Option errors
 
@@ -125,6 +130,208 @@ test size-bank-steps {every step of the f0 bank is under 1 % of f0} -body {
 test size-common-mode {the common-mode resonance lies above 3.5 f0} -body {
     expr {[dict get $sizing common ratio] > 3.5}
 } -result 1
+
+# With 0.07 nH of rail the lowest resonance is the rail against the tap's
+# decoupling, and the spiral's halves give the higher one
+test size-common-mode-spiral {the common-mode resonance of the spiral's halves lies above 3.5 f0} -body {
+    expr {[dict get $sizing common spiral ratio] > 3.5}
+} -result 1
+
+test size-common-mode-crossings {the worst case of 0.07 nH has the rail's resonance near f0 and the spiral's above 3.5 f0} -body {
+    set ratios [lmap frequency [dict get $sizing common crossings] {expr {$frequency / 1.55e9}}]
+    list [llength $ratios] [expr {[lindex $ratios 0] < 1.2}] [expr {[lindex $ratios 1] > 3.5}] \
+        [lindex [dict get $sizing common where] end]
+} -result {2 1 1 0.07e-9}
+
+# Without decoupling and with 0.5 nH of rail the study finds the resonance
+# near 3.27 GHz
+test size-common-mode-no-decoupling {with no decoupling and 0.5 nH the resonance falls under 3.5 f0} -body {
+    set found [tauvane::size::common_figures $sizing {tt 27} end 0 0.5e-9 {}]
+    list [llength $found] [expr {[lindex $found 0] / 1.55e9 < 3.5}] [expr {abs([lindex $found 0] / 3.27e9 - 1) < 0.1}]
+} -result {1 1 1}
+
+test size-extreme-order {the least and the greatest of unequal values, in both orders} -body {
+    list [tauvane::size::extreme least {{2.0 a} {1.0 b}}] [tauvane::size::extreme least {{1.0 b} {2.0 a}}] \
+        [tauvane::size::extreme greatest {{2.0 a} {1.0 b}}] [tauvane::size::extreme greatest {{1.0 b} {2.0 a}}]
+} -result {{1.0 b} {1.0 b} {2.0 a} {2.0 a}}
+
+test size-extreme-empty {no values is an error} -body {
+    list [catch {tauvane::size::extreme least {}} message] $message
+} -result {1 {tauvane::size::extreme: no values}}
+
+# Tap decoupling
+
+test size-decoupling-keys {the decoupling dict has the keys that the filter's schematic reads} -body {
+    set decoupling [dict get $sizing decoupling]
+    list [dict keys $decoupling] [dict keys [dict get $decoupling mos]] [dict keys [dict get $decoupling mim]]
+} -result {{mos mim capacitance resistance area_um2} {w l ng} {w l count}}
+
+test size-decoupling-fingers {the MOS capacitor is one device of 10 um fingers at L = 1 um} -body {
+    set mos [dict get $sizing decoupling mos]
+    list [expr {[dict get $mos w] == 10 * [dict get $mos ng]}] [dict get $mos l] [string is integer -strict [dict get $mos ng]]
+} -result {1 1 1}
+
+test size-decoupling-least {the least capacitance over the points holds 100 pF, and is the least} -body {
+    set decoupling [dict get $sizing decoupling]
+    set values [lmap point [dict get $sizing points] {dict get $sizing decoupling_figures points $point capacitance}]
+    list [expr {[dict get $decoupling capacitance] >= 100e-12}] \
+        [expr {[dict get $decoupling capacitance] == [tcl::mathfunc::min {*}$values]}] \
+        [expr {[dict get $decoupling resistance] == [tcl::mathfunc::max \
+            {*}[lmap point [dict get $sizing points] {dict get $sizing decoupling_figures points $point resistance}]]}]
+} -result {1 1 1}
+
+# One size step less on the MIMs' side of the same array misses 100 pF
+test size-decoupling-smallest {the MIMs' side is the least on the generator's step that holds 100 pF} -body {
+    set layout [dict get $sizing decoupling_figures layout]
+    set smaller [tauvane::size::decoupling_layout [dict get $layout columns] [dict get $layout rows] \
+        [expr {[dict get $layout side] - 0.01}]]
+    list [expr {[tauvane::size::decoupling_least $layout [dict get $sizing points] 1.55e9] >= 100e-12}] \
+        [expr {[tauvane::size::decoupling_least $smaller [dict get $sizing points] 1.55e9] < 100e-12}]
+} -result {1 1}
+
+test size-decoupling-least-order {the least capacitance does not depend on the order of the points} -body {
+    set layout [dict get $sizing decoupling_figures layout]
+    set points [dict get $sizing points]
+    expr {[tauvane::size::decoupling_least $layout $points 1.55e9] == [tauvane::size::decoupling_least $layout [lreverse $points] 1.55e9]}
+} -result 1
+
+# Magic's cap_cmim generator clips a side to 2 to 30 um; the kit's rules
+# allow 5625 um2 for one MIM and its PCell 8 pF
+test size-decoupling-mim-limits {the MIMs keep the kit's limits and the generator's step} -body {
+    set mim [dict get $sizing decoupling mim]
+    set side [dict get $mim w]
+    list [expr {$side == [dict get $mim l]}] [expr {$side <= 30}] [expr {$side >= 2}] \
+        [expr {$side * $side <= 5625}] [expr {abs($side * 100 - round($side * 100)) < 1e-6}] \
+        [expr {1.1 * 1.5e-15 * $side * $side < 8e-12}] [string is integer -strict [dict get $mim count]]
+} -result {1 1 1 1 1 1 1}
+
+test size-decoupling-area {the area is the footprint of the MIM array with the ring} -body {
+    set layout [dict get $sizing decoupling_figures layout]
+    set side [dict get $layout side]
+    set pitch [expr {$side + 1.2 + 0.6}]
+    set width [expr {[dict get $layout columns] * $pitch - 0.6 + 3.4}]
+    set height [expr {[dict get $layout rows] * $pitch - 0.6 + 3.4}]
+    list [expr {abs([dict get $sizing decoupling area_um2] - $width * $height) < 1e-6}] \
+        [expr {[dict get $layout fingers] == [dict get $layout per_row] * [dict get $layout finger_rows]}] \
+        [expr {[dict get $layout per_row] * 1.38 + 0.3 <= $width - 3.4}] \
+        [expr {[dict get $layout finger_rows] * 10.74 <= $height - 3.4}]
+} -result {1 1 1 1}
+
+test size-decoupling-gate-current {the supply current counts the three taps' gate current at ss and 80 C} -body {
+    set leakage [dict get $sizing decoupling_figures points {ss 80} leakage]
+    list [expr {[dict get $sizing idd leakage] == 3 * $leakage}] [expr {$leakage > 0 && $leakage < 10e-6}]
+} -result {1 1}
+
+# The table's figures, read from a small table in round numbers: per finger
+# 0.12 pF, 1 ohm, 5 nA and 3 mS; 1.5 fF/um2 and 40 aF/um from 10 and 30 um
+# squares given in either order. The channel adds 1 / (12 x 3 mS) = 27.778
+# ohm and the gate 7 ohm x 10 / 12 = 5.8333 ohm to each finger.
+
+proc table_case {folder body} {
+    global root
+    set tauvane::tables::folder [file join $root tests cases decoupling $folder]
+    set failed [catch {uplevel 1 $body} result options]
+    set tauvane::tables::folder ""
+    return -options $options $result
+}
+
+test size-decoupling-table {the devices' figures from a small table} -body {
+    table_case good {
+        set devices [tauvane::size::decoupling_devices tt 27]
+        set finger [dict get $devices finger]
+        set mim [dict get $devices mim]
+        list [format %.4g [dict get $finger c]] [format %.4g [dict get $finger r]] [format %.4g [dict get $finger leakage]] \
+            [format %.4g [dict get $finger channel]] [format %.5g [dict get $mim area]] [format %.5g [dict get $mim edge]] \
+            [dict get $mim r]
+    }
+} -result {1.2e-13 1 5e-09 0.003 1.5e-15 4e-17 0.055}
+
+test size-decoupling-distributed {the channel and the gate add a twelfth of their resistance end to end} -body {
+    table_case good {
+        set extra [tauvane::size::finger_distributed [dict get [tauvane::size::decoupling_devices tt 27] finger]]
+        list [format %.3f [dict get $extra channel]] [format %.4f [dict get $extra gate]]
+    }
+} -result {27.778 5.8333}
+
+# 64 fingers of the small table under one MIM of 10 um: 7.68 pF in series
+# with (1 + 27.778 + 5.8333) / 64 = 0.54080 ohm, beside 151.6 fF and 55 mohm.
+# At 1.55 GHz the branches' admittances add to 3.0206 + j76.149 mS, which is
+# 0.52008 ohm in series with 7.8314 pF.
+test size-decoupling-values {the decoupling's branches at a point from a small table} -body {
+    table_case good {
+        set layout [dict create fingers 64 count 1 side 10]
+        set values [tauvane::size::decoupling_values $layout tt 27 1.55e9]
+        lassign [dict get $values branches mos] mos_r mos_c
+        lassign [dict get $values branches mim] mim_r mim_c
+        list [format %.5f $mos_r] [format %.4g $mos_c] [format %.4g $mim_r] [format %.4g $mim_c] \
+            [format %.4g [dict get $values leakage]] [format %.5g [dict get $values capacitance]] \
+            [format %.5f [dict get $values resistance]]
+    }
+} -result {0.54080 7.68e-12 0.055 1.516e-13 3.2e-07 7.8314e-12 0.52008}
+
+foreach {name folder pattern} {
+    garbled      garbled      {*line 3 has c_f '12p', which is no number*}
+    long-fingers long_fingers {*holds a MOS capacitor of l 0.5 um, not 1 um*}
+    one-side     one_side     {*holds 1 sides of cap_cmim at tt and 27 C, not two*}
+    missing-mim  missing_mim  {*no table file at*decoupling_mim.tsv*}
+    no-point     good         {*has no temperature '80' at corner tt (it has 27)*}
+} {
+    test size-decoupling-table-$name "a table that is $name fails" -body {
+        set temperature [expr {$name eq "no-point" ? 80 : 27}]
+        table_case $folder {
+            list [catch {tauvane::size::decoupling_devices tt $temperature} message] [string match $pattern $message]
+        }
+    } -result {1 1}
+}
+
+# The decoupling as sized, in ngspice at ss and 80 C: the kit's MOS device
+# and the MIMs side by side at f0, against the sizing's capacitance within
+# 1 % and its resistance of the kit's model within 5 %
+
+proc decoupling_run {folder} {
+    global sizing
+    set decoupling [dict get $sizing decoupling]
+    set mos [dict get $decoupling mos]
+    set mim [dict get $decoupling mim]
+    set lines [list "* tap decoupling at ss and 80 C" {*}[reference_check::header ss 80] \
+        "V1 tap 0 dc 1.2 ac 1" \
+        "XM1 0 tap 0 0 sg13_lv_nmos w=[dict get $mos w]u l=[dict get $mos l]u ng=[dict get $mos ng]"]
+    for {set k 0} {$k < [dict get $mim count]} {incr k} {
+        lappend lines "XC$k tap 0 cap_cmim w=[dict get $mim w]u l=[dict get $mim l]u"
+    }
+    lappend lines ".control" "set num_threads=1" "option numdgt=9" "ac lin 1 1.55e9 1.55e9" \
+        "let z = -1 / i(v1)" "let c_f = -1 / (2 * pi * real(frequency) * imag(z))" "let r_ohm = real(z)" \
+        "print c_f r_ohm" ".endc" ".end"
+    set output [reference_check::run_deck $folder decoupling [join $lines \n]]
+    return [list [bench_reading::figure $output c_f] [bench_reading::figure $output r_ohm]]
+}
+
+test size-decoupling-ngspice {the sized decoupling agrees with ngspice at ss and 80 C} -body {
+    lassign [decoupling_run [file join $scratch_root decoupling]] capacitance resistance
+    set values [dict get $sizing decoupling_figures points {ss 80}]
+    puts [format "decoupling at ss and 80 C: sizing %.3f pF and %.5f ohm of the kit model, ngspice %.3f pF and %.5f ohm" \
+        [expr {[dict get $values capacitance] * 1e12}] [dict get $values model_resistance] \
+        [expr {$capacitance * 1e12}] $resistance]
+    list [bench_reading::within $capacitance [dict get $values capacitance] 1 capacitance] \
+        [bench_reading::within $resistance [dict get $values model_resistance] 5 resistance]
+} -result {1 1}
+
+foreach {name measured pass} {
+    inside-above 1.0099 1
+    past-above   1.0101 0
+    inside-below 0.9901 1
+    past-below   0.9899 0
+    doubled      2.0    0
+    halved       0.5    0
+} {
+    test size-decoupling-limit-$name "the 1 % limit of the capacitance, $name" -body {
+        bench_reading::within $measured 1.0 1 capacitance
+    } -result $pass
+}
+
+test size-decoupling-garbled {a capacitance that is no number fails} -body {
+    list [catch {bench_reading::within nan 1.0 1 capacitance} message] $message
+} -result {1 {the measured capacitance 'nan' is no number}}
 
 test size-mirror-units {the base and the code's 31 units fit the mirror's 128} -body {
     set plan [dict get $sizing mirror]

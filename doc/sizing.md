@@ -11,7 +11,7 @@ tauvane::size bpf3 -f0 1.55e9 -bw 0.05
 It prints its tables in Markdown and returns them as a dict. `make sizing`
 writes the tables for the filter's 1.55 GHz and 5 % into
 `doc/sizing_table.md`, which is generated and must not be edited. The run
-takes about 20 s on one core.
+takes about 30 s on one core.
 
 ## Options
 
@@ -126,11 +126,16 @@ The sizing then goes through these steps.
    points with three codes and three sigma of mismatch to spare at both
    ends, with the branches read at the unit's own finger width as above,
    and the base follows.
-6. The supply current at ss and 80 C is three tails at the least code that
-   meets 3 dB, and the reference's branches.
-7. The common-mode resonance of X and Y together, through the spiral's
-   halves, the tap's 100 pF decoupling and the rail, is found in a scan from
-   f0/2 to 20 f0, at the bank's codes 0 and 15 and rails of 0.07 and 1 nH.
+6. The decoupling of each centre tap is a MOS capacitor under an array of
+   MIMs, sized so that its least capacitance over the points is 100 pF, as
+   described below.
+7. The supply current at ss and 80 C is three tails at the least code that
+   meets 3 dB, the reference's branches and the gate current of the three
+   taps' MOS capacitors.
+8. The common-mode resonances of X and Y together, through the spiral's
+   halves, the connection and decoupling of the tap and the rail, are found
+   in a scan from f0/2 to 20 f0, at the bank's codes 0 and 15 and rails of
+   0.07 and 1 nH, as described below.
 
 ## The figures
 
@@ -148,8 +153,11 @@ The run `make sizing` gives these figures for the filter. The tables in
 | mirror unit and base | 6.32 um, 23 units | |
 | units' current per um over 4 um fingers | +9.4 to +19.9 % | |
 | Q codes to spare after 3 sigma, bottom and top | 3.3, 3.7 | at least 3 |
-| supply current at ss and 80 C at the -3 dB code | 4.743 mA | at most 5.4 mA |
-| common-mode resonance | 3.69 f0 | above 3.5 f0 |
+| supply current at ss and 80 C at the -3 dB code | 4.956 mA | at most 5.4 mA |
+| tap decoupling, least over the points | 100.15 pF | at least 100 pF |
+| area of one tap's decoupling | 11,204 um2 | |
+| common-mode resonance, the lowest | 1.04 f0 | above 3.5 f0, missed |
+| common-mode resonance of the spiral's halves | 3.79 f0 | above 3.5 f0 |
 
 The figures are from `make sizing` on the spiral's model with each half's
 own resistance and C_s, with the pair and the loop's wide device read
@@ -169,12 +177,150 @@ spare still add up to about 7, and the base's rounding now leaves 3.3 at
 the bottom and 3.7 at the top, against 3.7 and 3.3 before. At ss and
 80 C the -3 dB code is 21 as before, and the supply current rose from
 4.722 to 4.743 mA, because the tail at that code is now 44 units of
-34.35 uA against 45 units of 33.43 uA.
+34.35 uA against 45 units of 33.43 uA. One reference for the three
+mirrors, with a branch for each diode and one more for the loop, then
+raised it to 4.952 mA, and the taps' gate current of 3.8 uA to 4.956 mA.
 
 The plain rppd reference would need its tail to span 2.36 to 1 over the
 points, against 1.63 to 1 for the loop, because its current rises with
 temperature more slowly than the spiral's loss.
 
+## The tap decoupling
+
+Each centre tap returns to vss through its own decoupling, placed beside
+its spiral. It is an `sg13_lv_nmos` used as a MOS capacitor, with its gate
+on the tap and its drain, source and bulk on vss, under an array of square
+`cap_cmim` whose top plates are on the tap. The MOS capacitor has fingers
+of 10 um at L = 1 um and is netlisted as one device with ng = N and
+w = N times 10 um. The MIMs are repeated instances of one size, never
+`m=`. The study of the shared VDD return asks for about 100 pF at each tap,
+so the sizing takes the least capacitance over the nine points at f0 and
+makes it at least 100 pF.
+
+The devices' figures come from `tables/decoupling_mos.tsv` and
+`tables/decoupling_mim.tsv`, which `tables/decoupling.tcl` writes from
+ngspice runs of the kit's models (`make decoupling-table`, about 3 s). The
+first holds a device of 100 fingers with its gate at 1.2 V, the second
+squares of 10 and 30 um, from which the sizing solves the area and edge
+capacitance. Both are series R and C from an AC run at 1.55 GHz.
+
+| Part | Figure at tt and 27 C | Source |
+|---|---|---|
+| MOS capacitor, one finger | 125.7 fF, 1.32 ohm, 4.8 nA of gate current | the table |
+| its channel, a twelfth of 1 / gch | 24.5 ohm | the table's gch at vds = 0 |
+| its gate, a twelfth of 7 ohm/sq over 10 squares | 5.83 ohm | GatPoly in the kit's ITF |
+| cap_cmim | 1.5 fF/um2 and 40 aF/um, 0.055 ohm each | the table |
+
+The kit's MOS model is quasi-static at its default `rfmode = 0`, so its AC
+resistance is the source and drain resistance alone, 0.013 ohm for 100
+fingers. The channel, fed from both ends, and the silicided gate, contacted
+at both ends, each add a twelfth of their resistance end to end. The
+sizing adds both, which makes the device's resistance 18 to 31 times the
+model's over the points. With `rfmode = 1` the kit's model gives 40.2 ohm
+for the same device, which matches its gate resistance parameter rgo of
+40 ohm, so we do not use that mode.
+
+The array is sized for least area. For each array of up to 8 by 8 MIMs,
+with one side at most twice the other, a bisection on the generator's
+0.01 um step finds the least side that holds 100 pF. The fingers fill the
+array's footprint in rows, at the kit generator's pitch of L + 0.38 um and
+height of w + 0.74 um, and the bank's ptap ring goes around the whole.
+Each MIM keeps its Metal5 enclosure of 0.6 um, and neighbours keep the
+bank's gap of 0.6 um.
+
+The kit limits the MIM's size in three places. Magic's `cap_cmim`
+generator draws sides of 2 to 30 um and clips a larger side to 30 um with
+only a message, the KLayout PCell allows at most 8 pF, and the DRC deck
+allows at most 5625 um2 for one MIM. The sizing therefore takes no side
+above 30 um, and none under the generator's 2 um.
+
+| Figure | Value |
+|---|---|
+| MOS capacitor | w = 7040 um, l = 1 um, ng = 704, in 11 rows of 64 fingers |
+| MIMs | 12 cap_cmim of 27.94 um square, 3 by 4 |
+| footprint with the ring | 92.0 um by 121.8 um, 11,204 um2 |
+| least capacitance at f0 | 100.15 pF, at ss and 80 C |
+| greatest capacitance at f0 | 105.56 pF, at ff and -40 C |
+| series resistance at f0 | 0.026 to 0.041 ohm, of which 0.0014 to 0.0016 ohm is the kit model's |
+| gate current | 0.5 uA at ss and -40 C to 17.7 uA at ff and 80 C |
+
+The MOS capacitor gives 8.1 to 8.9 fF/um2 of footprint and the MIMs above
+it 1.3 fF/um2. 100 pF of MIM alone would take about 67,000 um2. The three
+taps take 33,600 um2, and their gate current adds 3.8 uA to the supply
+current at ss and 80 C. The tables of `doc/sizing_table.md` give every
+point.
+
+## The common-mode check
+
+The check drives X and Y together. The spiral's halves run side by side
+from both nodes to the tap, each with its own resistance, its ladder of the
+skin effect at the frequency and the temperature, and its inductance less
+the coupling to the other half. The tap returns to ground through the rail
+and, in parallel, through the 20 pH connection and the decoupling's two
+branches at the point. The nodes carry the bank's and the pair's
+capacitance to ground, the loads and a quarter of the metal's capacitance.
+A resonance is a zero of the susceptance going up, and the check scans
+from f0/2 to 20 f0 at every point, both positions, codes 0 and 15 and rails
+of 0.07 and 1 nH.
+
+With 1 nH of rail each case has one resonance, the nodes against the
+spiral's halves. With 0.07 nH each case has two, because the rail and the
+tap's decoupling form a parallel tank of their own, near
+1 / (2 pi sqrt((0.07 nH + 20 pH) x 100 pF)), and the nodes see it through
+the halves. The kit's devices leave that tank at 0.026 to 0.041 ohm, where
+the study took 0.2 ohm, and so sharp enough to give a resonance of its own.
+
+| Resonance | Sizing | Where | Bound |
+|---|---|---|---|
+| the lowest | 1.04 f0, 1.618 GHz | ff and -40 C, an end resonator, code 15, 0.07 nH | above 3.5 f0, missed |
+| the spiral's halves, the lowest | 3.79 f0, 5.874 GHz | ss and 80 C, an end resonator, code 15, 1 nH | above 3.5 f0 |
+
+The check therefore misses its bound, and `tests/misses` lists it. The
+missing case is the rail and its decoupling, not the spiral's halves. No
+decoupling of a usable size moves the tank out of the band, because the
+tank moves through the passband as the rail goes from 0.07 to 1 nH. At an
+end resonator and code 15 it lies at 1.19 to 1.22 f0 with 0.05 nH, 0.90 to
+0.92 f0 with 0.1 nH and 0.66 to 0.68 f0 with 0.2 nH, rails that the check
+does not run. Side runs of the sizing at ss and 80 C and at ff and -40 C,
+with 0.15 to 0.3 ohm added to each branch, removed the resonance at 0.07
+nH but not the one at 0.2 nH, and 0.1 ohm removed neither. In the filter
+the three taps share the rail, so the tank holds three decouplings and
+lies lower. A side run of the study's deck (`studies/vdd_return`, not
+changed) with 0.04 ohm in place of 0.2 ohm and rails of 0.03 to 1 nH kept
+f0 within 1.4 MHz, the bandwidth within 0.21 points and rej_2f0 at 52.6 to
+53.1 dB, against 48.0 to 48.5 dB with 0.2 ohm. The tank showed as a dip of
+the lower stopband to 18.6 to 20.8 dB under the peak, at 882 to 1212 MHz
+for 0.1 to 0.05 nH, against 31.9 to 34.0 dB with 0.2 ohm. No row of the
+specification covers that range.
+
+`benches/common_mode.tcl` (`make common-mode`) is the second simulation of
+the check. It builds one resonator from our cells, the own extraction of
+lres with `build/models/inductor3.spice`, and xcp, ftrim and qdac from
+`build/spice`, with qdac's reference from an ideal source at the sizing's
+current and the Q code nearest the pair's cancelling current. The fixed
+MIM and the loads are the sizing's capacitances at the corner, and the tap
+has the rail, the 20 pH connection, the MOS capacitor and the MIMs as the
+kit's devices. One AC run of 641 points from f0/2 to 20 f0, driven with
+equal currents into X and Y, takes 0.3 s. The bench pairs each resonance
+with the sizing's in rising order, and passes when every pair agrees
+within 5 % and the lowest lies above 3.5 f0. At the sizing's lowest case it
+prints these figures and fails on the bound.
+
+| Resonance at the lowest case | Sizing | ngspice | Apart |
+|---|---|---|---|
+| the rail against the decoupling | 1.618 GHz | 1.616 GHz | 0.11 % |
+| the spiral's halves | 6.843 GHz | 6.820 GHz | 0.34 % |
+
+At the lowest case of the spiral's halves, ss and 80 C, an end resonator,
+code 15 and 1 nH, the bench gives 5.808 GHz, or 3.747 f0, against the
+sizing's 5.874 GHz, 1.12 % apart, and passes. A side run of the bench over
+all 72 cases of the check found the spiral's resonance 1.37 % under to
+0.68 % over the sizing, lower in ngspice when hot and at code 15, and the
+tank 0.08 to 0.37 % under it. Before the halves' ladder was taken at each
+frequency, with the inductance of the ladder at f0 instead, the sizing
+put the spiral's resonance 8.6 % under ngspice at the lowest case.
+
+## Second computations
 ## Second computations
 
 `tests/size.test` holds the sizing to the following, and `tests/reference.test`
@@ -192,12 +338,19 @@ and `tests/qrange.test` hold its loop reference and its Q range.
 | qdac's current at code 1 from 200 uA at tt and 27 C | `tests/mirror.test`, the built netlist against the tables' current at the diode's and the units' finger widths | within 10 %; doubled, halved or reversed bits fail |
 | Q code that cancels the loss at ss and 80 C and at ff and -40 C | `benches/qrange.tcl`, xcp with qdac and the loop across the tank | within 25 % of the tail's units; half the unit fails |
 | inverters and tank correction | the ideal LC ladder peer (`make ladder-peer`) | f0, bandwidth and ripple, see `doc/filter.md` |
+| tap decoupling at ss and 80 C | the sized MOS capacitor and MIMs in ngspice at f0 | capacitance within 1 % (100.146 against 100.150 pF), the kit model's resistance within 5 %; doubled or halved fails |
+| decoupling tables | `tests/decoupling_table.test`, a fresh run at ss and 80 C | equal to the six digits of the table |
+| common-mode resonances | `benches/common_mode.tcl` in `tests/common_mode.test`, at the lowest case and at the spiral's lowest case | within 5 %; loads a quarter high fail |
 
 ## What is not in the sizing
 
-The common-mode check leaves out the lead inductance of vss, and the
-pair's capacitance in the common mode is taken with the tail at rest,
-which overstates the node capacitance and so errs towards a low resonance.
+The common-mode check leaves out the lead inductance of vss, and takes
+the whole rail for one resonator, where the filter's three taps share it.
+It runs the rail at 0.07 and 1 nH only. The pair's capacitance in the
+common mode is taken with the tail at rest. The decoupling's channel and
+gate resistance are computed and not simulated, its capacitance is taken
+with the tap at 1.2 V, and its footprint follows from the generators'
+pitches, with no layout drawn or checked.
 The constant-gm loop's PMOS mirror is not sized here. The mismatch covers
 the threshold and current factor of the mirror's devices and the loop's
 two devices, and leaves out the rppd's own mismatch. The MIMs'

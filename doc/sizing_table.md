@@ -77,12 +77,38 @@ The sizing takes the constant-gm loop.
 | ff 27 C | 114.7 uA | 38.93 uA | +11.4 % | 8.5 | 11.5 | 2.5 |
 | ff 80 C | 138.1 uA | 45.36 uA | +9.4 % | 13.0 | 16.0 | 2.3 |
 
+## Tap decoupling
+
+| Figure | Value |
+|---|---|
+| MOS capacitor | sg13_lv_nmos, w = 7040 um, l = 1 um, ng = 704, in 11 rows of 64 fingers |
+| MIMs above it | 12 cap_cmim of 27.94 um square, 3 by 4 |
+| footprint with the ring | 92.0 um by 121.8 um, 11204 um2 |
+| least capacitance at f0 | 100.15 pF, at ss 80 C |
+| greatest series resistance at f0 | 0.0411 ohm, at ff 80 C |
+
+| Point | MOS | MIMs | capacitance | resistance | of it the kit model's | gate current |
+|---|---|---|---|---|---|---|
+| tt -40 C | 89.49 pF | 14.10 pF | 103.58 pF | 0.0260 ohm | 0.0015 ohm | 1.95 uA |
+| tt 27 C | 88.50 pF | 14.11 pF | 102.59 pF | 0.0335 ohm | 0.0015 ohm | 3.35 uA |
+| tt 80 C | 87.78 pF | 14.11 pF | 101.87 pF | 0.0407 ohm | 0.0015 ohm | 4.78 uA |
+| ss -40 C | 86.32 pF | 15.51 pF | 101.82 pF | 0.0258 ohm | 0.0014 ohm | 0.52 uA |
+| ss 27 C | 85.36 pF | 15.51 pF | 100.85 pF | 0.0334 ohm | 0.0014 ohm | 0.88 uA |
+| ss 80 C | 84.66 pF | 15.51 pF | 100.15 pF | 0.0407 ohm | 0.0014 ohm | 1.26 uA |
+| ff -40 C | 92.87 pF | 12.70 pF | 105.56 pF | 0.0266 ohm | 0.0015 ohm | 7.08 uA |
+| ff 27 C | 91.86 pF | 12.70 pF | 104.54 pF | 0.0340 ohm | 0.0016 ohm | 12.34 uA |
+| ff 80 C | 91.12 pF | 12.70 pF | 103.80 pF | 0.0411 ohm | 0.0016 ohm | 17.73 uA |
+
+The resistance adds to the kit model's the channel's and the gate's, a twelfth of each end to end, which the quasi-static model leaves out.
+
 ## Checks
 
 | Check | Figure | Bound |
 |---|---|---|
-| supply current at ss, 80 C, code 21 | 4.743 mA | at most 5.400 mA |
+| supply current at ss, 80 C, code 21, with 3.8 uA of the taps' gate current | 4.956 mA | at most 5.400 mA |
 | Q codes to spare at the bottom | 3.3 | at least 3 |
 | Q codes to spare at the top | 3.7 | at least 3 |
 | largest f0 step | 0.996 % | under 1.0 % |
-| common-mode resonance | 3.69 f0, at ss and 80 C, an end resonator, code 15 and 1 nH of rail | above 3.5 f0 |
+| tap decoupling, least over the points | 100.15 pF | at least 100.00 pF |
+| common-mode resonance, the lowest | 1.04 f0, at ff and -40 C, an end resonator, code 15 and 0.07 nH of rail | above 3.5 f0 |
+| common-mode resonance of the spiral's halves | 3.79 f0, at ss and 80 C, an end resonator, code 15 and 1 nH of rail | above 3.5 f0 |
