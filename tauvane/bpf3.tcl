@@ -190,6 +190,9 @@ proc tauvane::bpf3::mim {name top bottom capacitance} {
 proc tauvane::bpf3::reference_devices {sizing} {
     variable reference
     set kind [dict get $sizing reference]
+    if {$kind ni {plain loop}} {
+        error "tauvane::bpf3: the sizing chose an unknown reference '$kind'"
+    }
     set chosen [dict get $sizing references $kind]
     set mirror [defaults $tauvane::mirror::spec]
     set length [dict get $tauvane::size::tail l]
@@ -221,9 +224,6 @@ proc tauvane::bpf3::reference_devices {sizing} {
                     w $sense_w l $sense_l ng 1] \
                 [dict create name MS3 model sg13_lv_nmos pins [dict create D pbias G kick S iref1 B vss] \
                     w $start_w l $start_l ng 1]
-        }
-        default {
-            error "tauvane::bpf3: the sizing chose an unknown reference '$kind'"
         }
     }
     return $devices
