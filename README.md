@@ -14,12 +14,13 @@ tauvane::pair xcp -dev sg13_lv_nmos -cross -style centroid -dummies 2 -ring ptap
 tauvane::mirror qdac -ratios {1 2 4 8 16}
 tauvane::capbank ftrim -dev cap_cmim -bits 4 -switch sg13_lv_nmos
 tauvane::spiral lres -metal TopMetal2 -model pi
+tauvane::bpf3 filt -f0 1.55e9 -bw 0.05
 ```
 
 The pair is described in `doc/pair.md`, the Q mirror in `doc/mirror.md`, its
 Q range and reference in `doc/qrange.md`,
-the f0 bank in `doc/capbank.md`, the spiral and its model in `doc/spiral.md`, the filter's rules found so far
-in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The filter's specification is
+the f0 bank in `doc/capbank.md`, the spiral and its model in `doc/spiral.md`, the filter, its response
+bench and its calibration in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The filter's specification is
 `signoff/bpf3.limits.toml`, which is locked.
 
 ## Primitives
@@ -30,6 +31,7 @@ in `doc/filter.md`, and the review of the plan in `doc/design_review.rst`. The f
 | `tauvane::mirror` | qdac | A diode-connected reference and binary-weighted output branches, each branch a repetition of one unit finger with its switch to the output, inside a ptap guard ring |
 | `tauvane::capbank` | ftrim | A binary-weighted differential bank of unit MIMs, each bit a main switch between its two groups of units with a pull-down on each side, the switches inside a ptap guard ring |
 | `tauvane::spiral` | lres | A symmetric centre-tapped octagonal spiral on TopMetal2, drawn to the kit's `inductor3` conventions, with its closed-form pi model |
+| `tauvane::bpf3` | filt | The whole filter from the cells above and the kit's devices: three resonators, the inverters, the tap decoupling and the loop reference. Its layout is not drawn yet, so it writes the symbol, the schematic and the netlist |
 
 The pair's options are below. Sizes are in um.
 
@@ -141,6 +143,29 @@ The kit has no model for its `inductor3`, and Magic writes none, so
 own extraction of each spiral cell, `build/own/NAME.spice`, which the
 sign-off simulates in place of Magic's netlist.
 
+## The filter
+
+`tauvane::bpf3 filt -f0 1.55e9 -bw 0.05`, in `designs/filter.tcl`, runs
+the sizing below and writes the filter's symbol, schematic and netlist from
+the cells xcp, qdac, ftrim and lres, which `designs/primitives.tcl` draws
+first. It refuses a cell that differs from what the sizing needs.
+`doc/filter.md` describes the filter and its figures.
+
+The response bench `benches/response.sch` calibrates both codes with the
+shared control script `benches/calibration.ctl` and measures the filter
+between 50 ohm ports, with the supply leads and the spirals' stray
+couplings, which `benches/couplings.tcl` writes into
+`build/benches/couplings.spice`. These targets run the filter's studies.
+
+| Target | What it runs |
+|---|---|
+| `make second-response` | the schematic at tt and 27 C against the sizing's ideal filter |
+| `make common-mode` | one resonator in common mode against the sizing's common-mode check |
+| `make couplings` | the spirals' pitch and their couplings at both signs |
+| `make stray-coupling` | the stray couplings on the ideal filter and on the schematic |
+| `make benchmark` | the seconds of one response run at ss and 80 C on one core |
+| `make filter-picture` | `doc/filt_schematic.svg` from the built schematic |
+
 ## Sizing
 
 `tauvane::size bpf3 -f0 1.55e9 -bw 0.05` turns the filter's centre
@@ -161,7 +186,9 @@ them.
 The sizing reads gm/ID curves of `sg13_lv_nmos` and the resistance of rppd
 from `tables/`, which `make tables` regenerates from the kit's models and
 which `doc/tables.md` describes. The pair and the loop's wide device are
-read with their sources above the bulk, as they sit in the filter.
+read with their sources above the bulk, as they sit in the filter. The
+tap decoupling's figures come from the tables that
+`make decoupling-table` writes.
 
 ## Sign-off
 

@@ -1,17 +1,363 @@
 # The filter
 
-`tauvane::bpf3` will build the trimmed, Q-enhanced third-order bandpass
-filter `filt` at 1.55 GHz. Three resonators are coupled in a row by the
-capacitive inverters C01, C12, C12 and C01, and the signal is single-ended on
-the X node of each resonator. Each resonator has a centre-tapped spiral
-between X and Y, a fixed MIM across X and Y, the 4-bit f0 bank, the
-cross-coupled pair `xcp` and a tail current from the Q mirror. The spiral's
-centre tap sits on VDD, which also feeds the pair's drains.
+`tauvane::bpf3 filt -f0 1.55e9 -bw 0.05` builds the trimmed, Q-enhanced
+third-order bandpass filter. Three resonators are coupled in a row by the
+capacitive inverters C01, C12, C12 and C01, and the signal is single-ended
+on the X node of each resonator. The call runs the sizing of
+`tauvane::size` (`doc/sizing.md`), checks that the project's cells xcp,
+qdac, ftrim and lres are drawn as the sizing needs them, and writes the
+filter as a schematic of those cells and the kit's devices. Its layout is
+not drawn yet, so the call writes the xschem symbol and schematic,
+`build/xschem/filt.sym` and `build/xschem/filt.sch`, and the netlist that
+xschem makes from them, `build/spice/filt.spice`. `designs/filter.tcl`
+holds the call, and `make views` runs it after the primitives.
 
-The filter is not built yet. Its specification is
-`signoff/bpf3.limits.toml`, and every row of it stands in `signoff/pending`
-until the filter and its benches exist. This page holds the rules that the
-filter must keep, as they are found.
+![The schematic of filt](filt_schematic.svg)
+
+The picture is `doc/filt_schematic.svg`, which `make filter-picture` draws
+from the built schematic. Its first three rows are the three resonators,
+each of a spiral, a pair, a Q mirror, an f0 bank, the fixed MIM and the
+balancing MIM. The rows below hold the inverters, the tap decoupling and
+the loop reference.
+
+## The call
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-f0` | 1.55e9 | centre frequency in Hz, a plain decimal with an optional exponent |
+| `-bw` | 0.05 | ripple bandwidth of the prototype, as a fraction of f0 |
+
+A bad option stops the call with an error that names the option, and
+nothing is written to `build/`. This holds for an f0 or a bandwidth that
+the sizing cannot reach (`-f0 0`, `-f0 10e9`, `-bw 0`, `-bw 0.5`), for
+numbers that are not plain decimals (`0x10`, `1.55e9x`), and for unknown
+options. A cell that is not built, or one whose pair width, mirror unit,
+base, bank unit or spiral geometry differs from the sizing's, also stops
+the call, with the cell, the device and both values in the message.
+`tests/bpf3.test` holds these errors and the netlist's contents.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm RF input, DC-blocked by C01 |
+| rfout | output | 50 ohm RF output, DC-blocked by C01 |
+| q0 to q4 | input | Q code, 1.2 V CMOS levels |
+| f0 to f3 | input | f0 code, 1.2 V CMOS levels |
+| vdd | supply | 1.2 V, which also carries the spirals' centre taps |
+| vss | supply | ground and substrate |
+
+## The schematic
+
+Each resonator has these parts, all on its nodes X and Y. Only X carries
+the signal, so Y has a balancing MIM to vss equal to the coupling on X.
+
+| Part | Instance | Value at 1.55 GHz and 5 % |
+|---|---|---|
+| spiral, LA on X, LB on Y, LC on vdd | `xl1` to `xl3`, lres | 4 turns, 8 um, 2.1 um, 125 um |
+| cross-coupled pair across X and Y | `xp1` to `xp3`, xcp | 2 x 80 um at L = 0.13 um |
+| Q mirror into the pair's tail | `xq1` to `xq3`, qdac | unit 6.32 um, base 23 |
+| f0 bank across X and Y | `xb1` to `xb3`, ftrim | unit 7.85 um, 4 bits |
+| fixed MIM across X and Y | `CF1` to `CF3` | 1403.0 fF at the ends, 1610.2 fF in the middle |
+| balancing MIM from Y to vss | `CB1` to `CB3` | 1318.7 fF at the ends, 904.4 fF in the middle |
+
+The inverters are `CI1` from rfin to X1, `CC1` from X1 to X2, `CC2` from X2
+to X3 and `CI2` from rfout to X3, with 1127.8 fF for C01 and 452.2 fF for
+C12. Every MIM is one square `cap_cmim`, its side found from the sizing's
+capacitance at tt with the area and edge capacitance of the kit's model,
+and snapped to 0.02 um so that the generator, which centres a MIM on its
+origin, keeps its edges on the grid. The top plates of C01 face the ports.
+
+One constant-gm loop serves the three Q mirrors. The wide device `MW`
+(96 um at L = 0.5 um, four times the mirror's diode) carries the rppd `R`
+(1 um by 2.89 um) in its source, and the PMOS mirror `MP0` to `MP3`
+(80 um at L = 1 um) feeds qdac's diode in each mirror. The first diode
+closes the loop. The start-up path `MS1` to `MS3` lifts the loop out of
+its off state, as in `doc/qrange.md`. Had the sizing chosen the plain
+reference, each mirror would take an rppd from vdd into its diode.
+
+### Tap decoupling
+
+Each centre tap has its own decoupling to vss, sized by the sizing with
+the kit's devices (`doc/sizing.md`, "The tap decoupling"). It is one
+`sg13_lv_nmos` used as a MOS capacitor, 704 fingers of 10 um at L = 1 um
+(`MD1` to `MD3`), under 12 `cap_cmim` of 27.94 um square (`CD1_0` and so
+on). It gives 100.15 to 105.56 pF at f0 over the nine points with
+0.026 to 0.041 ohm in series. The footprint is estimated from the
+generators' pitches at 92.0 um by 121.8 um with its ptap ring, 11,204 um2
+for each tap and 33,600 um2 for the three. No layout of it is drawn yet.
+100 pF of MIM alone would take about 67,000 um2 for each tap.
+
+## The response bench
+
+`benches/response.sch` is an xschem testbench, which `make views` netlists
+into `build/benches/response.spice` for `signoff`. The filter instance is
+`xfilt`. The source is 2 V behind 50 ohm, so v(rfout) is S21 and
+v(rfin) - 1 is S11. The ports return to the block's vss, as probe grounds
+on its pads would. The supply reaches vdd and vss through a lead of
+0.07 nH each, which is the value of the supply-return study's range
+(0.07 to 1 nH) that leaves the least rejection at 2f0 (see below). The
+bench includes `build/benches/couplings.spice`, the K elements of the
+spirals' stray coupling at the filter's pitch (see "Stray coupling").
+
+The bench first calibrates both codes with the shared script of the next
+section. It then reads the supply current at the calibrated codes, runs an
+AC analysis of 201 points from 0.8 to 1.2 f0 for the passband and one of
+201 points from 0.5 to 3.5 f0 for the stopband, and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| `f0_mhz` | the geometric mean of the -3 dB edges, found outward from the passband peak |
+| `fbw_pct` | the distance of the edges over f0 |
+| `s21_db` | S21 at the passband peak |
+| `rej_2f0_db` | the lower of the peak and 0 dB, less S21 at twice the measured f0 |
+| `rej_wide_db` | the same reference less the greatest S21 from 1.1 to 3 times the measured f0 |
+| `rl_in_db` | the input return loss at the measured f0 |
+| `idd_ma` | the supply current from 1.2 V at the calibrated codes |
+| `f_code`, `q_code` | the calibrated codes |
+
+The calibration takes at most 18 AC analyses, so a run has at most 20.
+Note that the stopband sweep has a point every 23 MHz, so a spur narrower
+than that could fall between its points.
+
+## Calibration
+
+Every filter bench sets the filter's f and Q codes with one shared ngspice
+script, `benches/calibration.ctl`, before it measures anything. The bench
+includes the script inside its own `.control` block with the line
+`.include $ROOT/benches/calibration.ctl`, and `signoff` puts the project's
+root in place of `$ROOT`. The script leaves the kept codes on the code pins,
+so the analyses that the bench runs after it see the calibrated filter.
+
+### What the bench provides
+
+The script reads the bench through the names below, which every filter bench
+must use.
+
+| Name | What it is |
+|---|---|
+| `rfin`, `rfout` | The filter's ports. The RF source is 2 V ac behind 50 ohm into `rfin`, and `rfout` has 50 ohm to ground, so S21 is `v(rfout)`. |
+| `vq0` to `vq4`, `vf0` to `vf3` | One DC source from each code pin to ground, starting at dc 0. |
+| `.csparam centre` | The target centre frequency in Hz. It is not named f0, because `f0` to `f3` and `q0` to `q4` are the nodes of the code pins. |
+| `.csparam logic_high` | The voltage of a logic one, the 1.2 V supply. |
+
+Names that start with `cal_` belong to the script, both vectors and
+variables. The script ends with the constants plot current, so the bench
+must run its own analysis before it reads a node.
+
+### Operation
+
+Each probe of the script is one AC analysis of 201 points from 0.8 to 1.2
+times the centre. From S21 it takes the passband peak as the greatest |S21|
+in the window, the -3 dB edges found outward from the peak, the centre as
+the geometric mean of the edges, the fractional bandwidth, and the group
+delay at the peak. The group delay comes from the phase of the ratio of S21
+at the points on either side of the peak, because an unwrapped phase can
+flip the sign of a sharp pole. A probe is admissible when that group delay is
+positive, which means that its response shows no right-half-plane pole.
+
+The script then runs four successive approximations, in which a higher f
+code gives a lower f0.
+
+| Step | Code searched | Analyses | A trial code is kept when |
+|---|---|---|---|
+| 1 | f code, its three upper bits, at Q code 0 | 3 | its centre is at or above the target |
+| 2 | Q code, all five bits, at the f code of step 1 | 5 | it is admissible |
+| 3 | Q code up to the admissible top of step 2 | 5 at most | it is admissible and its peak S21 is at most 0 dB |
+| 4 | f code, all four bits, at the Q code of step 3, and then the neighbouring f code | 5 | its centre is at or above the target |
+
+Every probe of step 1 must be admissible. After step 4 the script keeps
+whichever of the last f code and its neighbour across the centre has its
+centre nearer the target, and the kept code must be admissible. With equal
+distances it keeps the lower code.
+
+Step 3 never probes a code above the admissible top. Past the onset the AC
+peak of S21 falls again, so an oscillating code can read below 0 dB, and a
+trial above the top therefore counts as too high without an analysis. The
+script runs at most 18 analyses, which leaves two for the bench within the
+plan's 20. A bench or test can lower the limit with `set cal_limit = N`
+ahead of the include, and a limit that is not a whole number from 1 to 18
+fails.
+
+### What it prints
+
+At the end the script prints four figures, which also stay in the constants
+plot.
+
+| Figure | Meaning |
+|---|---|
+| `cal_f_code` | The kept f code, 0 to 15 |
+| `cal_q_code` | The kept Q code, 0 to 31 |
+| `cal_q_top` | The highest admissible Q code found in step 2 |
+| `cal_analyses` | The number of AC analyses that the script ran |
+
+Each probe also prints a trace line such as
+`calibration probe 4 q top: f code 6, Q code 16, peak 5.57 dB at 1574.8 MHz, ...`
+with its edges, centre, bandwidth, group delay and verdict. Neither the trace
+nor the closing line has the `name = number` form, so `signoff` reads no
+figure from them.
+
+### Failures
+
+The script fails when Q code 0 is not admissible, when a probe has no peak
+inside the window or no -3 dB edge on either side, when an analysis makes no
+plot or stops short of 201 points, when S21 or a measure is not a finite
+number, when the limit is reached, when the kept f code is not admissible,
+and when an input of the table above is missing. It then prints one line
+that starts with `calibration failed:` and gives the reason, and it ends
+ngspice with `quit 1`, so that nothing after it prints a figure.
+
+### What the admissibility test cannot see
+
+The group delay at the peak sums the contributions of all poles and zeros.
+A right-half-plane pole far from the peak, a real one, or one whose pull on
+the delay is outweighed by the stable poles near the peak can leave the
+delay positive. A right-half-plane zero adds positive delay and can hide
+such a pole, and a left-half-plane zero close to the peak can make a stable
+code read as not admissible. A mode that does not reach `rfout`, such as a
+common-mode oscillation, and an oscillation that only starts at large signal
+do not show at all. The final code therefore still needs the kick of the
+response bench. The admissible top is found at the f code of step 1, and
+only the kept code is checked at the final f code.
+
+The searches assume that f0 falls with the f code, that admissibility ends at
+one code, and that the peak S21 rises with the Q code below that code. The
+peak is the greatest of the 201 points, so it can read low by a fraction of
+a dB on a narrow peak, about 0.01 dB for a passband of 60 MHz.
+
+### Tests
+
+`tests/calibration.test` runs the script in 39 cases on a synthetic filter
+of ideal elements, `tests/cases/calibration/synthetic.spice`. It is one
+parallel tank, whose right codes follow from closed forms, with an optional
+second tank for a second peak. The cases
+cover the normal filter, a first Q probe past the onset that reads below
+0 dB, an onset one code above the target, a code reading 0.05 dB above and
+below 0 dB, two peaks in both orders with the negative group delay on the
+higher or the lower one, the nearer f code on both sides, the limit of
+analyses, the edge of the window, a NaN response, an analysis that stops
+part of the way, and missing inputs. Each case is one ngspice run with one
+thread, and the whole file takes about 4 s.
+
+## The figures at the nine points
+
+`signoff run signoff/bpf3.toml --only spec` (signoff 1.6c, ngspice-45)
+simulated the schematic at the nine points and in 40 mismatch samples at
+tt and 27 C, each run calibrated on its own. Every item ROW/schematic of
+f0, fbw, s21, rej_2f0 and idd passed, and so did those of the mismatch
+rows. The rows of the layout stay in `signoff/pending` until the layout
+is drawn.
+
+| Point | f code | Q code | admissible top | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) | rl_in (dB) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 9 | 7 | 26 | 1551.0 | 6.60 | -1.58 | 42.87 | 25.64 | 16.75 | 2.869 |
+| tt 27 C | 8 | 14 | 22 | 1553.5 | 6.30 | -0.84 | 43.54 | 26.34 | 15.24 | 4.248 |
+| tt 80 C | 8 | 18 | 26 | 1543.2 | 6.28 | -2.86 | 41.54 | 24.50 | 14.84 | 5.427 |
+| ss -40 C | 4 | 11 | 23 | 1552.8 | 7.12 | -0.57 | 42.67 | 24.04 | 22.29 | 2.638 |
+| ss 27 C | 3 | 17 | 28 | 1557.7 | 6.93 | -1.41 | 41.78 | 23.17 | 20.29 | 3.794 |
+| ss 80 C | 3 | 24 | 31 | 1548.4 | 6.66 | -1.31 | 41.92 | 23.53 | 18.96 | 5.151 |
+| ff -40 C | 15 | 2 | 11 | 1551.7 | 6.08 | -2.16 | 43.74 | 27.86 | 13.53 | 2.964 |
+| ff 27 C | 14 | 8 | 14 | 1552.2 | 5.85 | -1.54 | 44.32 | 28.41 | 12.37 | 4.357 |
+| ff 80 C | 13 | 12 | 25 | 1554.9 | 5.78 | -2.09 | 43.72 | 27.70 | 12.07 | 5.624 |
+
+In the 40 samples f0 lies from 1553.2 to 1554.4 MHz, fbw from 6.07 to
+6.35 %, S21 from -1.06 to -0.03 dB, rej_2f0 from 43.32 to 44.37 dB and
+idd from 4.206 to 4.345 mA.
+
+The stretch row rl_in is met at every point, and rej_wide is missed at
+every point, by 6.6 to 11.8 dB, as finding 10 of the design review
+expects. The thinnest margins are S21 at tt and 80 C, 0.14 dB inside
+-3 dB, and idd at ff and 80 C, 0.38 mA under 6 mA. At tt and 80 C the Q
+code was searched at f code 6, where the first f search left it, and the
+second f search moved to f code 8, where the same Q code loses more,
+because the spiral's loss rises as the frequency falls.
+
+`make benchmark` prints the seconds of one response run on one core at ss
+and 80 C, whose budget is 40 s. It printed 1.90 s here for the schematic. No
+test asserts a time.
+
+## The common-mode resonance
+
+`benches/common_mode.tcl` (`make common-mode`, and `tests/common_mode.test`
+in `make unit`) builds one resonator of our cells with the rail, the
+20 pH connection and the tap decoupling of kit devices, drives X and Y
+together in AC, and compares each resonance with the sizing's within 5 %.
+At the sizing's lowest case, ff and -40 C, an end resonator, code 15 and
+0.07 nH of rail, there are two. The rail against the decoupling resonates
+at 1.616 GHz in ngspice against 1.618 GHz in the sizing, and the spiral's
+halves against the nodes at 6.820 against 6.843 GHz. Both agree within
+0.4 %, but the first is 1.04 f0 and misses the 3.5 f0 bar. It is a listed
+miss of both tests, and `signoff/pending` holds it as
+brief:miss:size_common_mode and brief:miss:common_mode_worst.
+
+The spiral's own mode keeps the bar. Its lowest case is ss and 80 C, code
+15 and 1 nH of rail, at 5.874 GHz in the sizing and 5.808 GHz (3.747 f0)
+in ngspice. The tank of the rail and the decoupling exists at any rail,
+and it sweeps through the band as the rail changes (1.2 f0 at 0.05 nH,
+0.9 f0 at 0.1 nH, 0.67 f0 at 0.2 nH for one tap). The decoupling of the
+study had 0.2 ohm in series and damped it, while the kit's devices leave
+only 0.026 to 0.041 ohm. The response bench swept over the leads (below)
+shows no effect on the binding rows, but the lower stopband is not covered
+by any row, and whether to damp the decoupling on purpose is open.
+
+## Second simulation of the response
+
+`benches/second_response.tcl` (`make second-response`, and
+`tests/second_response.test` in `make unit`) compares the schematic's
+response at tt and 27 C with the sizing's ideal inverter-coupled filter.
+It runs the response bench, calibrated, with the stray couplings left out
+as the sizing leaves them out. It then takes the unloaded Q of the end and
+middle resonators at the calibrated codes from one resonator of the
+filter's netlist in ngspice, driven across X and Y with the sizing's load
+on X, as (w/2) dB/dw over G at the resonance. `tests/second_response.test`
+holds that measure to a parallel RLC of known Q within 0.5 %.
+
+The ideal filter is the one of `benches/ladder_peer.tcl`, with the
+resonators' loss added in two parts. Near the calibrated code the net loss
+is the small difference of the spiral's loss, which as a parallel
+conductance falls as 1/w^2 across the passband, and the pair's negative
+conductance, which is flat. The ideal filter therefore holds the spiral's
+series resistance at f0 (6.30 ohm) in its halves and a flat conductance
+across each tank that leaves the measured unloaded Q at f0. With a flat
+loss alone the ideal filter is 20.6 % wider than the schematic at the same
+Q, because the schematic's passband tilts, losing more below f0 than
+above it.
+
+| Figure | Ideal | Schematic | Difference | Limit |
+|---|---|---|---|---|
+| f0 | 1550.363 MHz | 1555.101 MHz | +0.306 % | 1 % |
+| 3-dB bandwidth | 81.570 MHz | 82.688 MHz | +1.371 % | 15 % |
+
+The schematic was calibrated to f code 8 and Q code 14, where the end
+resonators' unloaded Q is 136.9 and the middle one's 135.4. With both C12
+MIMs doubled in a copy of the deck the schematic's bandwidth is 106.8 MHz,
+31.0 % wider, and the comparison fails. The fault `filter_c12_doubled`
+plants the same change in a copy of the project for `signoff`, which
+expects `make second-response` to fail on the bandwidth.
+
+## Stray coupling
+
+`benches/couplings.tcl` finds the spirals' pitch, the least on a 5 um grid
+at which the Greenhouse coupling of neighbours is at most 0.5 %. It is
+375 um, with M = -0.018070 nH (0.4803 %) between neighbours and
+-0.001917 nH between the outer two, and 370 um gives 0.5022 %. The three
+spirals are translated copies, each with LA on X, so M is negative. The
+script writes the couplings as K elements on the spirals' halves, each of
+the four half pairs with k = M / (4 half), and `make views` writes them
+into `build/benches/couplings.spice`. C12 is sized without them.
+`studies/stray_coupling/` gives the method and the run on the sizing's
+ideal filter.
+
+On the schematic, `tclsh benches/second_response.tcl --stray` (part of
+`make stray-coupling`) calibrated the response bench at tt and 27 C with
+no couplings and with them at both signs.
+
+| Couplings | f code | Q code | f0 (MHz) | fbw (%) | S21 (dB) |
+|---|---|---|---|---|---|
+| none | 8 | 14 | 1555.08 | 5.317 | -0.67 |
+| as drawn, M < 0 | 8 | 14 | 1553.53 | 6.301 | -0.84 |
+| opposite sign, M > 0 | 8 | 14 | 1556.10 | 4.409 | -0.55 |
+
+The stray coupling at the pitch moves fbw by +0.98 or -0.91 points, about
+18 % of its value, and f0 by under 2 MHz. Both signs stay inside 4 to 8 %.
 
 ## The shared supply return
 
@@ -24,7 +370,7 @@ decoupling, S21 at 2f0 is -25.7 dB and rej_2f0 is 22.8 dB, which misses the
 30 dB row. With 0.5 nH the rail resonates with the node capacitance near
 2f0 and the rejection is gone.
 
-The filter must therefore keep these rules.
+The filter keeps these rules.
 
 1. Each centre tap has its own decoupling capacitor to vss, placed beside
    its spiral. The study holds rej_2f0 at 48 dB for rails from 0.07 to 1 nH
@@ -40,6 +386,24 @@ The filter must therefore keep these rules.
 
 Note that 100 pF of MIM at about 1.5 fF/um2 takes about 0.07 mm2 for each
 tap, so the decoupling needs a place in the block's 1.2 mm by 0.4 mm budget.
+
+With the kit's decoupling, `signoff sim signoff/bpf3.toml response
+--corner tt --at temp=27 --at lead=0.02n,0.07n,0.2n,0.5n,1n,2n --samples 0`
+swept the response bench's leads, each value in both vdd and vss.
+
+| Lead (nH) | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) |
+|---|---|---|---|---|---|
+| 0.02 | 1555.0 | 6.37 | -0.75 | 42.13 | 24.24 |
+| 0.07 | 1553.5 | 6.30 | -0.84 | 43.54 | 26.34 |
+| 0.2 | 1553.5 | 6.30 | -0.85 | 43.89 | 26.57 |
+| 0.5 | 1553.4 | 6.30 | -0.85 | 44.00 | 26.63 |
+| 1 | 1553.4 | 6.30 | -0.85 | 44.04 | 26.65 |
+| 2 | 1553.4 | 6.30 | -0.85 | 44.06 | 26.66 |
+
+Inside the study's range the least rejection at 2f0 is at 0.07 nH, so the
+bench holds that value. This sweep is not the study rerun with the kit's
+devices. That rerun, with the rail's segments between the taps and the
+lower stopband, is still open.
 
 ## The ideal ladder peer
 
@@ -96,3 +460,14 @@ Q of 32.3, the centre frequency over the 3-dB bandwidth.
 and recomputes the Q with `tauvane::size::filter_q` as 32.28, which rounds
 to the stated 32.3. With twice the bandwidth the Q is 16.14, and the test
 expects the comparison with the stated Q to fail.
+
+## Not yet built
+
+- The filter's layout, its extraction and the rows on the extracted
+  netlist, which stay in `signoff/pending`.
+- The kicks of the response bench and the onset bench, so q_margin and
+  q_margin_mc are not measured.
+- The study of the shared supply return with the kit's devices.
+- C12 sized with the stray couplings included.
+- The noise and two-tone benches, `make cal`, `make mc` and `make datasheet`.
+- The faults that quarter the mirror's unit and remove the bank's MSB.

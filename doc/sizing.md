@@ -321,7 +321,6 @@ frequency, with the inductance of the ladder at f0 instead, the sizing
 put the spiral's resonance 8.6 % under ngspice at the lowest case.
 
 ## Second computations
-## Second computations
 
 `tests/size.test` holds the sizing to the following, and `tests/reference.test`
 and `tests/qrange.test` hold its loop reference and its Q range.
