@@ -3,11 +3,14 @@
 TCLSH   ?= tclsh
 CONFIG  := signoff/bpf3.toml
 # The filter holds the primitives' cells and checks them against its
-# sizing, so they are drawn first
-FILTERS := designs/filter.tcl
-DESIGNS := $(filter-out $(FILTERS),$(sort $(wildcard designs/*.tcl))) $(FILTERS)
-SOURCES := $(wildcard tauvane/*.tcl) $(DESIGNS)
-VIEWS   := build/views.done
+# sizing, so they are drawn first, and the checks of the primitives need
+# only them
+FILTERS    := designs/filter.tcl
+PRIMITIVES := $(filter-out $(FILTERS),$(sort $(wildcard designs/*.tcl)))
+DESIGNS    := $(PRIMITIVES) $(FILTERS)
+SOURCES    := $(wildcard tauvane/*.tcl) $(DESIGNS)
+DRAWN      := build/primitives.done
+VIEWS      := build/views.done
 BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 
 # Cells that hold the kit's inductor3, whose netlist is the project's own
@@ -78,9 +81,17 @@ endef
 
 views: $(VIEWS) $(BENCHES) $(MODELS) $(OWN) $(COUPLINGS)
 
-$(VIEWS): $(SOURCES)
+$(DRAWN): $(SOURCES)
 	@rm -f $@
-	@for design in $(DESIGNS); do \
+	@for design in $(PRIMITIVES); do \
+	    echo "tauvane: $$design"; \
+	    $(TCLSH) $$design || exit 1; \
+	done
+	@touch $@
+
+$(VIEWS): $(DRAWN)
+	@rm -f $@
+	@for design in $(FILTERS); do \
 	    echo "tauvane: $$design"; \
 	    $(TCLSH) $$design || exit 1; \
 	done
@@ -95,7 +106,7 @@ build/benches/%.spice: benches/%.sch $(VIEWS)
 	    --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc -o build/benches $<
 	@grep -q '^\.control' $@ || { echo "xschem wrote no bench deck $@"; rm -f $@; exit 1; }
 
-$(COUPLINGS): $(VIEWS) benches/couplings.tcl checks/greenhouse.py
+$(COUPLINGS): $(DRAWN) benches/couplings.tcl checks/greenhouse.py
 	@mkdir -p build/benches
 	$(TCLSH) benches/couplings.tcl -write $@
 
@@ -103,7 +114,7 @@ build/models/inductor3.spice: tauvane/inductor.tcl
 	@mkdir -p build/models
 	echo 'package require tauvane; tauvane::inductor::write_spice $@' | $(TCLSH)
 
-build/own/%.spice: $(VIEWS) extraction/spiral.py checks/conductor.py
+build/own/%.spice: $(DRAWN) extraction/spiral.py checks/conductor.py
 	TCLSH=$(TCLSH) $(PYTHON_EXE) extraction/spiral.py build/gds/$*.gds --cell $* \
 	    --schematic build/spice/$*.spice --out $@ --work build/own/$*
 
@@ -115,7 +126,7 @@ unit: views
 
 checks: check-centroid check-balance check-rings check-surroundings check-inductance check-conductor
 
-check-centroid: $(VIEWS)
+check-centroid: $(DRAWN)
 	@status=0; \
 	for cell in $(CENTROID_PAIRS); do \
 	    $(PYTHON_EXE) checks/centroid.py build/gds/$$cell.gds --cell $$cell --style centroid || status=1; \
@@ -125,12 +136,12 @@ check-centroid: $(VIEWS)
 	done; \
 	exit $$status
 
-check-balance: $(VIEWS)
+check-balance: $(DRAWN)
 	@rm -f $(CROSS_PAIRS:%=build/extracted/%.spice)
 	signoff extract $(CONFIG) $(CROSS_PAIRS)
 	$(call each_cell,balance,$(CROSS_PAIRS),$(BALANCE_MISSES),$(PYTHON_EXE) checks/balance.py build/extracted/$$cell.spice)
 
-check-rings: $(VIEWS)
+check-rings: $(DRAWN)
 	@status=0; \
 	for cell in $(RING_PAIRS); do \
 	    $(PYTHON_EXE) checks/rings.py build/gds/$$cell.gds --cell $$cell --kind pair || status=1; \
@@ -142,17 +153,17 @@ check-rings: $(VIEWS)
 
 # The conductor traced from LA through LC to LB, with the turns of the
 # netlist and the halves' resistance within 3 % of each other at f0
-check-conductor: $(VIEWS)
+check-conductor: $(DRAWN)
 	$(call each_cell,conductor,$(SPIRALS),$(CONDUCTOR_MISSES),$(PYTHON_EXE) checks/conductor.py build/gds/$$cell.gds --cell $$cell --most-imbalance 3 --expect-turns $$(sed -n 's/.* nr_r=\([0-9]*\).*/\1/p' build/spice/$$cell.spice))
 
-check-surroundings: $(VIEWS)
+check-surroundings: $(DRAWN)
 	@status=0; \
 	for cell in $(SURROUNDED_MIRRORS); do \
 	    $(PYTHON_EXE) checks/surroundings.py build/gds/$$cell.gds --cell $$cell || status=1; \
 	done; \
 	exit $$status
 
-check-inductance: $(VIEWS)
+check-inductance: $(DRAWN)
 	$(call each_cell,inductance,$(SPIRALS),$(INDUCTANCE_MISSES),$(TCLSH) checks/inductance.tcl build $$cell)
 
 mirror-table: $(VIEWS) $(BENCHES)

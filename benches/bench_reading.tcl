@@ -5,6 +5,42 @@ namespace eval bench_reading {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
+# The Python with the klayout module that runs our layout checks; the
+# Makefile gives the same default
+proc bench_reading::python {} {
+    global env
+    set path /opt/eda/bin/python
+    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
+        set path $env(PYTHON_EXE)
+    }
+    if {![file executable $path]} {
+        error "no Python at $path; set PYTHON_EXE to a Python with the klayout module"
+    }
+    return $path
+}
+
+# Sizes of a cell's one inductor3 in um, from its netlist
+proc bench_reading::inductor_sizes {path} {
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    set lines [regexp -all -inline -line {^X\S+ \S+ \S+ \S+ \S+ inductor3 .*$} [read_text $path]]
+    if {[llength $lines] != 1} {
+        error "$path holds [llength $lines] inductor3 devices, not one"
+    }
+    set sizes {}
+    foreach key {w s d nr_r} {
+        if {![regexp " $key=(\[0-9.\]+)(\[A-Za-z\]*)(\\s|\$)" [lindex $lines 0] - value unit]} {
+            error "the inductor3 of $path has no plain $key"
+        }
+        if {$unit ne [expr {$key eq "nr_r" ? "" : "u"}]} {
+            error "the inductor3 of $path gives $key in an unread unit"
+        }
+        dict set sizes $key $value
+    }
+    return $sizes
+}
+
 proc bench_reading::read_text {path} {
     set channel [open $path]
     set text [read $channel]

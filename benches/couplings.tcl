@@ -11,6 +11,7 @@ if {$couplings_root ni $auto_path} {
     set auto_path [linsert $auto_path 0 $couplings_root]
 }
 package require tauvane
+source [file join $couplings_root benches bench_reading.tcl]
 
 namespace eval couplings {
     variable root $::couplings_root
@@ -32,44 +33,6 @@ namespace eval couplings {
     variable device xl1
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
-
-# Python with the klayout module, as the Makefile gives it
-proc couplings::python {} {
-    global env
-    set path /opt/eda/bin/python
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set path $env(PYTHON_EXE)
-    }
-    if {![file executable $path]} {
-        error "no Python at $path; set PYTHON_EXE to a Python with the klayout module"
-    }
-    return $path
-}
-
-# Sizes of the cell's inductor3 in um, from its netlist
-proc couplings::geometry {netlist} {
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
-    set lines [regexp -all -inline -line {^X\S+ \S+ \S+ \S+ \S+ inductor3 .*$} $text]
-    if {[llength $lines] != 1} {
-        error "$netlist holds [llength $lines] inductor3 devices, not one"
-    }
-    set sizes {}
-    foreach key {w s d nr_r} {
-        if {![regexp " $key=(\[0-9.\]+)(\[A-Za-z\]*)(\\s|\$)" [lindex $lines 0] - value unit]} {
-            error "the inductor3 of $netlist has no plain $key"
-        }
-        if {$unit ne [expr {$key eq "nr_r" ? "" : "u"}]} {
-            error "the inductor3 of $netlist gives $key in an unread unit"
-        }
-        dict set sizes $key $value
-    }
-    return $sizes
 }
 
 # The model's main inductance of each half, in nH
@@ -146,7 +109,7 @@ proc couplings::greenhouse {gds cell pitches} {
     if {![file isfile $gds]} {
         error "no GDS file $gds"
     }
-    set command [list [python] [file join $root checks greenhouse.py] $gds --cell $cell --trace]
+    set command [list [bench_reading::python] [file join $root checks greenhouse.py] $gds --cell $cell --trace]
     foreach pitch $pitches {
         lappend command --pitch $pitch
     }
@@ -278,7 +241,7 @@ proc couplings::row {build} {
     variable fan
     variable steps
     set gds [file join $build gds $cell.gds]
-    set sizes [geometry [file join $build spice $cell.spice]]
+    set sizes [bench_reading::inductor_sizes [file join $build spice $cell.spice]]
     if {![file isfile $gds]} {
         error "no GDS file $gds"
     }

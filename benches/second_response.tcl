@@ -100,7 +100,7 @@ proc second_response::resonator_deck {text sizing position f_code q_code} {
     set f0 [dict get $sizing f0]
     set body {}
     foreach line [filter_lines $text] {
-        if {[regexp {^(xl|xp|xq|xb|XCF|XCB)(\d) } $line - part owner] && $owner != $index
+        if {[regexp {^(xl|xp|xq|xb|XCF|XCB)(\d)(?:_\d+)? } $line - part owner] && $owner != $index
                 && !($part eq "xq" && $owner == 1)} {
             continue
         }

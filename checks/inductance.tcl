@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 $root]
 package require tauvane
+source [file join $root benches bench_reading.tcl]
 
 namespace eval inductance {
     variable tolerance 0.10
@@ -11,27 +12,7 @@ namespace eval inductance {
 
 # Sizes of the cell's inductor3, in um, from its netlist
 proc inductance::sizes {build cell} {
-    set path [file join $build spice $cell.spice]
-    if {[catch {open $path} channel]} {
-        error "no netlist $path"
-    }
-    set text [read $channel]
-    close $channel
-    set lines [regexp -all -inline -line {^X\S+ \S+ \S+ \S+ \S+ inductor3 .*$} $text]
-    if {[llength $lines] != 1} {
-        error "$path holds [llength $lines] inductor3 devices, not one"
-    }
-    set sizes {}
-    foreach key {w s d nr_r} {
-        if {![regexp " $key=(\[0-9.\]+)(\[A-Za-z\]*)(\\s|\$)" [lindex $lines 0] - value unit]} {
-            error "the inductor3 of $path has no plain $key"
-        }
-        if {$unit ne [expr {$key eq "nr_r" ? "" : "u"}]} {
-            error "the inductor3 of $path gives $key in an unread unit"
-        }
-        dict set sizes $key $value
-    }
-    return $sizes
+    return [bench_reading::inductor_sizes [file join $build spice $cell.spice]]
 }
 
 proc inductance::check {build cell pitches} {

@@ -135,22 +135,23 @@ proc tauvane::bpf3::netlist {name sizing} {
         set x x$index
         set y y$index
         lappend devices \
-            [dict create name xl$index cell lres pins [dict create la $x lb $y lc vdd]] \
+            [dict create name xl$index cell lres pins [dict create la $x lb $y lc vdd] row_start 1] \
             [dict create name xp$index cell xcp pins [dict create d1 $x d2 $y s tail$index vss vss]] \
             [dict create name xq$index cell qdac pins [dict create iref iref$index \
                 q0 q0 q1 q1 q2 q2 q3 q3 q4 q4 out tail$index vdd vdd vss vss]] \
             [dict create name xb$index cell ftrim pins [dict create p $x n $y \
-                f0 f0 f1 f1 f2 f2 f3 f3 vss vss]] \
-            [mim CF$index $x $y [dict get $fixed $position]] \
-            [mim CB$index $y vss [lindex [dict get $sizing positions $position] 1]]
+                f0 f0 f1 f1 f2 f2 f3 f3 vss vss]]
+        lappend devices {*}[mim CF$index $x $y [dict get $fixed $position]] \
+            {*}[mim CB$index $y vss [lindex [dict get $sizing positions $position] 1]]
     }
 
     # Inverters, top plates on the ports
-    lappend devices \
-        [mim CI1 rfin x1 [dict get $coupling C01]] \
+    set inverters [concat [mim CI1 rfin x1 [dict get $coupling C01]] \
         [mim CC1 x1 x2 [dict get $coupling C12]] \
         [mim CC2 x2 x3 [dict get $coupling C12]] \
-        [mim CI2 rfout x3 [dict get $coupling C01]]
+        [mim CI2 rfout x3 [dict get $coupling C01]]]
+    lset inverters 0 [dict merge [lindex $inverters 0] {row_start 1}]
+    lappend devices {*}$inverters
 
     # Tap decoupling
     set mos [dict get $decoupling mos]
@@ -158,7 +159,7 @@ proc tauvane::bpf3::netlist {name sizing} {
     foreach index {1 2 3} {
         lappend devices [dict create name MD$index model sg13_lv_nmos \
             pins [dict create D vss G vdd S vss B vss] \
-            w [dict get $mos w] l [dict get $mos l] ng [dict get $mos ng]]
+            w [dict get $mos w] l [dict get $mos l] ng [dict get $mos ng] row_start 1]
         for {set k 0} {$k < [dict get $plate count]} {incr k} {
             lappend devices [dict create name CD${index}_$k model cap_cmim \
                 pins [dict create PLUS vdd MINUS vss] w [dict get $plate w] l [dict get $plate l]]
@@ -169,16 +170,27 @@ proc tauvane::bpf3::netlist {name sizing} {
     return [dict create name $name ports $ports devices $devices]
 }
 
-# A square MIM of a capacitance at tt, from the sizing's area and edge
-# capacitance, top plate first
+# Square MIMs of a capacitance at tt, from the sizing's area and edge
+# capacitance, top plate first. Magic's cap_cmim generator clips a side
+# above gen.mim_largest with only a message, so a larger capacitance is
+# split into equal squares, named NAME_0 and on.
 proc tauvane::bpf3::mim {name top bottom capacitance} {
     variable mim_step
+    set largest [tauvane::rules::get gen.mim_largest]
+    for {set count 1} {[mim_side [expr {$capacitance / $count}]] > $largest} {incr count} {}
+    set side [format %.2f [expr {round([mim_side [expr {$capacitance / $count}]] / $mim_step) * $mim_step}]]
+    set devices {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend devices [dict create name [expr {$count == 1 ? $name : "${name}_$k"}] model cap_cmim \
+            pins [dict create PLUS $top MINUS $bottom] w $side l $side]
+    }
+    return $devices
+}
+
+proc tauvane::bpf3::mim_side {capacitance} {
     set area [dict get $tauvane::size::mim area]
     set perimeter [expr {4 * [dict get $tauvane::size::mim edge]}]
-    set side [expr {(sqrt($perimeter ** 2 + 4 * $area * $capacitance) - $perimeter) / (2 * $area)}]
-    set side [expr {round($side / $mim_step) * $mim_step}]
-    return [dict create name $name model cap_cmim pins [dict create PLUS $top MINUS $bottom] \
-        w [format %.2f $side] l [format %.2f $side]]
+    return [expr {(sqrt($perimeter ** 2 + 4 * $area * $capacitance) - $perimeter) / (2 * $area)}]
 }
 
 # Reference
@@ -202,6 +214,7 @@ proc tauvane::bpf3::reference_devices {sizing} {
             foreach index {1 2 3} {
                 lappend devices [resistor R$index vdd iref$index [dict get $chosen length]]
             }
+            lset devices 0 [dict merge [lindex $devices 0] {row_start 1}]
         }
         loop {
             set ratio [dict get $chosen ratio]
@@ -209,7 +222,7 @@ proc tauvane::bpf3::reference_devices {sizing} {
             dict with reference {}
             lappend devices \
                 [dict create name MW model sg13_lv_nmos pins [dict create D pbias G iref1 S wide B vss] \
-                    w [expr {$fingers * [dict get $mirror refw]}] l $length ng $fingers] \
+                    w [expr {$fingers * [dict get $mirror refw]}] l $length ng $fingers row_start 1] \
                 [resistor R wide vss [dict get $chosen length]] \
                 [dict create name MP0 model sg13_lv_pmos pins [dict create D pbias G pbias S vdd B vdd] \
                     w $pmos_w l $pmos_l ng $pmos_ng]

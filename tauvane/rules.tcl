@@ -49,6 +49,7 @@ namespace eval tauvane::rules {
         gen.size_step     0.01 \
         gen.mim_contact   0.2 \
         gen.vmim_border   0.36 \
+        gen.mim_largest   30 \
     ]
 }
 

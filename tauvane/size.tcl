@@ -305,11 +305,12 @@ namespace eval tauvane::size {
     #
     # An sg13_lv_nmos MOS capacitor of 10 um fingers at L = 1 um, in rows
     # under an array of square cap_cmim, with the bank's ptap ring around
-    # both. Magic's cap_cmim generator clips a side to 2 to 30 um with only
-    # a message, so no side outside that is taken. The array has at most
-    # most_columns in each direction, and one side at most twice the other.
+    # both. Magic's cap_cmim generator clips a side to 2 um to the rule
+    # gen.mim_largest with only a message, so no side outside that is
+    # taken. The array has at most most_columns in each direction, and one
+    # side at most twice the other.
     variable decoupling {
-        finger_w 10 l 1 least_side 2 largest_side 30 most_columns 8 aspect 2
+        finger_w 10 l 1 least_side 2 most_columns 8 aspect 2
         ring_margin 1.2 ring_width 0.5 gate_layer GatPoly
         mos_table decoupling_mos.tsv mim_table decoupling_mim.tsv
     }
@@ -1327,7 +1328,7 @@ proc tauvane::size::size_decoupling {points f0} {
     set step [tauvane::rules::get gen.size_step]
     set least [expr {max([tauvane::capbank::least_side], [dict get $decoupling least_side])}]
     set lowest [expr {int(ceil($least / $step - 1e-6))}]
-    set highest [expr {int(floor([dict get $decoupling largest_side] / $step + 1e-6))}]
+    set highest [expr {int(floor([tauvane::rules::get gen.mim_largest] / $step + 1e-6))}]
     set most [dict get $decoupling most_columns]
     set best {}
     for {set columns 1} {$columns <= $most} {incr columns} {
@@ -1362,7 +1363,7 @@ proc tauvane::size::size_decoupling {points f0} {
         }
     }
     if {$best eq ""} {
-        error "no decoupling of up to $most by $most cap_cmim of [dict get $decoupling largest_side] um over its MOS capacitor holds [format %.4g $target] F at every point"
+        error "no decoupling of up to $most by $most cap_cmim of [tauvane::rules::get gen.mim_largest] um over its MOS capacitor holds [format %.4g $target] F at every point"
     }
 
     set values [dict create]

@@ -82,8 +82,9 @@ proc tauvane::xschem::write_symbol {cell path} {
     write_file $path [join $lines \n]
 }
 
-# The kit symbols on a grid, a net label on every device pin, and a port
-# pin for every port. Returns the start of each device's netlist line, its
+# The kit symbols on a grid of up to eight in a row, a net label on every
+# device pin, and a port pin for every port. A device with row_start begins
+# a new row. Returns the start of each device's netlist line, its
 # name and its nets in the symbol's pin order, for write_netlist to check.
 proc tauvane::xschem::write_schematic {cell path} {
     variable symbols
@@ -102,6 +103,11 @@ proc tauvane::xschem::write_schematic {cell path} {
     set top 0
     set tallest 0
     foreach device [dict get $cell devices] {
+        if {($column > 0 && [dict exists $device row_start]) || $column == 8} {
+            set column 0
+            set top [expr {$top + $tallest + 120}]
+            set tallest 0
+        }
         set x [expr {$column * 300}]
         if {[dict exists $device cell]} {
 
@@ -166,11 +172,7 @@ proc tauvane::xschem::write_schematic {cell path} {
             error "tauvane: symbol $symbol has no pin [join [dict keys $nets] {, }] (pins: [join [dict keys $pins] {, }])"
         }
         lappend devices $expected
-        if {[incr column] == 6} {
-            set column 0
-            set top [expr {$top + $tallest + 120}]
-            set tallest 0
-        }
+        incr column
     }
     write_file $path [join $lines \n]
     return $devices

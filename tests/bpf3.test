@@ -79,13 +79,17 @@ test bpf3-resonator {resonator 2 has its spiral, pair, mirror and bank on x2 and
 # The sizing, once for the tests below
 set sizing [tauvane::size::run tauvane::bpf3 {-f0 1.55e9 -bw 0.05}]
 
-# A MIM's capacitance at tt from its drawn side
-proc mim_capacitance {line} {
-    regexp {w=([0-9.]+)u l=([0-9.]+)u} $line - w l
-    return [expr {[dict get $tauvane::size::mim area] * $w * $l + [dict get $tauvane::size::mim edge] * 2 * ($w + $l)}]
+# The capacitance at tt of the MIMs named NAME or NAME_k, from their sides
+proc mim_capacitance {lines name} {
+    set total 0.0
+    foreach line [lsearch -all -inline -regexp $lines "^$name\(_\\d+\)? "] {
+        regexp {w=([0-9.]+)u l=([0-9.]+)u} $line - w l
+        set total [expr {$total + [dict get $tauvane::size::mim area] * $w * $l + [dict get $tauvane::size::mim edge] * 2 * ($w + $l)}]
+    }
+    return $total
 }
 
-test bpf3-inverters {C01, C12 and the balancing MIMs hold the sizing's values within 0.2 %} -body {
+test bpf3-inverters {C01, C12, the balancing and the fixed MIMs hold the sizing's values within 0.2 %} -body {
     set lines [instance_lines $netlist]
     set coupling [dict get $sizing coupling]
     set wanted [list XCI1 [dict get $coupling C01] XCC1 [dict get $coupling C12] \
@@ -93,11 +97,34 @@ test bpf3-inverters {C01, C12 and the balancing MIMs hold the sizing's values wi
         XCF1 [dict get $sizing layout fixed end] XCF2 [dict get $sizing layout fixed middle]]
     set result {}
     foreach {name value} $wanted {
-        set line [lsearch -inline -glob $lines "$name *"]
-        lappend result $name [expr {abs([mim_capacitance $line] / $value - 1) < 0.002}]
+        lappend result $name [expr {abs([mim_capacitance $lines $name] / $value - 1) < 0.002}]
     }
     set result
 } -result {XCI1 1 XCC1 1 XCB1 1 XCB2 1 XCF1 1 XCF2 1}
+
+test bpf3-mim-sides {no MIM has a side above the 30 um that Magic's generator draws} -body {
+    set sides {}
+    foreach line [lsearch -all -inline -glob [instance_lines $netlist] {* cap_cmim *}] {
+        regexp {w=([0-9.]+)u l=([0-9.]+)u} $line - w l
+        lappend sides $w $l
+    }
+    list [expr {[llength $sides] > 0}] [expr {[tcl::mathfunc::max {*}$sides] <= 30}]
+} -result {1 1}
+
+test bpf3-mim-split {a MIM too large for one square is split into equal squares of the same total} -body {
+    set devices [tauvane::bpf3::mim CX a b 3e-12]
+    set total 0.0
+    foreach device $devices {
+        set side [dict get $device w]
+        set total [expr {$total + 1.5e-15 * $side * $side + 40e-18 * 4 * $side}]
+    }
+    list [lmap device $devices {dict get $device name}] [expr {abs($total / 3e-12 - 1) < 0.002}] \
+        [lsort -unique [lmap device $devices {dict get $device w}]]
+} -result {{CX_0 CX_1 CX_2} 1 25.76}
+
+test bpf3-mim-single {a MIM that fits one square keeps its name} -body {
+    lmap device [tauvane::bpf3::mim CX a b 1e-12] {dict get $device name}
+} -result CX
 
 test bpf3-inverter-nets {the inverters run from rfin to x1, x1 to x2, x2 to x3 and rfout to x3, top plates first} -body {
     lmap name {XCI1 XCC1 XCC2 XCI2} {lrange [lsearch -inline -glob [instance_lines $netlist] "$name *"] 0 2}

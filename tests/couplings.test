@@ -91,7 +91,7 @@ test couplings-outer {the outer pair is read at twice the pitch, weaker and of t
 } -result {1 1 1}
 
 test couplings-k {k is M / (4 half) for both pairs} -body {
-    set half [couplings::half [couplings::geometry [file join $build spice lres.spice]]]
+    set half [couplings::half [bench_reading::inductor_sizes [file join $build spice lres.spice]]]
     lmap name {{} _outer} {
         expr {abs([dict get $figures k$name] - [dict get $figures mutual_nh$name] / (4 * $half)) < 1e-6}
     }

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 $root]
 package require tauvane
+source [file join $root benches bench_reading.tcl]
 
 set scratch_root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tauvane-tests-[pid]]
 set scratch_count 0
@@ -169,16 +170,7 @@ proc finger_size {total fingers} {
     return [list w [format %g [expr {double($total) / $fingers}]] fingers $fingers]
 }
 
-# The Python that runs the layout and netlist checks; the Makefile gives
-# the same default
+# The Python that runs the layout and netlist checks
 proc python {} {
-    global env
-    set path /opt/eda/bin/python
-    if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
-        set path $env(PYTHON_EXE)
-    }
-    if {![file executable $path]} {
-        error "no Python at $path; set PYTHON_EXE to a Python with the klayout module"
-    }
-    return $path
+    return [bench_reading::python]
 }

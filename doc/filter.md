@@ -56,15 +56,19 @@ the signal, so Y has a balancing MIM to vss equal to the coupling on X.
 | cross-coupled pair across X and Y | `xp1` to `xp3`, xcp | 2 x 80 um at L = 0.13 um |
 | Q mirror into the pair's tail | `xq1` to `xq3`, qdac | unit 6.32 um, base 23 |
 | f0 bank across X and Y | `xb1` to `xb3`, ftrim | unit 7.85 um, 4 bits |
-| fixed MIM across X and Y | `CF1` to `CF3` | 1403.0 fF at the ends, 1610.2 fF in the middle |
+| fixed MIM across X and Y | `CF1_0` to `CF3_1` | 1403.0 fF at the ends, 1610.2 fF in the middle, two squares each |
 | balancing MIM from Y to vss | `CB1` to `CB3` | 1318.7 fF at the ends, 904.4 fF in the middle |
 
 The inverters are `CI1` from rfin to X1, `CC1` from X1 to X2, `CC2` from X2
 to X3 and `CI2` from rfout to X3, with 1127.8 fF for C01 and 452.2 fF for
-C12. Every MIM is one square `cap_cmim`, its side found from the sizing's
+C12. Every MIM is a square `cap_cmim`, its side found from the sizing's
 capacitance at tt with the area and edge capacitance of the kit's model,
 and snapped to 0.02 um so that the generator, which centres a MIM on its
-origin, keeps its edges on the grid. The top plates of C01 face the ports.
+origin, keeps its edges on the grid. Magic's generator draws sides of at
+most 30 um and clips a larger one with only a message, so a capacitance
+that needs more is split into equal squares. Only the fixed MIMs are,
+into two squares of 21.58 um at the ends and 23.12 um in the middle. The
+top plates of C01 face the ports.
 
 One constant-gm loop serves the three Q mirrors. The wide device `MW`
 (96 um at L = 0.5 um, four times the mirror's diode) carries the rppd `R`
@@ -248,23 +252,23 @@ is drawn.
 
 | Point | f code | Q code | admissible top | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) | rl_in (dB) | idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 9 | 7 | 26 | 1551.0 | 6.60 | -1.58 | 42.87 | 25.64 | 16.75 | 2.869 |
-| tt 27 C | 8 | 14 | 22 | 1553.5 | 6.30 | -0.84 | 43.54 | 26.34 | 15.24 | 4.248 |
-| tt 80 C | 8 | 18 | 26 | 1543.2 | 6.28 | -2.86 | 41.54 | 24.50 | 14.84 | 5.427 |
-| ss -40 C | 4 | 11 | 23 | 1552.8 | 7.12 | -0.57 | 42.67 | 24.04 | 22.29 | 2.638 |
-| ss 27 C | 3 | 17 | 28 | 1557.7 | 6.93 | -1.41 | 41.78 | 23.17 | 20.29 | 3.794 |
-| ss 80 C | 3 | 24 | 31 | 1548.4 | 6.66 | -1.31 | 41.92 | 23.53 | 18.96 | 5.151 |
-| ff -40 C | 15 | 2 | 11 | 1551.7 | 6.08 | -2.16 | 43.74 | 27.86 | 13.53 | 2.964 |
-| ff 27 C | 14 | 8 | 14 | 1552.2 | 5.85 | -1.54 | 44.32 | 28.41 | 12.37 | 4.357 |
-| ff 80 C | 13 | 12 | 25 | 1554.9 | 5.78 | -2.09 | 43.72 | 27.70 | 12.07 | 5.624 |
+| tt -40 C | 9 | 7 | 25 | 1551.0 | 6.59 | -1.50 | 42.95 | 25.72 | 16.67 | 2.869 |
+| tt 27 C | 8 | 14 | 22 | 1553.7 | 6.29 | -0.75 | 43.63 | 26.44 | 15.14 | 4.248 |
+| tt 80 C | 8 | 18 | 26 | 1543.2 | 6.27 | -2.78 | 41.62 | 24.58 | 14.79 | 5.427 |
+| ss -40 C | 4 | 11 | 22 | 1552.9 | 7.11 | -0.47 | 42.77 | 24.14 | 22.12 | 2.638 |
+| ss 27 C | 3 | 17 | 28 | 1557.9 | 6.92 | -1.32 | 41.87 | 23.26 | 20.19 | 3.794 |
+| ss 80 C | 3 | 24 | 31 | 1548.6 | 6.64 | -1.21 | 42.02 | 23.64 | 18.85 | 5.151 |
+| ff -40 C | 15 | 2 | 11 | 1551.6 | 6.08 | -2.09 | 43.81 | 27.93 | 13.48 | 2.964 |
+| ff 27 C | 14 | 8 | 14 | 1552.2 | 5.84 | -1.46 | 44.40 | 28.50 | 12.29 | 4.357 |
+| ff 80 C | 13 | 12 | 25 | 1554.9 | 5.76 | -2.01 | 43.79 | 27.78 | 12.01 | 5.624 |
 
-In the 40 samples f0 lies from 1553.2 to 1554.4 MHz, fbw from 6.07 to
-6.35 %, S21 from -1.06 to -0.03 dB, rej_2f0 from 43.32 to 44.37 dB and
-idd from 4.206 to 4.345 mA.
+In the 40 samples f0 lies from 1553.4 to 1554.5 MHz, fbw from 6.09 to
+6.33 %, S21 from -1.16 to -0.01 dB, rej_2f0 from 43.22 to 44.37 dB and
+idd from 4.191 to 4.316 mA.
 
 The stretch row rl_in is met at every point, and rej_wide is missed at
-every point, by 6.6 to 11.8 dB, as finding 10 of the design review
-expects. The thinnest margins are S21 at tt and 80 C, 0.14 dB inside
+every point, by 6.5 to 11.7 dB, as finding 10 of the design review
+expects. The thinnest margins are S21 at tt and 80 C, 0.22 dB inside
 -3 dB, and idd at ff and 80 C, 0.38 mA under 6 mA. At tt and 80 C the Q
 code was searched at f code 6, where the first f search left it, and the
 second f search moved to f code 8, where the same Q code loses more,
@@ -317,19 +321,22 @@ conductance falls as 1/w^2 across the passband, and the pair's negative
 conductance, which is flat. The ideal filter therefore holds the spiral's
 series resistance at f0 (6.30 ohm) in its halves and a flat conductance
 across each tank that leaves the measured unloaded Q at f0. With a flat
-loss alone the ideal filter is 20.6 % wider than the schematic at the same
-Q, because the schematic's passband tilts, losing more below f0 than
-above it.
+loss alone the ideal filter's bandwidth is 104.3 MHz and the schematic's
+is 21.1 % under it, which fails the comparison, because the schematic's
+passband tilts, losing more below f0 than above it. That run was a scratch
+copy of the script with the series resistance set to zero, and is not
+kept.
 
 | Figure | Ideal | Schematic | Difference | Limit |
 |---|---|---|---|---|
-| f0 | 1550.363 MHz | 1555.101 MHz | +0.306 % | 1 % |
-| 3-dB bandwidth | 81.570 MHz | 82.688 MHz | +1.371 % | 15 % |
+| f0 | 1550.464 MHz | 1555.267 MHz | +0.310 % | 1 % |
+| 3-dB bandwidth | 81.265 MHz | 82.292 MHz | +1.264 % | 15 % |
 
-The schematic was calibrated to f code 8 and Q code 14, where the end
-resonators' unloaded Q is 136.9 and the middle one's 135.4. With both C12
-MIMs doubled in a copy of the deck the schematic's bandwidth is 106.8 MHz,
-31.0 % wider, and the comparison fails. The fault `filter_c12_doubled`
+`make second-response` printed these figures. The schematic was calibrated
+to f code 8 and Q code 14, where the end resonators' unloaded Q is 140.9
+and the middle one's 140.8. With both C12 MIMs doubled in a copy of the
+deck the schematic calibrates again and its bandwidth is 117.1 MHz, 36.0 %
+over the ideal filter at its own Q, and the comparison fails. The fault `filter_c12_doubled`
 plants the same change in a copy of the project for `signoff`, which
 expects `make second-response` to fail on the bandwidth.
 
@@ -352,11 +359,11 @@ no couplings and with them at both signs.
 
 | Couplings | f code | Q code | f0 (MHz) | fbw (%) | S21 (dB) |
 |---|---|---|---|---|---|
-| none | 8 | 14 | 1555.08 | 5.317 | -0.67 |
-| as drawn, M < 0 | 8 | 14 | 1553.53 | 6.301 | -0.84 |
-| opposite sign, M > 0 | 8 | 14 | 1556.10 | 4.409 | -0.55 |
+| none | 8 | 14 | 1555.27 | 5.291 | -0.56 |
+| as drawn, M < 0 | 8 | 14 | 1553.65 | 6.286 | -0.75 |
+| opposite sign, M > 0 | 8 | 14 | 1556.31 | 4.381 | -0.44 |
 
-The stray coupling at the pitch moves fbw by +0.98 or -0.91 points, about
+The stray coupling at the pitch moves fbw by +0.99 or -0.91 points, about
 18 % of its value, and f0 by under 2 MHz. Both signs stay inside 4 to 8 %.
 
 ## The shared supply return
@@ -393,12 +400,12 @@ swept the response bench's leads, each value in both vdd and vss.
 
 | Lead (nH) | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) |
 |---|---|---|---|---|---|
-| 0.02 | 1555.0 | 6.37 | -0.75 | 42.13 | 24.24 |
-| 0.07 | 1553.5 | 6.30 | -0.84 | 43.54 | 26.34 |
-| 0.2 | 1553.5 | 6.30 | -0.85 | 43.89 | 26.57 |
-| 0.5 | 1553.4 | 6.30 | -0.85 | 44.00 | 26.63 |
-| 1 | 1553.4 | 6.30 | -0.85 | 44.04 | 26.65 |
-| 2 | 1553.4 | 6.30 | -0.85 | 44.06 | 26.66 |
+| 0.02 | 1555.1 | 6.35 | -0.65 | 42.22 | 24.34 |
+| 0.07 | 1553.7 | 6.29 | -0.75 | 43.63 | 26.44 |
+| 0.2 | 1553.6 | 6.28 | -0.76 | 43.98 | 26.67 |
+| 0.5 | 1553.5 | 6.28 | -0.76 | 44.09 | 26.73 |
+| 1 | 1553.5 | 6.28 | -0.76 | 44.13 | 26.75 |
+| 2 | 1553.5 | 6.28 | -0.76 | 44.14 | 26.76 |
 
 Inside the study's range the least rejection at 2f0 is at 0.07 nH, so the
 bench holds that value. This sweep is not the study rerun with the kit's
