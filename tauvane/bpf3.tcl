@@ -4,8 +4,6 @@
 # not drawn yet, so it writes the symbol, the schematic and the netlist.
 
 namespace eval tauvane::bpf3 {
-    variable spec {-f0 -bw}
-
     # Ports, in the symbol's order
     variable ports {
         {rfin in} {rfout out}
@@ -25,7 +23,6 @@ namespace eval tauvane::bpf3 {
     # and kick then draws pbias down into the first diode.
     variable reference {
         pmos_w 80 pmos_l 1 pmos_ng 8
-        rppd_w 1
         pull_w 0.5 pull_l 10
         sense_w 2 sense_l 0.5
         start_w 1 start_l 0.5
@@ -91,6 +88,8 @@ proc tauvane::bpf3::check_cells {command sizing} {
     lappend wanted qdac XM0 l [dict get $tauvane::size::tail l]
     lappend wanted qdac XMB ng $base
     lappend wanted qdac XMB w [expr {$base * [dict get $mirror unit_w]}]
+    set defaults [tauvane::size::defaults $tauvane::mirror::spec]
+    lappend wanted qdac XMR w [expr {[dict get $defaults refw] * [dict get $defaults reffingers]}]
 
     lappend wanted ftrim XCP0_0 w [dict get $sizing side]
     lappend wanted ftrim XCP0_0 l [dict get $sizing side]
@@ -206,7 +205,7 @@ proc tauvane::bpf3::reference_devices {sizing} {
         error "tauvane::bpf3: the sizing chose an unknown reference '$kind'"
     }
     set chosen [dict get $sizing references $kind]
-    set mirror [defaults $tauvane::mirror::spec]
+    set mirror [tauvane::size::defaults $tauvane::mirror::spec]
     set length [dict get $tauvane::size::tail l]
     set devices {}
     switch -- $kind {
@@ -243,11 +242,6 @@ proc tauvane::bpf3::reference_devices {sizing} {
 }
 
 proc tauvane::bpf3::resistor {name plus minus length} {
-    variable reference
     return [dict create name $name model rppd pins [dict create P $plus M $minus] \
-        parameters [dict create w [dict get $reference rppd_w]u l ${length}u b 0 body vss]]
-}
-
-proc tauvane::bpf3::defaults {spec} {
-    return [tauvane::size::defaults $spec]
+        parameters [dict create w [dict get $tauvane::size::reference rppd_w]u l ${length}u b 0 body vss]]
 }

@@ -170,25 +170,20 @@ proc stray::write_text {path text} {
 # fractional bandwidth in percent as the response bench names them, each
 # once. The peak of S21 is read when printed.
 proc stray::figures {output} {
-    variable number
     set errors [regexp -all -inline -line {^\s*(?:Error|ERROR|Fatal|Warning).*$} $output]
     if {$errors ne ""} {
         error "ngspice reported: [string trim [lindex $errors 0]]"
     }
     set values {}
     foreach name {edge_low_hz edge_high_hz f0_mhz fbw_pct peak_db} {
-        set found [regexp -all -inline -line [format {^[ \t]*%s[ \t]*=(.*)$} $name] $output]
+        set found [bench_reading::all_figures $output $name]
         if {[llength $found] == 0} {
             continue
         }
-        if {[llength $found] != 2} {
-            error "ngspice printed $name [expr {[llength $found] / 2}] times"
+        if {[llength $found] != 1} {
+            error "ngspice printed $name [llength $found] times"
         }
-        set value [string trim [lindex $found 1]]
-        if {![regexp "^$number\$" $value]} {
-            error "ngspice printed $name as '$value', which is no number"
-        }
-        dict set values $name [expr {double($value)}]
+        dict set values $name [expr {double([lindex $found 0])}]
     }
     if {[dict exists $values edge_low_hz] && [dict exists $values edge_high_hz]} {
         set low [dict get $values edge_low_hz]
