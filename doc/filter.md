@@ -275,7 +275,7 @@ second f search moved to f code 8, where the same Q code loses more,
 because the spiral's loss rises as the frequency falls.
 
 `make benchmark` prints the seconds of one response run on one core at ss
-and 80 C, whose budget is 40 s. It printed 1.90 s here for the schematic. No
+and 80 C, whose budget is 40 s. It printed 1.36 s here for the schematic. No
 test asserts a time.
 
 ## The common-mode resonance
