@@ -41,6 +41,19 @@ proc bench_reading::inductor_sizes {path} {
     return $sizes
 }
 
+# .include lines of built netlists for a bench's deck, each of which must
+# exist; who names the bench in the error
+proc bench_reading::includes {who paths} {
+    set lines {}
+    foreach path $paths {
+        if {![file exists $path]} {
+            error "$who: no $path; run make views first"
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
 proc bench_reading::read_text {path} {
     set channel [open $path]
     set text [read $channel]

@@ -69,13 +69,8 @@ proc common_mode::deck {values cells} {
     dict with values {}
     set lines [list "* common mode of one resonator at $corner and $temperature C, $position, f code $f_code, [format %g [expr {$rail * 1e9}]] nH of rail" \
         {*}[reference_check::header $corner $temperature]]
-    foreach cell {model spiral pair bank mirror} {
-        set path [dict get $cells $cell]
-        if {![file exists $path]} {
-            error "common_mode: no $path; run make views first"
-        }
-        lappend lines ".include $path"
-    }
+    lappend lines {*}[bench_reading::includes common_mode \
+        [lmap cell {model spiral pair bank mirror} {dict get $cells $cell}]]
     lappend lines "Vsupply supply 0 1.2" \
         "Lrail supply tap [format %.6g $rail]" \
         "Xspiral x y tap lres" \

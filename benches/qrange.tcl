@@ -79,13 +79,8 @@ proc qrange::deck {values corner temperature cells reference} {
     dict with values {}
     set lines [list "* Q range of xcp with qdac at $corner and $temperature C, f code $f_code" \
         {*}[reference_check::header $corner $temperature]]
-    foreach cell {model spiral pair bank mirror} {
-        set path [dict get $cells $cell]
-        if {![file exists $path]} {
-            error "qrange: no $path; run make views first"
-        }
-        lappend lines ".include $path"
-    }
+    lappend lines {*}[bench_reading::includes qrange \
+        [lmap cell {model spiral pair bank mirror} {dict get $cells $cell}]]
     lappend lines $reference \
         "Vdd vdd 0 1.2" \
         "Vhigh high 0 1.2" \

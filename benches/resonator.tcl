@@ -41,13 +41,8 @@ proc resonator::deck {sizing build} {
     foreach {library section} {cornerMOSlv.lib mos_tt cornerCAP.lib cap_typ cornerRES.lib res_typ} {
         lappend lines ".lib [file join $kit $library] $section"
     }
-    foreach cell {models/inductor3.spice own/lres.spice spice/xcp.spice spice/ftrim.spice} {
-        set path [file join $build $cell]
-        if {![file exists $path]} {
-            error "resonator: no $path; run make views first"
-        }
-        lappend lines ".include $path"
-    }
+    lappend lines {*}[bench_reading::includes resonator [lmap cell \
+        {models/inductor3.spice own/lres.spice spice/xcp.spice spice/ftrim.spice} {file join $build $cell}]]
     lappend lines ".temp 27" \
         "Vdd vdd 0 1.2" \
         "Xspiral x y vdd lres" \
