@@ -200,18 +200,22 @@ second-response: views
 	$(TCLSH) benches/second_response.tcl
 
 # Seconds of one response run on one core at ss and 80 C, whose budget is
-# 40 s; signoff writes the deck and ngspice runs it again alone
-BENCHMARK := build/benchmark/spec/response/ss_temp_80.0
+# 40 s; signoff writes the deck and ngspice runs it again alone. LEAD gives
+# another lead than the bench's, as in make benchmark LEAD=0.07e-9. The
+# rerun alone decides, so a row that signoff sim finds unmet stops nothing.
+LEAD :=
 .PHONY: benchmark
 benchmark: views
 	@rm -rf build/benchmark
-	@signoff sim $(CONFIG) response --corner ss --at temp=80 --samples 0 --out build/benchmark > build/benchmark.log
-	@test -f $(BENCHMARK)/run.sp || { echo "benchmark: signoff wrote no deck $(BENCHMARK)/run.sp"; exit 1; }
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BENCHMARK)
-	@cd $(BENCHMARK) && start=$$(date +%s.%N) && ngspice -b run.sp > rerun.log 2>&1 && end=$$(date +%s.%N) \
+	@signoff sim $(CONFIG) response --corner ss --at temp=80 $(if $(LEAD),--at lead=$(LEAD)) --samples 0 \
+	    --out build/benchmark > build/benchmark.log || true
+	@deck=$$(ls -d build/benchmark/spec/response/ss*temp_80.0 2>/dev/null | head -1); \
+	test -f "$$deck/run.sp" || { echo "benchmark: signoff wrote no deck under build/benchmark"; exit 1; }; \
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$deck; \
+	cd $$deck && start=$$(date +%s.%N) && ngspice -b run.sp > rerun.log 2>&1 && end=$$(date +%s.%N) \
 	    && grep -q '^f0_mhz = ' rerun.log \
 	    && echo "response run at ss and 80 C on one core: $$(awk "BEGIN {printf \"%.2f\", $$end - $$start}") s (budget 40 s)" \
-	    || { echo "benchmark: the response run failed, see $(BENCHMARK)/rerun.log"; exit 1; }
+	    || { echo "benchmark: the response run failed, see $$deck/rerun.log"; exit 1; }
 
 # The filter's schematic drawn as doc/filt_schematic.svg
 .PHONY: filter-picture

@@ -1,9 +1,5 @@
-* Sets the filter's f and Q codes from AC runs of S21 alone. The f code is
-* searched at Q code 0, then the highest admissible Q code is found, then the
-* highest Q code at or below it whose passband peak stays at or below 0 dB,
-* and at that Q code the f code is searched again and the nearer of the two
-* codes around the centre is kept. A probe is admissible when the group delay
-* at its S21 peak is positive, so that no right-half-plane pole shows.
+* Sets the filter's f and Q codes from AC runs of S21, searching the Q code
+* only below the highest code whose response shows no right-half-plane pole.
 
 * Vectors that outlive the analyses are made in the constants plot and later
 * changed only through [0], because a plain let after an analysis would make
@@ -37,15 +33,17 @@ foreach cal_source vq0 vq1 vq2 vq3 vq4 vf0 vf1 vf2 vf3
 end
 
 * Analysis limit
+* Analysis limit. A bench that runs AC analyses of its own lowers it, so
+* that the whole run stays within 20.
 if $?cal_limit
 else
-  set cal_limit = 18
+  set cal_limit = 20
 end
 let cal_most = 0
 let cal_most[0] = $cal_limit
-if (cal_most ge 1) and (cal_most le 18) and (cal_most eq floor(cal_most))
+if (cal_most ge 1) and (cal_most le 20) and (cal_most eq floor(cal_most))
 else
-  echo "calibration failed: cal_limit $cal_limit is not a whole number of analyses from 1 to 18"
+  echo "calibration failed: cal_limit $cal_limit is not a whole number of analyses from 1 to 20"
   quit 1
 end
 
@@ -76,12 +74,28 @@ let cal_last_peak_db = 0
 let cal_last_admissible = 0
 let cal_fine_f = 0
 let cal_fine_centre = 0
-let cal_fine_admissible = 0
 let cal_other_f = 0
+let cal_key = 0
+let cal_run = 0
+let cal_walk = 0
+let cal_walk_q = 0
+let cal_done = 0
+let cal_kept_run = 0
+let cal_kept_centre = 0
+let cal_f_end = 0
 
-* Steps 1 to 4 are the four searches and step 5 the f neighbour. Step 6
-* puts the kept codes on the pins without an analysis.
-while cal_phase lt 7
+* Records of every analysis by f code * 32 + Q code, so that no code pair
+* is simulated twice, and the plots of the analyses in their order
+let cal_seen_run = vector(512) * 0
+let cal_seen_centre = vector(512) * 0
+let cal_seen_peak = vector(512) * 0
+let cal_seen_admissible = vector(512) * 0
+set cal_plots = ( )
+
+* Steps 1 to 4 are the four searches, step 5 the f neighbour and step 6 the
+* last Q search at the kept f code, one code at a time. Step 7 puts the kept
+* codes on the pins without an analysis.
+while cal_phase lt 8
 
   * Codes of this step
   let cal_probe[0] = 1
@@ -114,13 +128,25 @@ while cal_phase lt 7
     let cal_trial_q[0] = cal_q_code
   end
   if cal_phase eq 6
+    set cal_step = "q final"
+    let cal_trial_f[0] = cal_f_code
+    let cal_trial_q[0] = cal_walk_q + cal_walk
+    if cal_trial_q gt cal_q_top
+      let cal_probe[0] = 0
+    end
+    if cal_trial_q lt 0
+      echo "calibration failed: no admissible Q code at f code $&cal_f_code has its peak at or below 0 dB"
+      quit 1
+    end
+  end
+  if cal_phase eq 7
     let cal_probe[0] = 0
     let cal_trial_f[0] = cal_f_code
     let cal_trial_q[0] = cal_q_code
   end
 
   * Codes onto the pins
-  if (cal_probe eq 1) or (cal_phase eq 6)
+  if (cal_probe eq 1) or (cal_phase eq 7)
     let cal_rest[0] = cal_trial_q
     let cal_bit[0] = 16
     foreach cal_source vq4 vq3 vq2 vq1 vq0
@@ -145,7 +171,25 @@ while cal_phase lt 7
     end
   end
 
+  * A code pair already simulated is read from its record
+  let cal_key[0] = cal_trial_f * 32 + cal_trial_q
+  let cal_run[0] = 0
   if cal_probe eq 1
+    let cal_run[0] = cal_seen_run[cal_key]
+  end
+  if cal_run gt 0
+    let cal_last_centre[0] = cal_seen_centre[cal_key]
+    let cal_last_peak_db[0] = cal_seen_peak[cal_key]
+    let cal_last_admissible[0] = cal_seen_admissible[cal_key]
+    let cal_centre_mhz = cal_last_centre / 1e6
+    set cal_verdict = "admissible"
+    if cal_last_admissible eq 0
+      set cal_verdict = "not admissible"
+    end
+    echo "calibration reuse of probe $&cal_run $cal_step: f code $&cal_trial_f, Q code $&cal_trial_q, peak $&cal_last_peak_db dB, centre $&cal_centre_mhz MHz, $cal_verdict"
+  end
+
+  if (cal_probe eq 1) and (cal_run eq 0)
 
     * Analysis
     if cal_analyses lt cal_most
@@ -164,6 +208,7 @@ while cal_phase lt 7
       echo "calibration failed: the AC analysis at f code $&cal_trial_f and Q code $&cal_trial_q made no plot"
       quit 1
     end
+    set cal_plots = ( $cal_plots $curplot )
     let cal_points = 0
     let cal_points = length(frequency)
     if cal_points eq 201
@@ -255,6 +300,12 @@ while cal_phase lt 7
       set cal_verdict = "not admissible"
     end
     echo "calibration probe $&cal_analyses $cal_step: f code $&cal_trial_f, Q code $&cal_trial_q, peak $&cal_peak_db dB at $&cal_peak_mhz MHz, edges $&cal_low_mhz and $&cal_high_mhz MHz, centre $&cal_centre_mhz MHz, fbw $&cal_fbw_pct %, group delay $&cal_delay_ns ns, $cal_verdict"
+
+    * Record
+    let cal_seen_run[cal_key] = cal_analyses
+    let cal_seen_centre[cal_key] = cal_last_centre
+    let cal_seen_peak[cal_key] = cal_last_peak_db
+    let cal_seen_admissible[cal_key] = cal_last_admissible
   end
 
   * Outcome of the step
@@ -270,7 +321,7 @@ while cal_phase lt 7
   if cal_phase eq 2
     let cal_keep[0] = cal_last_admissible
   end
-  if cal_phase eq 3
+  if (cal_phase eq 3) or (cal_phase eq 6)
     if cal_probe eq 1
       let cal_keep[0] = cal_last_admissible and (cal_last_peak_db le 0)
     end
@@ -292,26 +343,42 @@ while cal_phase lt 7
   end
 
   * Next step
+  if cal_phase eq 7
+    let cal_phase[0] = 8
+  end
+
+  * The last Q search walks up from the code of the f search while codes
+  * pass, or down from it until one passes, because S21 is only known to
+  * rise with the Q code below the top. Its first code always has a record.
   if cal_phase eq 6
-    let cal_phase[0] = 7
+    let cal_done[0] = cal_probe eq 0
+    if cal_walk eq 0
+      let cal_walk[0] = 1 - 2 * (cal_keep eq 0)
+    else
+      if cal_keep eq 1
+        let cal_q_code[0] = cal_trial_q
+        let cal_done[0] = cal_walk lt 0
+      else
+        let cal_done[0] = cal_walk gt 0
+      end
+    end
+    let cal_walk_q[0] = cal_trial_q
+    if cal_done eq 1
+      let cal_phase[0] = 7
+    end
   end
   if cal_phase eq 5
     let cal_f_code[0] = cal_fine_f
     if abs(cal_last_centre - cal_centre) lt abs(cal_fine_centre - cal_centre)
       let cal_f_code[0] = cal_other_f
-      let cal_fine_admissible[0] = cal_last_admissible
     end
     if abs(cal_last_centre - cal_centre) eq abs(cal_fine_centre - cal_centre)
       if cal_other_f lt cal_fine_f
         let cal_f_code[0] = cal_other_f
-        let cal_fine_admissible[0] = cal_last_admissible
       end
     end
-    if cal_fine_admissible eq 1
-    else
-      echo "calibration failed: the kept f code $&cal_f_code at Q code $&cal_q_code is not admissible"
-      quit 1
-    end
+    let cal_walk[0] = 0
+    let cal_walk_q[0] = cal_q_code
     let cal_phase[0] = 6
   end
   if cal_phase lt 5
@@ -342,7 +409,6 @@ while cal_phase lt 7
   if (cal_phase eq 4) and (cal_weight lt 1)
     let cal_fine_f[0] = cal_trial_f
     let cal_fine_centre[0] = cal_last_centre
-    let cal_fine_admissible[0] = cal_last_admissible
     if cal_last_centre ge cal_centre
       let cal_other_f[0] = cal_trial_f + 1
       if cal_trial_f eq 15
@@ -355,7 +421,31 @@ while cal_phase lt 7
   end
 end
 
-* Results
+* The kept codes' analysis, and whether the f code ended on a range end
+* with the centre beyond it
 setplot const
-echo "calibration kept f code $&cal_f_code and Q code $&cal_q_code with the admissible top at Q code $&cal_q_top after $&cal_analyses analyses"
-print cal_f_code cal_q_code cal_q_top cal_analyses
+let cal_key[0] = cal_f_code * 32 + cal_q_code
+let cal_kept_run[0] = cal_seen_run[cal_key]
+if cal_kept_run gt 0
+else
+  echo "calibration failed: the kept f code $&cal_f_code and Q code $&cal_q_code have no analysis"
+  quit 1
+end
+let cal_count = 0
+foreach cal_plot $cal_plots
+  let cal_count[0] = cal_count + 1
+  if cal_count eq cal_kept_run
+    set cal_kept_plot = $cal_plot
+  end
+end
+let cal_kept_centre[0] = cal_seen_centre[cal_key]
+if (cal_f_code eq 15) and (cal_kept_centre gt cal_centre)
+  let cal_f_end[0] = 1
+end
+if (cal_f_code eq 0) and (cal_kept_centre lt cal_centre)
+  let cal_f_end[0] = -1
+end
+
+* Results
+echo "calibration kept f code $&cal_f_code and Q code $&cal_q_code with the admissible top at Q code $&cal_q_top after $&cal_analyses analyses, in plot $cal_kept_plot"
+print cal_f_code cal_q_code cal_q_top cal_analyses cal_f_end

@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
-# The Q range of one resonator in ngspice: xcp with its tail from qdac and
-# the loop reference, across the spiral, the f0 bank at the sizing's code
-# and the fixed MIM. The net differential conductance at X-Y at f0 is taken
-# at every Q code, and the onset code, where the pair's negative
-# conductance cancels the whole tank loss, is found between the two codes
-# around its sign change. The onset must leave three codes to spare below
-# it and above it.
+# Finds the Q code at which the pair cancels one resonator's loss, at each
+# corner and temperature, to show the codes left to spare at both ends.
 
 source [file join [file dirname [file normalize [info script]]] reference_check.tcl]
 

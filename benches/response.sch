@@ -16,16 +16,16 @@ C {lab_pin.sym} 520 20 0 0 {name=l8 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 520 40 0 0 {name=l9 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 520 60 0 0 {name=l10 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 520 80 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 520 100 0 0 {name=l12 sig_type=std_logic lab=0}
+C {lab_pin.sym} 520 100 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -120 0 1 {name=l13 sig_type=std_logic lab=rfout}
 C {vsource.sym} -500 0 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -500 -30 0 0 {name=l14 sig_type=std_logic lab=supply}
-C {lab_pin.sym} -500 30 0 0 {name=l15 sig_type=std_logic lab=return}
+C {lab_pin.sym} -500 30 0 0 {name=l15 sig_type=std_logic lab=0}
 C {ind.sym} -400 -100 0 0 {name=Lvdd value=\{lead\} m=1}
 C {lab_pin.sym} -400 -130 0 0 {name=l16 sig_type=std_logic lab=supply}
 C {lab_pin.sym} -400 -70 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {ind.sym} -400 100 0 0 {name=Lvss value=\{lead\} m=1}
-C {lab_pin.sym} -400 70 0 0 {name=l18 sig_type=std_logic lab=return}
+C {lab_pin.sym} -400 70 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -400 130 0 0 {name=l19 sig_type=std_logic lab=0}
 C {vsource.sym} -300 0 0 0 {name=Vrf value="0 ac 2" savecurrent=false}
 C {lab_pin.sym} -300 -30 0 0 {name=l20 sig_type=std_logic lab=source}
@@ -38,36 +38,36 @@ C {lab_pin.sym} 800 -30 0 0 {name=l24 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} 800 30 0 0 {name=l25 sig_type=std_logic lab=0}
 C {vsource.sym} -100 300 0 0 {name=Vq0 value=0 savecurrent=false}
 C {lab_pin.sym} -100 270 0 0 {name=l26 sig_type=std_logic lab=q0}
-C {lab_pin.sym} -100 330 0 0 {name=l27 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 330 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {vsource.sym} -20 300 0 0 {name=Vq1 value=0 savecurrent=false}
 C {lab_pin.sym} -20 270 0 0 {name=l28 sig_type=std_logic lab=q1}
-C {lab_pin.sym} -20 330 0 0 {name=l29 sig_type=std_logic lab=0}
+C {lab_pin.sym} -20 330 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {vsource.sym} 60 300 0 0 {name=Vq2 value=0 savecurrent=false}
 C {lab_pin.sym} 60 270 0 0 {name=l30 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 60 330 0 0 {name=l31 sig_type=std_logic lab=0}
+C {lab_pin.sym} 60 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {vsource.sym} 140 300 0 0 {name=Vq3 value=0 savecurrent=false}
 C {lab_pin.sym} 140 270 0 0 {name=l32 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 140 330 0 0 {name=l33 sig_type=std_logic lab=0}
+C {lab_pin.sym} 140 330 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {vsource.sym} 220 300 0 0 {name=Vq4 value=0 savecurrent=false}
 C {lab_pin.sym} 220 270 0 0 {name=l34 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 220 330 0 0 {name=l35 sig_type=std_logic lab=0}
+C {lab_pin.sym} 220 330 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {vsource.sym} 300 300 0 0 {name=Vf0 value=0 savecurrent=false}
 C {lab_pin.sym} 300 270 0 0 {name=l36 sig_type=std_logic lab=f0}
-C {lab_pin.sym} 300 330 0 0 {name=l37 sig_type=std_logic lab=0}
+C {lab_pin.sym} 300 330 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {vsource.sym} 380 300 0 0 {name=Vf1 value=0 savecurrent=false}
 C {lab_pin.sym} 380 270 0 0 {name=l38 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 380 330 0 0 {name=l39 sig_type=std_logic lab=0}
+C {lab_pin.sym} 380 330 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {vsource.sym} 460 300 0 0 {name=Vf2 value=0 savecurrent=false}
 C {lab_pin.sym} 460 270 0 0 {name=l40 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 460 330 0 0 {name=l41 sig_type=std_logic lab=0}
+C {lab_pin.sym} 460 330 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {vsource.sym} 540 300 0 0 {name=Vf3 value=0 savecurrent=false}
 C {lab_pin.sym} 540 270 0 0 {name=l42 sig_type=std_logic lab=f3}
-C {lab_pin.sym} 540 330 0 0 {name=l43 sig_type=std_logic lab=0}
-C {code_shown.sym} -500 450 0 0 {name=bench only_toplevel=false value="* The target centre and the inductance of each supply lead, at the value
-* that leaves the least rejection from 0.07 to 2 nH. The centre is
-* not named f0, because the vector of the code pin f0 would hide it.
+C {lab_pin.sym} 540 330 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {code_shown.sym} -500 450 0 0 {name=bench only_toplevel=false value="* The target centre and the inductance of each lead, at the value that
+* leaves the least rejection at 2f0 from 0.02 to 2 nH. The centre is not
+* named f0, because the vector of the code pin f0 would hide it.
 .param centre=1.55e9
-.param lead=0.07n
+.param lead=2n
 .csparam centre=\{centre\}
 .csparam logic_high=\{vdd\}
 
@@ -87,6 +87,7 @@ let rl_in_db = 0
 let idd_ma = 0
 let f_code = 0
 let q_code = 0
+let f_end = 0
 let found_hz = 0
 let reference_db = 0
 let skirt_db = 0
@@ -95,17 +96,21 @@ let pass_high = 1.2 * centre
 let wide_low = 0.5 * centre
 let wide_high = 3.5 * centre
 
+* The bench's one analysis of its own keeps the run within 20
+set cal_limit = 19
 .include $ROOT/benches/calibration.ctl
 
 let f_code[0] = cal_f_code
 let q_code[0] = cal_q_code
+let f_end[0] = cal_f_end
 
 * Supply current at the calibrated codes
 op
 let idd_ma[0] = -i(vsup) * 1e3
 
-* Passband, with the -3 dB edges found outward from the peak
-ac lin 201 $&pass_low $&pass_high
+* Passband, from the calibration's analysis of the kept codes over the
+* same 201 points, with the -3 dB edges found outward from the peak
+setplot $cal_kept_plot
 let s21 = db(v(rfout))
 let s11 = db(v(rfin) - 1)
 meas ac peak_db max s21
@@ -150,6 +155,6 @@ if wide_end_db > stop_db
 end
 let rej_wide_db[0] = reference_db - stop_db
 
-print f0_mhz fbw_pct s21_db rej_2f0_db rej_wide_db rl_in_db idd_ma f_code q_code
+print f0_mhz fbw_pct s21_db rej_2f0_db rej_wide_db rl_in_db idd_ma f_code q_code f_end
 .endc"}
 T {The source is 2 V behind 50 ohm, so v(rfout) is S21 and v(rfin) - 1 is S11. The ports return to the block's vss, as probe grounds on its pads would, and the supply reaches vdd and vss through its leads.} -500 -250 0 0 0.3 0.3 {}

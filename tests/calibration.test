@@ -27,14 +27,28 @@ proc resonance {parameters code} {
     return [expr {1.0 / (2 * $pi * sqrt($inductance * ($tank + $code * $step)))}]
 }
 
-proc conductance {parameters code} {
+proc conductance {parameters q {f 0}} {
+    set parameters [dict merge {per_f_code 0} $parameters]
     dict with parameters {}
-    return [expr {$loss - $per_code * $code}]
+    return [expr {$loss - $per_code * $q + $per_f_code * $f}]
+}
+
+# The f code of the first search: the highest even code whose f0 lies at or
+# above the centre, as three bits of successive approximation leave it
+proc first_f {parameters centre} {
+    set f 0
+    for {set code 2} {$code <= 14} {incr code 2} {
+        if {[resonance $parameters $code] >= $centre} {
+            set f $code
+        }
+    }
+    return $f
 }
 
 # The right codes: the f code whose f0 is nearest the centre, the highest Q
-# code with a positive conductance, and the highest below it whose peak S21,
-# gain over conductance, is at most 1
+# code with a positive conductance at the first search's f code, and the
+# highest Q code at or below it whose conductance at the kept f code is
+# positive and whose peak S21 there, gain over conductance, is at most 1
 proc right_codes {parameters centre} {
     set f 0
     for {set code 1} {$code <= 15} {incr code} {
@@ -42,15 +56,18 @@ proc right_codes {parameters centre} {
             set f $code
         }
     }
+    set first [first_f $parameters $centre]
     set top 0
-    set q 0
     for {set code 0} {$code <= 31} {incr code} {
-        set g [conductance $parameters $code]
-        if {$g <= 0} {
+        if {[conductance $parameters $code $first] <= 0} {
             break
         }
         set top $code
-        if {[dict get $parameters gain] / $g <= 1.0} {
+    }
+    set q 0
+    for {set code 0} {$code <= $top} {incr code} {
+        set g [conductance $parameters $code $f]
+        if {$g > 0 && [dict get $parameters gain] / $g <= 1.0} {
             set q $code
         }
     }
@@ -80,10 +97,11 @@ proc between {parameters code fraction} {
 # The response bench's conventions: code pins driven by vq0..vq4 and
 # vf0..vf3, 2 V behind 50 ohm into rfin and 50 ohm on rfout. Options:
 # centre and level give the .csparam values ("" leaves one out), sources the
-# code sources, control the lines ahead of the include, netlist extra lines.
+# code sources, control the lines ahead of the include, after the lines
+# behind it, netlist extra lines.
 proc deck {parameters options} {
     global synthetic script
-    set options [dict merge {centre 1.555e9 level 1.2 control {} netlist {}
+    set options [dict merge {centre 1.555e9 level 1.2 control {} after {} netlist {}
         sources {vq0 vq1 vq2 vq3 vq4 vf0 vf1 vf2 vf3}} $options]
     set text "* Calibration test deck, written by tests/calibration.test\n"
     append text ".include $synthetic\n"
@@ -113,6 +131,9 @@ proc deck {parameters options} {
         append text "$line\n"
     }
     append text ".include $script\n"
+    foreach line [dict get $options after] {
+        append text "$line\n"
+    }
 
     # The codes left on the pins
     append text "op\n"
@@ -166,12 +187,23 @@ proc calibrate {name parameters {options {}}} {
             (admissible|not admissible)\$" $output] {
         lappend probes [dict create index $index step $step f $f q $q peak $peak centre $centre delay $delay verdict $verdict]
     }
+    set reuses {}
+    foreach {- run step f q} [regexp -all -inline -line \
+            "^calibration reuse of probe (\\d+) (\[a-z \]+): f code (\\d+), Q code (\\d+), peak $number dB, centre $number MHz,\
+            (?:admissible|not admissible)\$" $output] {
+        lappend reuses [dict create run $run step $step f $f q $q]
+    }
     set rows [lmap {- count} [regexp -all -inline -line {^No\. of Data Rows : (\d+)$} $output] {set count}]
-    return [dict create status $status output $output failures $failures figures $figures probes $probes rows $rows]
+    return [dict create status $status output $output failures $failures figures $figures probes $probes \
+        reuses $reuses rows $rows]
 }
 
-# The figure of a name, printed once as a number
+# The figure of a name, printed once as a number, and rounded
 proc figure {run name} {
+    return [expr {round([figure_value $run $name])}]
+}
+
+proc figure_value {run name} {
     set values {}
     foreach pair [dict get $run figures] {
         if {[lindex $pair 0] eq $name} {
@@ -181,7 +213,7 @@ proc figure {run name} {
     if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]]} {
         error "the run printed $name as '$values':\n[dict get $run output]"
     }
-    return [expr {round([lindex $values 0])}]
+    return [lindex $values 0]
 }
 
 proc codes {run} {
@@ -189,6 +221,14 @@ proc codes {run} {
         error "the calibration failed:\n[dict get $run output]"
     }
     return [list [figure $run cal_f_code] [figure $run cal_q_code] [figure $run cal_q_top]]
+}
+
+proc steps {run} {
+    set steps {}
+    foreach probe [dict get $run probes] {
+        dict incr steps [dict get $probe step]
+    }
+    return $steps
 }
 
 # A failed run: exit 1, one failure line matching pattern, and no figures
@@ -217,22 +257,40 @@ test calibration-normal-applied {the kept codes stay on the pins after the scrip
     list [figure $run applied_f] [figure $run applied_q] [figure $run cal_f_code] [figure $run cal_q_code]
 } -result {7 6 7 6}
 
-test calibration-normal-analyses {18 analyses of 201 points, 3, 5, 5 and 5 in the four steps} -body {
+# Code 16 of the Q search, code 6 of the second f search, the f neighbour
+# and the first code of the last Q search repeat earlier probes
+test calibration-normal-analyses {16 analyses of 201 points, and 5 probes read from their records} -body {
     set run [calibrate normal-analyses $normal]
-    set steps {}
-    foreach probe [dict get $run probes] {
-        dict incr steps [dict get $probe step]
-    }
     list [figure $run cal_analyses] [lsort -unique [lsearch -all -inline -not [dict get $run rows] 1]] \
-        [llength [lsearch -all [dict get $run rows] 201]] $steps
-} -result {18 201 18 {{f search} 3 {q top} 5 {q search} 5 {f search again} 4 {f neighbour} 1}}
+        [llength [lsearch -all [dict get $run rows] 201]] [steps $run] \
+        [lmap reuse [dict get $run reuses] {list [dict get $reuse step] [dict get $reuse f] [dict get $reuse q]}]
+} -result {16 201 16 {{f search} 3 {q top} 5 {q search} 4 {f search again} 3 {q final} 1} {{{q search} 6 16} {{f search again} 6 6} {{f neighbour} 8 6} {{q final} 7 6}}}
 
-test calibration-normal-figures {the four figures are the only lines in the figure form, and no trace line holds ' = '} -body {
+test calibration-normal-records {a reused record repeats its probe's peak and centre} -body {
+    set run [calibrate normal-records $normal]
+    set apart {}
+    foreach reuse [dict get $run reuses] {
+        set probe [lindex [dict get $run probes] [dict get $reuse run]-1]
+        lappend apart [expr {[dict get $probe f] == [dict get $reuse f] && [dict get $probe q] == [dict get $reuse q]}]
+    }
+    set apart
+} -result {1 1 1 1}
+
+test calibration-normal-figures {the five figures are the only lines in the figure form, and no trace line holds ' = '} -body {
     set run [calibrate normal-figures $normal]
     list [lmap pair [dict get $run figures] {lindex $pair 0}] \
         [llength [regexp -all -inline -line {^calibration .* = .*$} [dict get $run output]]] \
         [llength [regexp -all -inline -line {^calibration .*$} [dict get $run output]]]
-} -result {{cal_f_code cal_q_code cal_q_top cal_analyses applied_f applied_q} 0 19}
+} -result {{cal_f_code cal_q_code cal_q_top cal_analyses cal_f_end applied_f applied_q} 0 21}
+
+test calibration-kept-plot {cal_kept_plot names the analysis of the kept codes} -body {
+    set run [calibrate kept-plot $normal {after {{setplot $cal_kept_plot} {let kept_peak = db(vecmax(mag(v(rfout))))} {print kept_peak}}}]
+    set kept [lindex [lmap probe [dict get $run probes] {
+        if {[dict get $probe f] != 7 || [dict get $probe q] != 6} continue
+        dict get $probe peak
+    }] 0]
+    list [codes $run] [expr {abs([figure_value $run kept_peak] - $kept) < 1e-4}]
+} -result {{7 6 26} 1}
 
 test calibration-degrees {with ngspice's angles in degrees the codes and group delays are those in radians} -body {
     set radians [calibrate radians $normal]
@@ -251,24 +309,28 @@ test calibration-after-analysis {a bench that ran an analysis before the script 
 # reads -4.2 dB although it lies far past the onset
 set past {inductance 1e-9 tank 8.97e-12 step 0.21e-12 loss 3.8e-3 per_code 0.4e-3 gain 1.6e-3}
 
-# The Q search probes none of the codes above the top, so that it needs 4
-# analyses here and 17 in all
+# The Q search probes none of the codes above the top and reads codes 16
+# and 8 from the top search, so that it needs 3 analyses here
 test calibration-past-onset {with code 16 past the onset and below 0 dB the Q code is found below the onset} -body {
     set run [calibrate past-onset $past]
     set first [lindex [probes_at $run step {q top}] 0]
     list [codes $run] [right_codes $past 1.555e9] [dict get $first q] [expr {[dict get $first peak] < 0}] \
-        [dict get $first verdict] [lmap probe [probes_at $run step {q search}] {dict get $probe q}] \
-        [figure $run cal_analyses]
-} -result {{7 5 9} {7 5 9} 16 1 {not admissible} {8 4 6 5} 17}
+        [dict get $first verdict] [lmap probe [probes_at $run step {q search}] {dict get $probe q}]
+} -result {{7 5 9} {7 5 9} 16 1 {not admissible} {4 6 5}}
 
 # The conductance crosses zero at code 6.5 and gain at code 5.25: code 6
 # reads +8 dB and code 7 lies past the onset
 set next {inductance 1e-9 tank 8.97e-12 step 0.21e-12 loss 2.6e-3 per_code 0.4e-3 gain 0.5e-3}
 
+# Codes 4 and 6 of the Q search are read from the top search
 test calibration-onset-next {with the onset one code above the target the Q code is the target} -body {
     set run [calibrate onset-next $next]
-    list [codes $run] [right_codes $next 1.555e9] [lmap probe [probes_at $run step {q search}] {dict get $probe q}]
-} -result {{7 5 6} {7 5 6} {4 6 5}}
+    list [codes $run] [right_codes $next 1.555e9] [lmap probe [probes_at $run step {q search}] {dict get $probe q}] \
+        [lmap reuse [dict get $run reuses] {
+            if {[dict get $reuse step] ne "q search"} continue
+            dict get $reuse q
+        }]
+} -result {{7 5 6} {7 5 6} 5 {4 6}}
 
 # The S21 limit: a broad tank with 0.35 dB a code, in which code 12 reads
 # 0.05 dB above or below 0 dB
@@ -349,17 +411,80 @@ test calibration-code-zero {a filter that is unstable at Q code 0 fails} -body {
 } -result {1 1 1 0}
 
 # From f code 7 on the conductance falls by 4.5 mS, so Q code 6, found at
-# f code 6, is past the onset at the kept f code 7
-test calibration-kept-inadmissible {a kept f code at which the Q code is not admissible fails} -body {
+# f code 6, is past the onset at the kept f code 7, and every lower code
+# there peaks above 0 dB. The walk down runs out of analyses at code 0.
+test calibration-kept-inadmissible {a last Q search that runs out of analyses fails} -body {
     set parameters [dict merge $normal {drop 4.5e-3 drop_from 7}]
     set run [calibrate kept-inadmissible $parameters [list centre [format %.6e [between $normal 7 0.2]]]]
-    refused $run {the kept f code 7 at Q code 6 is not admissible}
-} -result {1 1 1 0}
+    list {*}[refused $run {the limit of 20 analyses is reached before f code 7 and Q code 0}] \
+        [lmap probe [probes_at $run step {q final}] {dict get $probe q}]
+} -result {1 1 1 0 {5 4 3 2 1}}
+
+# With a gain of 5 mS the Q search keeps code 1 at f code 6, and at f code 7
+# codes 1 and 0 both peak above 0 dB
+test calibration-kept-none {a kept f code with no admissible Q code at or below 0 dB fails} -body {
+    set parameters [dict merge $normal {gain 5e-3 drop 4.5e-3 drop_from 7}]
+    set run [calibrate kept-none $parameters [list centre [format %.6e [between $normal 7 0.2]]]]
+    list {*}[refused $run {no admissible Q code at f code 7 has its peak at or below 0 dB}] \
+        [lmap probe [probes_at $run step {q final}] {dict get $probe q}]
+} -result {1 1 1 0 0}
+
+# With 0.6 mS less from f code 7 on, code 6 peaks above 0 dB there, and the
+# last Q search walks down to code 3
+test calibration-kept-lower {a kept f code with less loss keeps a lower Q code} -body {
+    set parameters [dict merge $normal {drop 0.6e-3 drop_from 7}]
+    set run [calibrate kept-lower $parameters [list centre [format %.6e [between $normal 7 0.2]]]]
+    list [codes $run] [lmap probe [probes_at $run step {q final}] {dict get $probe q}]
+} -result {{7 3 26} {5 4 3}}
+
+# Loss that moves with the f code. The Q search runs at f code 6 and the
+# kept f code is 7, so 0.25 mS a code moves the right Q code by one. A
+# calibration that keeps the Q code of the search at f code 6 fails both.
+foreach {name per_f_code right walk} {
+    rising   0.25e-3 {7 25 31} {25 26}
+    falling -0.24e-3 {7 8 19}  8
+} {
+    test calibration-loss-$name "a loss $name with the f code moves the Q code with it" -body {
+        set parameters [dict merge $normal [list gain 2e-3 per_f_code $per_f_code]]
+        set run [calibrate loss-$name $parameters]
+        list [codes $run] [right_codes $parameters 1.555e9] [lmap probe [probes_at $run step {q final}] {dict get $probe q}]
+    } -result [list $right $right $walk]
+}
+
+# The top at f code 6 is code 6, and at f code 7 code 7 peaks under 0 dB
+test calibration-loss-top {the last Q search stops at the admissible top without probing above it} -body {
+    set parameters [dict merge $next {loss 0.8e-3 per_f_code 0.3e-3 gain 0.05e-3}]
+    set run [calibrate loss-top $parameters]
+    list [codes $run] [right_codes $parameters 1.555e9] [lmap probe [probes_at $run step {q final}] {dict get $probe q}]
+} -result {{7 6 6} {7 6 6} {}}
+
+# Range ends: a centre beyond code 15 or code 0, and one just inside each
+foreach {name centre result} {
+    below-code-15  1.43e9 {15 1}
+    inside-code-15 {}     {15 0}
+    above-code-0   1.70e9 {0 -1}
+    inside-code-0  {}     {0 0}
+} {
+    test calibration-end-$name "a centre $name gives f code and range end $result" -body {
+        if {$name eq "inside-code-15"} {
+            set centre [format %.6e [between $normal 14 0.7]]
+        }
+        if {$name eq "inside-code-0"} {
+            set centre [format %.6e [between $normal 0 0.3]]
+        }
+        set run [calibrate end-$name $normal [list centre $centre]]
+        list [lindex [codes $run] 0] [figure $run cal_f_end]
+    } -result $result
+}
+
+test calibration-end-none {the normal filter ends on no range end} -body {
+    figure [calibrate end-none $normal] cal_f_end
+} -result 0
 
 # The count of analyses
 
-foreach {limit result} {18 {0 18} 17 {1 1 1 0} 10 {1 1 1 0}} {
-    test calibration-limit-$limit "a limit of $limit analyses against the 18 the normal filter needs" -body {
+foreach {limit result} {16 {0 16} 15 {1 1 1 0} 10 {1 1 1 0}} {
+    test calibration-limit-$limit "a limit of $limit analyses against the 16 the normal filter needs" -body {
         set run [calibrate limit-$limit $normal [list control [list "set cal_limit = $limit"]]]
         if {[dict get $run status] == 0} {
             list 0 [figure $run cal_analyses]
@@ -369,7 +494,7 @@ foreach {limit result} {18 {0 18} 17 {1 1 1 0} 10 {1 1 1 0}} {
     } -result $result
 }
 
-foreach {name limit} {above 19 zero 0 fraction 2.5 word many} {
+foreach {name limit} {above 21 zero 0 fraction 2.5 word many} {
     test calibration-limit-$name "a limit of $limit fails" -body {
         refused [calibrate limit-$name $normal [list control [list "set cal_limit = $limit"]]] {cal_limit * is not a whole number*}
     } -result {1 1 1 0}

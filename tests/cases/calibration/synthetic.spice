@@ -1,12 +1,13 @@
 * A synthetic filter of ideal elements with the pins of filt, for the
 * calibration tests. S21 is gain / Y, where Y is the admittance of one
 * parallel tank: inductance, tank plus step per f code, and a conductance of
-* loss less per_code per Q code, and less drop from f code drop_from on.
+* loss less per_code per Q code, plus per_f_code per f code, and less drop
+* from f code drop_from on.
 * A second, fixed tank adds second_gain / Y2 when second_gain is not 0.
 
 .subckt synthetic rfin rfout q0 q1 q2 q3 q4 f0 f1 f2 f3 vdd vss
 + high=1.2 inductance=1n tank=9p step=0.2p loss=5m per_code=0.2m gain=4m
-+ drop=0 drop_from=16
++ per_f_code=0 drop=0 drop_from=16
 + second_gain=0 second_inductance=1n second_tank=10p second_loss=1m
 
 * Input port, matched, and the drive into each tank
@@ -31,6 +32,7 @@ Bbit3 b3 vss I = V(b3, vss) * (V(f3, vss) > {high / 2} ? 1e3 : 1e-9)
 * x sits at 0 V.
 Bloss x vss I = V(x, vss) * ({loss} - {per_code} * (V(q0, vss) + 2 * V(q1, vss) + 4 * V(q2, vss)
 + + 8 * V(q3, vss) + 16 * V(q4, vss)) / {high}
++ + {per_f_code} * (V(f0, vss) + 2 * V(f1, vss) + 4 * V(f2, vss) + 8 * V(f3, vss)) / {high}
 + - ((V(f0, vss) + 2 * V(f1, vss) + 4 * V(f2, vss) + 8 * V(f3, vss)) / {high} > {drop_from} - 0.5 ? {drop} : 0))
 
 * Second tank

@@ -95,17 +95,20 @@ for each tap and 33,600 um2 for the three. No layout of it is drawn yet.
 `benches/response.sch` is an xschem testbench, which `make views` netlists
 into `build/benches/response.spice` for `signoff`. The filter instance is
 `xfilt`. The source is 2 V behind 50 ohm, so v(rfout) is S21 and
-v(rfin) - 1 is S11. The ports return to the block's vss, as probe grounds
-on its pads would. The supply reaches vdd and vss through a lead of
-0.07 nH each, which is the value of the supply-return study's range
-(0.07 to 1 nH) that leaves the least rejection at 2f0 (see below). The
-bench includes `build/benches/couplings.spice`, the K elements of the
-spirals' stray coupling at the filter's pitch (see "Stray coupling").
+v(rfin) - 1 is S11. Both ports and the supply return to ground. The
+block's vss reaches ground through the lead Lvss, which therefore lies in
+the signal return, and the supply feeds vdd through the lead Lvdd. The
+code pins' sources sit on the block's vss, as registers on the block's
+supply would. Both leads are 2 nH, the value from 0.02 to 2 nH that leaves
+the least rejection at 2f0 (see "The shared supply return"). The bench
+includes `build/benches/couplings.spice`, the K elements of the spirals'
+stray coupling at the filter's pitch (see "Stray coupling").
 
 The bench first calibrates both codes with the shared script of the next
-section. It then reads the supply current at the calibrated codes, runs an
-AC analysis of 201 points from 0.8 to 1.2 f0 for the passband and one of
-201 points from 0.5 to 3.5 f0 for the stopband, and prints these figures.
+section. It then reads the supply current at the calibrated codes, reads
+the passband from the calibration's own analysis of the kept codes (201
+points from 0.8 to 1.2 f0), runs one AC analysis of 201 points from 0.5 to
+3.5 f0 for the stopband, and prints these figures.
 
 | Figure | Meaning |
 |---|---|
@@ -117,8 +120,10 @@ AC analysis of 201 points from 0.8 to 1.2 f0 for the passband and one of
 | `rl_in_db` | the input return loss at the measured f0 |
 | `idd_ma` | the supply current from 1.2 V at the calibrated codes |
 | `f_code`, `q_code` | the calibrated codes |
+| `f_end` | 1 when the f code ended on code 15 with the centre still above the target, -1 when it ended on code 0 with the centre still below it, and 0 otherwise |
 
-The calibration takes at most 18 AC analyses, so a run has at most 20.
+The bench lowers the calibration's limit to 19 AC analyses, so a run has
+at most 20.
 Note that the stopband sweep has a point every 23 MHz, so a spur narrower
 than that could fall between its points.
 
@@ -145,7 +150,8 @@ must use.
 
 Names that start with `cal_` belong to the script, both vectors and
 variables. The script ends with the constants plot current, so the bench
-must run its own analysis before it reads a node.
+must run its own analysis, or make the plot that `cal_kept_plot` names
+current, before it reads a node.
 
 ### Operation
 
@@ -158,33 +164,50 @@ at the points on either side of the peak, because an unwrapped phase can
 flip the sign of a sharp pole. A probe is admissible when that group delay is
 positive, which means that its response shows no right-half-plane pole.
 
-The script then runs four successive approximations, in which a higher f
-code gives a lower f0.
+The script then runs four successive approximations and a last Q search,
+in which a higher f code gives a lower f0.
 
 | Step | Code searched | Analyses | A trial code is kept when |
 |---|---|---|---|
 | 1 | f code, its three upper bits, at Q code 0 | 3 | its centre is at or above the target |
 | 2 | Q code, all five bits, at the f code of step 1 | 5 | it is admissible |
-| 3 | Q code up to the admissible top of step 2 | 5 at most | it is admissible and its peak S21 is at most 0 dB |
-| 4 | f code, all four bits, at the Q code of step 3, and then the neighbouring f code | 5 | its centre is at or above the target |
+| 3 | Q code up to the admissible top of step 2 | 4 at most | it is admissible and its peak S21 is at most 0 dB |
+| 4 | f code, all four bits, at the Q code of step 3, and then the neighbouring f code | 5 at most | its centre is at or above the target |
+| 5 | Q code at the kept f code, one code at a time from the Q code of step 3 | one more than the codes moved | it is admissible and its peak S21 is at most 0 dB |
 
 Every probe of step 1 must be admissible. After step 4 the script keeps
 whichever of the last f code and its neighbour across the centre has its
-centre nearer the target, and the kept code must be admissible. With equal
-distances it keeps the lower code.
+centre nearer the target. With equal distances it keeps the lower code.
 
-Step 3 never probes a code above the admissible top. Past the onset the AC
-peak of S21 falls again, so an oscillating code can read below 0 dB, and a
-trial above the top therefore counts as too high without an analysis. The
-script runs at most 18 analyses, which leaves two for the bench within the
-plan's 20. A bench or test can lower the limit with `set cal_limit = N`
-ahead of the include, and a limit that is not a whole number from 1 to 18
-fails.
+The loss moves with the f code, because the spiral's loss rises as the
+frequency falls, so step 5 searches the Q code again at the kept f code.
+When the Q code of step 3 passes there, the script steps up while the next
+code passes and is at or below the admissible top. When it fails there, the
+script steps down until a code passes. The kept Q code is then the highest
+code at the kept f code that is admissible, peaks at or below 0 dB and lies
+at or below the top, as long as the peak rises with the Q code below the
+top.
+
+Steps 3 and 5 never probe a code above the admissible top. Past the onset
+the AC peak of S21 falls again, so an oscillating code can read below 0 dB,
+and a trial above the top therefore counts as too high without an analysis.
+
+The script keeps a record of every analysis by its f and Q code and reads
+a pair that it has already simulated from the record. The first probe of
+step 3 is always the first of step 2, the neighbour of step 4 has always
+been probed unless the search ended on f code 0, and step 5 starts from a
+pair that step 4 probed. Steps 1 to 4 therefore need 17 analyses at most,
+and step 5 one more than the codes it moves. The limit is 20 analyses
+over the whole script. A bench that runs AC analyses of its own lowers it
+with `set cal_limit = N` ahead of the include, as the response bench does
+to 19, and a limit that is not a whole number from 1 to 20 fails. In the
+runs of the next sections no calibration needed more than 19.
 
 ### What it prints
 
-At the end the script prints four figures, which also stay in the constants
-plot.
+At the end the script prints five figures, which also stay in the constants
+plot, and sets the variable `cal_kept_plot` to the name of the plot of the
+kept codes' analysis.
 
 | Figure | Meaning |
 |---|---|
@@ -192,20 +215,23 @@ plot.
 | `cal_q_code` | The kept Q code, 0 to 31 |
 | `cal_q_top` | The highest admissible Q code found in step 2 |
 | `cal_analyses` | The number of AC analyses that the script ran |
+| `cal_f_end` | 1 when the kept f code is 15 and the kept centre lies above the target, -1 when it is 0 and the centre lies below, 0 otherwise |
 
 Each probe also prints a trace line such as
 `calibration probe 4 q top: f code 6, Q code 16, peak 5.57 dB at 1574.8 MHz, ...`
-with its edges, centre, bandwidth, group delay and verdict. Neither the trace
-nor the closing line has the `name = number` form, so `signoff` reads no
-figure from them.
+with its edges, centre, bandwidth, group delay and verdict, and each pair
+read from the record a line such as
+`calibration reuse of probe 4 q search: f code 6, Q code 16, peak 5.57 dB, ...`.
+Neither the trace nor the closing line has the `name = number` form, so
+`signoff` reads no figure from them.
 
 ### Failures
 
 The script fails when Q code 0 is not admissible, when a probe has no peak
 inside the window or no -3 dB edge on either side, when an analysis makes no
 plot or stops short of 201 points, when S21 or a measure is not a finite
-number, when the limit is reached, when the kept f code is not admissible,
-and when an input of the table above is missing. It then prints one line
+number, when the limit is reached, when step 5 steps below Q code 0, and
+when an input of the table above is missing. It then prints one line
 that starts with `calibration failed:` and gives the reason, and it ends
 ngspice with `quit 1`, so that nothing after it prints a figure.
 
@@ -219,8 +245,9 @@ such a pole, and a left-half-plane zero close to the peak can make a stable
 code read as not admissible. A mode that does not reach `rfout`, such as a
 common-mode oscillation, and an oscillation that only starts at large signal
 do not show at all. The final code therefore still needs the kick of the
-response bench. The admissible top is found at the f code of step 1, and
-only the kept code is checked at the final f code.
+response bench. The admissible top is found at the f code of step 1 and is
+not searched again at the kept f code, where step 5 checks each code it
+probes.
 
 The searches assume that f0 falls with the f code, that admissibility ends at
 one code, and that the peak S21 rises with the Q code below that code. The
@@ -229,53 +256,109 @@ a dB on a narrow peak, about 0.01 dB for a passband of 60 MHz.
 
 ### Tests
 
-`tests/calibration.test` runs the script in 39 cases on a synthetic filter
+`tests/calibration.test` runs the script in 51 cases on a synthetic filter
 of ideal elements, `tests/cases/calibration/synthetic.spice`. It is one
 parallel tank, whose right codes follow from closed forms, with an optional
-second tank for a second peak. The cases
-cover the normal filter, a first Q probe past the onset that reads below
-0 dB, an onset one code above the target, a code reading 0.05 dB above and
-below 0 dB, two peaks in both orders with the negative group delay on the
-higher or the lower one, the nearer f code on both sides, the limit of
-analyses, the edge of the window, a NaN response, an analysis that stops
-part of the way, and missing inputs. Each case is one ngspice run with one
-thread, and the whole file takes about 4 s.
+second tank for a second peak, and a loss that can move with the f code.
+The cases cover the normal filter with its count of analyses and its
+records, a first Q probe past the onset that reads below 0 dB, an onset one
+code above the target, a code reading 0.05 dB above and below 0 dB, two
+peaks in both orders with the negative group delay on the higher or the
+lower one, the nearer f code on both sides, a loss that rises and one that
+falls with the f code, a last Q search that stops at the top, that walks
+down, that finds no code and that runs out of analyses, a centre beyond
+code 15 and beyond code 0 and one just inside each, the plot of the kept
+codes, the limit of analyses, the edge of the window, a NaN response, an
+analysis that stops part of the way, and missing inputs. With the loss
+that moves with the f code, the script as it was before step 5 keeps Q code
+24 where 25 is right and 9 where 8 is right, in a run of the two cases
+against the earlier script. Each case is one ngspice run with one thread,
+and the whole file takes about 3 s.
 
 ## The figures at the nine points
 
 `signoff run signoff/bpf3.toml --only spec` (signoff 1.6c, ngspice-45)
 simulated the schematic at the nine points and in 40 mismatch samples at
-tt and 27 C, each run calibrated on its own. Every item ROW/schematic of
-f0, fbw, s21, rej_2f0 and idd passed, and so did those of the mismatch
-rows. The rows of the layout stay in `signoff/pending` until the layout
-is drawn.
+tt and 27 C, each run calibrated on its own, with the bench's 2 nH in each
+lead. At ss and 80 C the calibration failed, because at f code 8 and Q
+code 0 the greatest S21 lay on the window's upper edge. The lead in the
+signal return couples the ports directly, and at that lossy first probe
+the response showed two peaks, at 1348 and 1519 MHz, around a notch at
+1442 MHz and a rise towards 1.2 f0. The items f0, fbw, s21, idd and
+rej_2f0 on the schematic therefore fail at that point. rej_2f0 misses
+30 dB at every point, and both stand in `signoff/pending` with their
+figures.
 
-| Point | f code | Q code | admissible top | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) | rl_in (dB) | idd (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 9 | 7 | 25 | 1551.0 | 6.59 | -1.50 | 42.95 | 25.72 | 16.67 | 2.869 |
-| tt 27 C | 8 | 14 | 22 | 1553.7 | 6.29 | -0.75 | 43.63 | 26.44 | 15.14 | 4.248 |
-| tt 80 C | 8 | 18 | 26 | 1543.2 | 6.27 | -2.78 | 41.62 | 24.58 | 14.79 | 5.427 |
-| ss -40 C | 4 | 11 | 22 | 1552.9 | 7.11 | -0.47 | 42.77 | 24.14 | 22.12 | 2.638 |
-| ss 27 C | 3 | 17 | 28 | 1557.9 | 6.92 | -1.32 | 41.87 | 23.26 | 20.19 | 3.794 |
-| ss 80 C | 3 | 24 | 31 | 1548.6 | 6.64 | -1.21 | 42.02 | 23.64 | 18.85 | 5.151 |
-| ff -40 C | 15 | 2 | 11 | 1551.6 | 6.08 | -2.09 | 43.81 | 27.93 | 13.48 | 2.964 |
-| ff 27 C | 14 | 8 | 14 | 1552.2 | 5.84 | -1.46 | 44.40 | 28.50 | 12.29 | 4.357 |
-| ff 80 C | 13 | 12 | 25 | 1554.9 | 5.76 | -2.01 | 43.79 | 27.78 | 12.01 | 5.624 |
+| Point | f code | Q code | top | analyses | f_end | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) | rl_in (dB) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 8 | 8 | 19 | 15 | 0 | 1556.1 | 6.93 | -0.10 | 5.65 | 2.27 | 24.11 | 2.953 |
+| tt 27 C | 8 | 15 | 27 | 17 | 0 | 1546.4 | 6.46 | -0.18 | 5.79 | 2.46 | 34.95 | 4.350 |
+| tt 80 C | 8 | 21 | 31 | 17 | 0 | 1538.6 | 6.01 | -0.24 | 5.90 | 2.60 | 39.01 | 5.782 |
+| ss -40 C | 4 | 12 | 26 | 18 | 0 | 1543.5 | 7.49 | -0.21 | 5.24 | 2.29 | 16.94 | 2.706 |
+| ss 27 C | 3 | 19 | 31 | 19 | 0 | 1549.1 | 7.19 | -0.34 | 5.22 | 2.46 | 18.33 | 3.963 |
+| ss 80 C | | | | | | | | | | | | |
+| ff -40 C | 15 | 3 | 10 | 15 | 0 | 1544.7 | 6.31 | -0.91 | 5.57 | 1.47 | 25.21 | 3.065 |
+| ff 27 C | 14 | 9 | 15 | 17 | 0 | 1546.7 | 5.86 | -0.34 | 6.22 | 2.24 | 21.20 | 4.479 |
+| ff 80 C | 13 | 13 | 27 | 16 | 0 | 1550.4 | 5.66 | -0.96 | 5.66 | 1.79 | 19.55 | 5.765 |
 
-In the 40 samples f0 lies from 1553.4 to 1554.5 MHz, fbw from 6.09 to
-6.33 %, S21 from -1.16 to -0.01 dB, rej_2f0 from 43.22 to 44.37 dB and
-idd from 4.191 to 4.316 mA.
+In the 40 samples f0 lies from 1545.9 to 1547.0 MHz, fbw from 6.36 to
+6.60 %, S21 from -0.93 to -0.01 dB, rej_2f0 from 5.04 to 5.96 dB and idd
+from 4.256 to 4.386 mA. The calibrations of that run took 15 to 19
+analyses.
 
-The stretch row rl_in is met at every point, and rej_wide is missed at
-every point, by 6.5 to 11.7 dB, as finding 10 of the design review
-expects. The thinnest margins are S21 at tt and 80 C, 0.22 dB inside
--3 dB, and idd at ff and 80 C, 0.38 mA under 6 mA. At tt and 80 C the Q
-code was searched at f code 6, where the first f search left it, and the
-second f search moved to f code 8, where the same Q code loses more,
-because the spiral's loss rises as the frequency falls.
+The same bench with 0.07 nH in each lead, from the lead sweep below, meets
+every binding row at all nine points. Its codes are the ones that the
+calibration keeps on a filter whose leads hardly touch it.
+
+| Point | f code | Q code | f_end | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rl_in (dB) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 9 | 8 | 0 | 1551.2 | 6.55 | -0.46 | 38.42 | 16.6 | 2.953 |
+| tt 27 C | 8 | 14 | 0 | 1553.9 | 6.29 | -0.73 | 38.21 | 15.2 | 4.248 |
+| tt 80 C | 8 | 20 | 0 | 1544.8 | 5.98 | -0.73 | 38.39 | 14.2 | 5.663 |
+| ss -40 C | 4 | 11 | 0 | 1553.0 | 7.13 | -0.46 | 37.88 | 22.3 | 2.638 |
+| ss 27 C | 4 | 19 | 0 | 1542.6 | 6.74 | -0.73 | 37.82 | 19.5 | 3.963 |
+| ss 80 C | 3 | 25 | 0 | 1549.9 | 6.46 | -0.35 | 38.19 | 18.6 | 5.250 |
+| ff -40 C | 15 | 3 | 1 | 1551.8 | 6.02 | -0.66 | 38.89 | 13.1 | 3.065 |
+| ff 27 C | 14 | 8 | 0 | 1552.4 | 5.84 | -1.44 | 38.17 | 12.3 | 4.357 |
+| ff 80 C | 13 | 13 | 0 | 1556.6 | 5.47 | -0.50 | 39.13 | 11.2 | 5.765 |
+
+At ff and -40 C with 0.07 nH the f code ends on code 15 with f0 still
+1.8 MHz above the target, so `f_end` is 1 and the bank has no code to spare
+there. With 2 nH the same point keeps code 15 with f0 5.3 MHz below the
+target, so `f_end` is 0. The bank is re-centred on the
+extracted filter in the layout step, not here. The f codes of the nine
+points lie from 3 to 15 with either lead, so the bank's other end keeps 3
+codes.
+
+The kept Q code is the highest that passes at its kept f code. The trace
+lines of the runs give the peak S21 at the kept code and at the code above
+it, read from each run's records.
+
+| Point | peak at the kept Q code, 2 nH | at the code above | peak at the kept Q code, 0.07 nH | at the code above |
+|---|---|---|---|---|
+| tt -40 C | -0.10 dB | +0.91 dB | -0.46 dB | +0.68 dB |
+| tt 27 C | -0.18 dB | +0.87 dB | -0.73 dB | +0.42 dB |
+| tt 80 C | -0.24 dB | +0.82 dB | -0.73 dB | +0.43 dB |
+| ss -40 C | -0.21 dB | +0.57 dB | -0.46 dB | +0.39 dB |
+| ss 27 C | -0.34 dB | +0.46 dB | -0.73 dB | +0.13 dB |
+| ss 80 C | | | -0.35 dB | +0.53 dB |
+| ff -40 C | -0.91 dB | +0.50 dB | -0.66 dB | +1.01 dB |
+| ff 27 C | -0.34 dB | +1.17 dB | -1.44 dB | +0.12 dB |
+| ff 80 C | -0.96 dB | +0.49 dB | -0.50 dB | +1.21 dB |
+
+Every code above is admissible and peaks above 0 dB, so each kept code is
+the highest at or below 0 dB, and none reached its top. The same holds in
+the 40 samples of the run above, and with 0.07 nH in every run of
+`signoff sim signoff/bpf3.toml response --corner C --at temp=T --at
+lead=0.07e-9 --schematic` at the nine points, which also ran 40 samples at
+each point. At tt and 80 C the Q code is now 20 with
+0.07 nH, against 18 before the last Q search, and S21 rose from -2.78 to
+-0.73 dB.
 
 `make benchmark` prints the seconds of one response run on one core at ss
-and 80 C, whose budget is 40 s. It printed 1.36 s here for the schematic. No
+and 80 C, whose budget is 40 s. With the bench's 2 nH that run fails its
+calibration, so the target ends with an error and prints no time.
+`make benchmark LEAD=0.07e-9` printed 1.51 s here for the schematic. No
 test asserts a time.
 
 ## The common-mode resonance
@@ -298,9 +381,10 @@ in ngspice. The tank of the rail and the decoupling exists at any rail,
 and it sweeps through the band as the rail changes (1.2 f0 at 0.05 nH,
 0.9 f0 at 0.1 nH, 0.67 f0 at 0.2 nH for one tap). The decoupling of the
 study had 0.2 ohm in series and damped it, while the kit's devices leave
-only 0.026 to 0.041 ohm. The response bench swept over the leads (below)
-shows no effect on the binding rows, but the lower stopband is not covered
-by any row, and whether to damp the decoupling on purpose is open.
+only 0.026 to 0.041 ohm. In the response bench swept over the leads
+(below) the lead in the signal return, not this tank, sets the rejection,
+but the lower stopband is not covered by any row, and whether to damp the
+decoupling on purpose is open.
 
 ## Second simulation of the response
 
@@ -384,9 +468,10 @@ The filter keeps these rules.
    with 100 pF at each tap and a connection of 20 pH and 0.2 ohm. Values of
    5 and 20 pF must not be used, because they resonate with the rail near
    the passband. The final value is sized with the kit's devices.
-2. The filter benches carry an estimated rail and supply-lead inductance in
-   both VDD and VSS, from 0.07 nH up to 1 nH, because extraction adds only
-   capacitance and would pass a rail that fails on silicon.
+2. The filter benches carry an estimated lead inductance in both VDD and
+   VSS, the VSS lead between the block's vss and the ports' ground, swept
+   from 0.02 to 2 nH, because extraction adds only capacitance and would
+   pass a rail that fails on silicon.
 3. The sizing code's check of the common-mode resonance, which must stay
    above 3.5 f0, includes the rail and lead inductance and the decoupling.
    Without decoupling, 0.5 nH of rail pulls that resonance to 3.27 GHz.
@@ -394,23 +479,42 @@ The filter keeps these rules.
 Note that 100 pF of MIM at about 1.5 fF/um2 takes about 0.07 mm2 for each
 tap, so the decoupling needs a place in the block's 1.2 mm by 0.4 mm budget.
 
-With the kit's decoupling, `signoff sim signoff/bpf3.toml response
---corner tt --at temp=27 --at lead=0.02n,0.07n,0.2n,0.5n,1n,2n --samples 0`
-swept the response bench's leads, each value in both vdd and vss.
+The response bench now carries the supply lead Lvdd in the feed and the
+lead Lvss between the block's vss and the ground of both ports, so that
+Lvss lies in the signal return. `signoff sim signoff/bpf3.toml response
+--corner C --at temp=T --at lead=L --samples 0 --schematic` swept both
+leads together over eleven values from 0.02 to 2 nH at the nine points.
 
-| Lead (nH) | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) |
+| Lead (nH) | points calibrated | rej_2f0 (dB) | least S21 (dB) | f0 (MHz) | least rej_wide (dB) |
 |---|---|---|---|---|---|
-| 0.02 | 1555.1 | 6.35 | -0.65 | 42.22 | 24.34 |
-| 0.07 | 1553.7 | 6.29 | -0.75 | 43.63 | 26.44 |
-| 0.2 | 1553.6 | 6.28 | -0.76 | 43.98 | 26.67 |
-| 0.5 | 1553.5 | 6.28 | -0.76 | 44.09 | 26.73 |
-| 1 | 1553.5 | 6.28 | -0.76 | 44.13 | 26.75 |
-| 2 | 1553.5 | 6.28 | -0.76 | 44.14 | 26.76 |
+| 0.02 | 9 | 55.32 to 57.82, least at ff 27 C | -1.30 | 1546.3 to 1556.6 | 23.28 |
+| 0.05 | 9 | 41.67 to 42.78, least at ss 27 C | -1.43 | 1542.8 to 1556.8 | 24.63 |
+| 0.07 | 9 | 37.82 to 39.13, least at ss 27 C | -1.44 | 1542.6 to 1556.6 | 24.77 |
+| 0.1 | 9 | 34.08 to 35.51, least at ss 27 C | -1.45 | 1542.4 to 1556.5 | 24.89 |
+| 0.2 | 9 | 27.33 to 28.80, least at ss -40 C | -1.47 | 1544.3 to 1557.9 | 21.21 |
+| 0.3 | 9 | 23.45 to 24.95, least at ss -40 C | -1.47 | 1544.0 to 1557.6 | 17.40 |
+| 0.5 | 9 | 18.53 to 20.49, least at ss -40 C | -1.49 | 1541.4 to 1552.5 | 12.58 |
+| 0.7 | 9 | 15.22 to 17.29, least at ss -40 C | -0.89 | 1542.7 to 1556.1 | 9.65 |
+| 1 | 9 | 11.63 to 13.66, least at ss 27 C | -0.96 | 1542.0 to 1554.8 | 6.48 |
+| 1.5 | 9 | 8.06 to 9.34, least at tt -40 C | -0.83 | 1541.1 to 1552.5 | 3.30 |
+| 2 | 8 | 5.22 to 6.22, least at ss 27 C | -0.96 | 1538.6 to 1556.1 | 1.47 |
 
-Inside the study's range the least rejection at 2f0 is at 0.07 nH, so the
-bench holds that value. This sweep is not the study rerun with the kit's
-devices. That rerun, with the rail's segments between the taps and the
-lower stopband, is still open.
+The rejection at 2f0 falls by about 6.8 dB for each doubling of the lead,
+because the current that the input port drives into the block returns
+through Lvss, and the voltage across it reaches rfout through C01 and the
+load. The tank of the rail and the tap decoupling no longer sets the worst
+case, as it did while the lead sat only in the supply loop. The least
+rejection is at the range's end, 2 nH, so the bench holds that value. At
+2 nH the calibration fails at ss and 80 C (see "The figures at the nine
+points"). 30 dB at 2f0 holds up to about 0.15 nH in the signal return,
+between the 34.08 dB at 0.1 nH and the 27.33 dB at 0.2 nH. The passband
+rows are met at every value that calibrates.
+
+So the filter meets its rejection only with its ports' ground returned to
+its vss within about 0.15 nH, which on-chip ground pads beside each port
+can give and a bond wire cannot. That is a change to the block's pins and
+layout, and it is not made here. The study of the shared rail between the
+taps with the kit's devices is also still open.
 
 ## The ideal ladder peer
 
