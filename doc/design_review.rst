@@ -481,3 +481,62 @@ showed it and what now holds it. The figures are from the runs that
      - low
      - This table.
      - This file.
+
+Review of the filter schematic as landed
+========================================
+
+A review of the landed filter schematic, its response bench and its
+calibration found the faults below, and a sweep of the Q code at tt and
+80 C confirmed the first. The numbers are those of the shared design
+review's findings 15 to 19, and the figures are from the runs that
+``doc/filter.md`` and ``doc/sizing.md`` name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 13 32 6 26 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The calibration kept a Q code found at an earlier f code
+     - At tt and 80 C the Q code was searched at f code 6 and the last f
+       search moved to f code 8, so code 18 was kept with S21 at
+       -2.78 dB, where codes 19 and 20 also stay under 0 dB.
+     - high
+     - A last Q search at the kept f code steps up while codes pass, or
+       down until one does, and every analysis is kept in a record so
+       that the whole search stays within 20 analyses with the bench's
+       own. With 0.07 nH of lead the point now keeps code 20 at
+       -0.73 dB.
+     - ``tests/calibration.test`` with a loss that rises and one that falls
+       with the f code, which the earlier script gets wrong, and the
+       peaks at the kept code and the code above at the nine points in
+       ``doc/filter.md``.
+   * - 17
+     - The f0 bank ended on its last code at ff and -40 C with no sign
+     - With 0.07 nH of lead the calibration keeps f code 15 there with f0
+       still 1.8 MHz above the target.
+     - medium
+     - The calibration prints ``cal_f_end`` and the response bench
+       ``f_end``, 1 or -1 when the f code ended on code 15 or 0 with the
+       centre beyond it. The bank is re-centred on the extracted filter.
+     - ``tests/calibration.test`` with centres beyond code 15 and code 0
+       and just inside each, and the codes at the nine points in
+       ``doc/filter.md``.
+   * - 18
+     - The response bench's vss lead was not in the signal return
+     - The ports and the block's vss sat on one node, so no ground lead
+       lay between the block and its ports.
+     - high
+     - Lvss lies between the block's vss and the ports' ground. The sweep
+       from 0.02 to 2 nH shows rej_2f0 falling from 55.3 to 5.2 dB at the
+       worst point, under 30 dB above about 0.15 nH, and the bench holds
+       the worst value, 2 nH, at which the calibration also fails at ss
+       and 80 C. Both stand open in ``signoff/pending``. Meeting the row
+       needs the ports' ground on chip, which is not built yet.
+     - The response bench in a whole ``signoff run``, and the lead sweep
+       in ``doc/filter.md``.
