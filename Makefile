@@ -194,6 +194,12 @@ stray-coupling: views couplings
 	$(TCLSH) studies/stray_coupling/stray_coupling.tcl
 	$(TCLSH) benches/second_response.tcl --stray
 
+# The sizing again with one value changed at a time, for the levers on
+# the supply current
+.PHONY: supply-levers
+supply-levers:
+	$(TCLSH) studies/supply_current/levers.tcl
+
 # The filter's schematic at tt and 27 C against the sizing's ideal filter
 .PHONY: second-response
 second-response: views

@@ -56,9 +56,11 @@ First review
        point for the gm that cancels the spiral, bank and drain loss at X,
        with the pair at its 80 um and its source at the supply less its
        vgs. At ss and 80 C the -3 dB code needs 0.749 mA a device at a
-       gm/ID of 11.8, and three tails with the reference draw 4.743 mA
-       (``make sizing``, ``doc/sizing_table.md``).
-       ``size-idd`` in ``tests/size.test`` holds it at 5.4 mA. Step 6: spec
+       gm/ID of 11.8. The sizing now takes the supply current at all nine
+       points at the Q code that gives a 0 dB peak, and the largest is
+       5.640 mA at ff and 80 C (``make sizing``, ``doc/sizing_table.md``).
+       ``size-idd`` in ``tests/size.test`` holds it at 5.4 mA and is a
+       listed miss, with the levers in ``doc/sizing.md``. Step 6: spec
        row idd.
    * - 3
      - The own extraction of lres holds none of Magic's spiral capacitance

@@ -18,6 +18,10 @@ namespace eval tauvane::size {
 
     # Resonance search: the window around f0 and the bisection counts
     variable search {low 0.7 high 1.4 steps 40 difference 1e-4 passes 20}
+
+    # Peak of the filter's S21: the window around f0 and its points, 0.1 %
+    # of f0 apart, and the passes of the search about the highest
+    variable peak_search {low 0.9 high 1.1 points 201 passes 40}
 }
 
 # Numbers
@@ -843,14 +847,28 @@ proc tauvane::size::bpf3 {f0 bw} {
     # Tap decoupling
     lassign [size_decoupling $points $f0] decoupling decoupling_figures
 
-    # Supply current at ss and 80 C at the code that meets the loss, with
-    # the gate current of the three taps' MOS capacitors
-    set point {ss 80}
-    set unit [dict get $plan unit_current $point]
-    set code [expr {int(ceil(2 * [dict get $rows $point needed] / $unit - [dict get $plan base] - 1e-9))}]
-    set reference_current [expr {[dict get $references $chosen current $point] * [dict get $references $chosen branches]}]
-    set leakage [expr {3 * [dict get $decoupling_figures points $point leakage]}]
-    set supply_current [expr {3 * ([dict get $plan base] + $code) * $unit + $reference_current + $leakage}]
+    # Supply current at every point at its 0 dB code, with the gate current
+    # of the three taps' MOS capacitors. Each point's search starts from
+    # the code that meets the loss in a lone end resonator.
+    set filter [dict create base_state $base_state positions $positions side $side \
+        fixed [dict get $layout fixed] coupling $coupling pair_options $pair \
+        z0 [dict get $ideal z0] f0 $f0 base [dict get $plan base]]
+    foreach point $points {
+        dict set filter codes $point [dict get $rows $point code]
+        dict set filter unit_current $point [dict get $plan unit_current $point]
+        dict set filter reference $point \
+            [expr {[dict get $references $chosen current $point] * [dict get $references $chosen branches]}]
+        dict set filter leakage $point [expr {3 * [dict get $decoupling_figures points $point leakage]}]
+    }
+    set supply [dict create]
+    foreach point $points {
+        set found [zero_db_code $filter $point [expr {int(floor([dict get $plan codes $point needed]))}]]
+        dict set supply $point [dict merge $found [supply_parts $filter $point [dict get $found code]]]
+    }
+    lassign [largest_current $points [dict map {point values} $supply {dict get $values current}]] \
+        supply_current point
+    set idd [dict create point $point code [dict get $supply $point code] current $supply_current \
+        leakage [dict get $supply $point leakage] points $supply]
 
     # Common-mode resonance through the tap's decoupling
     set common [common_mode $base_state $positions $devices $points $side $layout $decoupling_figures $f0]
@@ -860,7 +878,7 @@ proc tauvane::size::bpf3 {f0 bw} {
         model $model pair $pair pair_width $pair_width side $side unit_mim [unit_mim $side tt] \
         layout $layout worst_step $worst_step steps $steps rows $rows points $points \
         references $references choices $choices reference $chosen mirror $plan \
-        idd [dict create point $point code $code current $supply_current leakage $leakage] common $common \
+        idd $idd common $common \
         decoupling $decoupling decoupling_figures $decoupling_figures \
         b_x [dict get $rows {tt 27} b_x]]
 }
@@ -1520,6 +1538,213 @@ proc tauvane::size::common_figures {sizing point position code rail args} {
     return [common_resonances $state $rail [dict get $sizing f0]]
 }
 
+# Supply current
+#
+# The filter's S21 at one frequency, for resonator commands of the ends
+# and the middle. The chain runs from port to port through C01, resonator
+# 1, C12, resonator 2, C12, resonator 3 and C01. Each resonator enters as
+# its admittance at X, so its command must leave X unloaded and put only
+# the balancing capacitor on Y, because the chain itself carries the
+# coupling capacitors that the rest of the sizing puts on X as loads. The
+# inverters are MIMs and scale with the corner as the other MIMs do.
+proc tauvane::size::filter_s21 {ends middle coupling scale z0 frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    set input [list 0.0 [expr {-1.0 / ($omega * $scale * [dict get $coupling C01])}]]
+    set between [list 0.0 [expr {-1.0 / ($omega * $scale * [dict get $coupling C12])}]]
+    set end [input_admittance $ends $frequency]
+    set centre [input_admittance $middle $frequency]
+    set chain {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+    foreach {kind value} [list series $input shunt $end series $between shunt $centre \
+            series $between shunt $end series $input] {
+        set chain [chain_step $chain $kind $value]
+    }
+    lassign $chain a b c d
+    set sum [complex_add [complex_add $a $d] \
+        [complex_add [complex_scale $b [expr {1.0 / $z0}]] [complex_scale $c $z0]]]
+    return [complex_divide {2.0 0.0} $sum]
+}
+
+# A chain matrix {a b c d} followed by a series impedance or a shunt
+# admittance
+proc tauvane::size::chain_step {chain kind value} {
+    lassign $chain a b c d
+    if {$kind eq "series"} {
+        return [list $a [complex_add [complex_multiply $a $value] $b] \
+            $c [complex_add [complex_multiply $c $value] $d]]
+    }
+    return [list [complex_add $a [complex_multiply $b $value]] $b \
+        [complex_add $c [complex_multiply $d $value]] $d]
+}
+
+proc tauvane::size::filter_gain {ends middle coupling scale z0 frequency} {
+    set magnitude [complex_magnitude [filter_s21 $ends $middle $coupling $scale $z0 $frequency]]
+    if {!($magnitude > 0) || !($magnitude < Inf)} {
+        error "the filter's S21 at [format %.4g $frequency] Hz is '$magnitude'"
+    }
+    return [expr {20 * log10($magnitude)}]
+}
+
+# The peak of S21 in dB and its frequency: a scan of the window around f0,
+# then a golden-section search between the neighbours of the scan's
+# highest point. A highest point on the window's edge is no peak.
+proc tauvane::size::filter_peak {ends middle coupling scale z0 f0} {
+    variable peak_search
+    dict with peak_search {}
+    set gain [list tauvane::size::filter_gain $ends $middle $coupling $scale $z0]
+    set step [expr {($high - $low) * $f0 / ($points - 1)}]
+    set best -Inf
+    set index -1
+    for {set k 0} {$k < $points} {incr k} {
+        set value [{*}$gain [expr {$low * $f0 + $k * $step}]]
+        if {$value > $best} {
+            set best $value
+            set index $k
+        }
+    }
+    if {$index <= 0 || $index >= $points - 1} {
+        error "the filter's S21 is highest at the edge of the window, [format %.4g [expr {$low * $f0 + $index * $step}]] Hz"
+    }
+
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    set lower [expr {$low * $f0 + ($index - 1) * $step}]
+    set upper [expr {$lower + 2 * $step}]
+    set left [expr {$upper - $ratio * ($upper - $lower)}]
+    set right [expr {$lower + $ratio * ($upper - $lower)}]
+    set left_value [{*}$gain $left]
+    set right_value [{*}$gain $right]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        if {$left_value > $right_value} {
+            set upper $right
+            set right $left
+            set right_value $left_value
+            set left [expr {$upper - $ratio * ($upper - $lower)}]
+            set left_value [{*}$gain $left]
+        } else {
+            set lower $left
+            set left $right
+            set left_value $right_value
+            set right [expr {$lower + $ratio * ($upper - $lower)}]
+            set right_value [{*}$gain $right]
+        }
+    }
+    set frequency [expr {($lower + $upper) / 2}]
+    return [dict create peak [{*}$gain $frequency] frequency $frequency]
+}
+
+# One device of the pair at a current, with its source at the supply less
+# its vgs, in the passes of pair_solution
+proc tauvane::size::pair_at {corner temperature pair current} {
+    variable body
+    variable supply
+    set vsb [dict get $body pair_vsb]
+    for {set pass 0} {$pass < [dict get $body passes]} {incr pass} {
+        set device [pair_device $corner $temperature $pair $current $vsb]
+        set next [expr {$supply - [dict get $device vgs]}]
+        set change [expr {abs($next - $vsb)}]
+        set vsb $next
+    }
+    if {$change >= [dict get $body settle]} {
+        error "the pair's source at $corner and $temperature C and [format %.4g $current] A did not settle in [dict get $body passes] passes (last change [format %.2g $change] V)"
+    }
+    return $device
+}
+
+# The filter's peak at a point and Q code. The filter dict holds the
+# sizing's parts; the three pairs share the code, so each device carries
+# half of a tail of base + code units.
+proc tauvane::size::code_peak {filter point code} {
+    variable mim
+    lassign $point corner temperature
+    set tail [expr {([dict get $filter base] + $code) * [dict get $filter unit_current $point]}]
+    set device [pair_at $corner $temperature [dict get $filter pair_options] [expr {$tail / 2}]]
+    set states {}
+    foreach position {end middle} {
+        set state [point_state [dict get $filter base_state] [dict get $filter positions] $position \
+            $corner $temperature [dict get $filter side] [dict get $filter fixed $position] \
+            [dict get $filter codes $point]]
+        dict set state pair $device
+        dict set state load_x 0.0
+        lappend states [list tauvane::size::filter_resonator $state 0.0]
+    }
+    return [filter_peak {*}$states [dict get $filter coupling] [dict get $mim scale $corner] \
+        [dict get $filter z0] [dict get $filter f0]]
+}
+
+# The 0 dB code of a point, the highest Q code whose peak S21 is at most
+# 0 dB, as the calibration keeps it. The search starts from a first code
+# and steps down while the peak is above 0 dB, then up while the next
+# code's peak is not. Below the onset the peak rises with the code, so a
+# peak that does not rise stops the sizing.
+proc tauvane::size::zero_db_code {filter point first} {
+    lassign [code_limits] top
+    lassign $point corner temperature
+    set code [expr {min($top, max(0, $first))}]
+    set peaks [dict create $code [code_peak $filter $point $code]]
+    while {[dict get $peaks $code peak] > 0} {
+        if {$code == 0} {
+            error "no Q code gives a peak S21 of 0 dB or less at $corner and $temperature C: code 0 gives [format %+.3f [dict get $peaks 0 peak]] dB"
+        }
+        incr code -1
+        dict set peaks $code [code_peak $filter $point $code]
+    }
+    while {$code < $top} {
+        set next [expr {$code + 1}]
+        dict set peaks $next [code_peak $filter $point $next]
+        if {[dict get $peaks $next peak] > 0} {
+            break
+        }
+        set code $next
+    }
+
+    set tried [lsort -integer [dict keys $peaks]]
+    foreach lower [lrange $tried 0 end-1] upper [lrange $tried 1 end] {
+        if {!([dict get $peaks $upper peak] > [dict get $peaks $lower peak])} {
+            error "the filter's peak S21 at $corner and $temperature C does not rise from Q code $lower to $upper: [format %+.3f [dict get $peaks $lower peak]] and [format %+.3f [dict get $peaks $upper peak]] dB"
+        }
+    }
+    return [dict create code $code peak [dict get $peaks $code peak] \
+        frequency [dict get $peaks $code frequency] peaks $peaks]
+}
+
+# The supply current at a point and Q code: the three tails, the
+# reference's branches and the gate current of the three taps' MOS
+# capacitors
+proc tauvane::size::supply_parts {filter point code} {
+    set tails [expr {3 * ([dict get $filter base] + $code) * [dict get $filter unit_current $point]}]
+    set reference [dict get $filter reference $point]
+    set leakage [dict get $filter leakage $point]
+    return [dict create tails $tails reference $reference leakage $leakage \
+        current [expr {$tails + $reference + $leakage}]]
+}
+
+# The greatest supply current over the points and its point, from the
+# currents by point. A point without a current, or with one that is no
+# positive number, is an error.
+proc tauvane::size::largest_current {points currents} {
+    set pairs {}
+    foreach point $points {
+        if {![dict exists $currents $point]} {
+            error "tauvane::size::largest_current: no supply current at [join $point { and }] C"
+        }
+        set value [dict get $currents $point]
+        if {![string is double -strict $value] || !($value > 0) || !($value < Inf)} {
+            error "tauvane::size::largest_current: the supply current at [join $point { and }] C is '$value', not a positive number"
+        }
+        lappend pairs [list $value $point]
+    }
+    return [extreme greatest $pairs]
+}
+
+# 1 if a supply current is at most the sizing's aim, else 0
+proc tauvane::size::current_holds {current} {
+    variable targets
+    if {![string is double -strict $current] || !($current >= 0) || !($current < Inf)} {
+        error "tauvane::size::current_holds: the supply current '$current' is not a number of A"
+    }
+    return [expr {$current <= [dict get $targets idd]}]
+}
+
 # The command
 #
 # tauvane::size bpf3 -f0 1.55e9 -bw 0.05 prints the sizing as tables and
@@ -1652,8 +1877,20 @@ proc tauvane::size::report {sizing} {
     }
     lappend lines "" "The resistance adds to the kit model's the channel's and the gate's, a twelfth of each end to end, which the quasi-static model leaves out." ""
 
+    lappend lines "## Supply current" "" \
+        "| Point | f code | 0 dB code | cancelling code | peak S21 | at | peak at each code searched | tails | reference | gate current | supply current |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach point $points {
+        set values [dict get $idd points $point]
+        set searched [lmap code [lsort -integer [dict keys [dict get $values peaks]]] {
+            format "%d: %+.2f" $code [dict get $values peaks $code peak]
+        }]
+        lappend lines "| [lindex $point 0] [lindex $point 1] C | [dict get $rows $point code] | [dict get $values code] | [format %.1f [dict get $mirror codes $point cancel]] | [format %+.2f [dict get $values peak]] dB | [format %.1f [expr {[dict get $values frequency] / 1e6}]] MHz | [join $searched {, }] dB | [mA [dict get $values tails]] | [mA [dict get $values reference]] | [format %.1f [expr {[dict get $values leakage] * 1e6}]] uA | [mA [dict get $values current]] |"
+    }
+    lappend lines "" "The 0 dB code is the highest Q code at which the peak S21 of the three resonators, coupled between the ports at the point's f code, is at most 0 dB. The cancelling code is the one that cancels the loss of a lone end resonator." ""
+
     lappend lines "## Checks" "" "| Check | Figure | Bound |" "|---|---|---|"
-    lappend lines "| supply current at ss, 80 C, code [dict get $idd code], with [format %.1f [expr {[dict get $idd leakage] * 1e6}]] uA of the taps' gate current | [mA [dict get $idd current]] | at most [mA [dict get $targets idd]] |" \
+    lappend lines "| supply current, the largest over the points, at [lindex [dict get $idd point] 0] and [lindex [dict get $idd point] 1] C and its 0 dB code [dict get $idd code] | [mA [dict get $idd current]] | at most [mA [dict get $targets idd]] |" \
         "| Q codes to spare at the bottom | [format %.1f [dict get $mirror margin_low]] | at least [dict get $targets code_margin] |" \
         "| Q codes to spare at the top | [format %.1f [dict get $mirror margin_high]] | at least [dict get $targets code_margin] |" \
         "| largest f0 step | [format %.3f $worst_step] % | under [dict get $targets step_pct] % |" \

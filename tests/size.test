@@ -105,10 +105,153 @@ test size-ideal-slope {b_X of a lone tank is 4 w0 C} -body {
 # The sizing at 1.55 GHz and 5 %, once for the tests below
 set sizing [tauvane::size::bpf3 1.55e9 0.05]
 
-test size-idd {supply current at ss and 80 C at the code that meets -3 dB} -body {
-    set current [dict get $sizing idd current]
-    list [expr {$current <= 5.4e-3}] [format %.3f [expr {$current * 1e3}]]
-} -match glob -result {1 *}
+test size-idd {the largest supply current over the nine points, each at its 0 dB code, is at most 5.4 mA} -body {
+    set idd [dict get $sizing idd]
+    puts "largest supply current: [format %.3f [expr {[dict get $idd current] * 1e3}]] mA at [join [dict get $idd point] { and }] C, Q code [dict get $idd code]"
+    tauvane::size::current_holds [dict get $idd current]
+} -result 1
+
+test size-idd-largest {the sizing's supply current is the largest of its nine points} -body {
+    set idd [dict get $sizing idd]
+    set currents [lmap point [dict get $sizing points] {dict get $idd points $point current}]
+    list [llength $currents] [expr {[dict get $idd current] == [tcl::mathfunc::max {*}$currents]}] \
+        [expr {[dict get $idd points [dict get $idd point] current] == [dict get $idd current]}]
+} -result {9 1 1}
+
+test size-idd-codes {at every point the 0 dB code peaks at or below 0 dB and the code above it over 0 dB} -body {
+    set result {}
+    foreach point [dict get $sizing points] {
+        set values [dict get $sizing idd points $point]
+        set code [dict get $values code]
+        lappend result [expr {[dict get $values peak] <= 0}] \
+            [expr {$code == 31 || [dict get $values peaks [expr {$code + 1}] peak] > 0}]
+    }
+    lsort -unique $result
+} -result 1
+
+test size-idd-parts {each point's current is three tails at its code, the reference's four branches and the taps' gate current} -body {
+    set plan [dict get $sizing mirror]
+    set result {}
+    foreach point [dict get $sizing points] {
+        set values [dict get $sizing idd points $point]
+        set tails [expr {3 * ([dict get $plan base] + [dict get $values code]) * [dict get $plan unit_current $point]}]
+        set reference [expr {4 * [dict get $sizing references loop current $point]}]
+        set leakage [expr {3 * [dict get $sizing decoupling_figures points $point leakage]}]
+        lappend result [expr {abs([dict get $values current] / ($tails + $reference + $leakage) - 1) < 1e-12}]
+    }
+    list [dict get $sizing reference] [lsort -unique $result]
+} -result {loop 1}
+
+foreach {name current holds} {
+    under 5.3999e-3 1
+    at    5.4e-3    1
+    past  5.4001e-3 0
+} {
+    test size-idd-bound-$name "the 5.4 mA aim, $name" -body {
+        tauvane::size::current_holds $current
+    } -result $holds
+}
+
+foreach {name current} {empty {} word five nan NaN infinite Inf} {
+    test size-idd-bound-$name "a supply current that is $name fails" -body {
+        list [catch {tauvane::size::current_holds $current} message] \
+            [string match {*is not a number of A*} $message]
+    } -result {1 1}
+}
+
+test size-idd-largest-order {the largest current and its point, of unequal values in both orders} -body {
+    set points {{ff 80} {tt 80}}
+    list [tauvane::size::largest_current $points {{ff 80} 5.6e-3 {tt 80} 5.5e-3}] \
+        [tauvane::size::largest_current $points {{ff 80} 5.5e-3 {tt 80} 5.6e-3}] \
+        [tauvane::size::largest_current [lreverse $points] {{ff 80} 5.6e-3 {tt 80} 5.5e-3}]
+} -result {{5.6e-3 {ff 80}} {5.6e-3 {tt 80}} {5.6e-3 {ff 80}}}
+
+test size-idd-missing {a point without a supply current fails} -body {
+    list [catch {tauvane::size::largest_current {{ff 80} {tt 80}} {{ff 80} 5.6e-3}} message] $message
+} -result {1 {tauvane::size::largest_current: no supply current at tt and 80 C}}
+
+test size-idd-garbled {a supply current that is no number fails} -body {
+    list [catch {tauvane::size::largest_current {{ff 80} {tt 80}} {{ff 80} 5.6e-3 {tt 80} 5.6mA}} message] $message
+} -result {1 {tauvane::size::largest_current: the supply current at tt and 80 C is '5.6mA', not a positive number}}
+
+# The chain of the sizing's ideal resonators, lossless, must give the
+# prototype: 0 dB at its peaks and 0.1 dB of ripple between them
+test size-filter-lossless {the chain of lossless ideal resonators peaks at 0 dB with 0.1 dB of ripple} -body {
+    set ideal [tauvane::size::ideal 1.55e9 0.05 4.062e-9 0.7249]
+    foreach position {end middle} {
+        set resonator [dict get $ideal $position]
+        set commands($position) [list tauvane::size::ideal_resonator [dict get $ideal L_diff] [dict get $ideal k] \
+            0.0 [dict get $resonator C_bal] [dict get $resonator C_tank]]
+    }
+    set chain [list $commands(end) $commands(middle) $ideal 1.0 50.0]
+    set peak [tauvane::size::filter_peak {*}$chain 1.55e9]
+    set least 0.0
+    for {set frequency 1.52e9} {$frequency <= 1.58e9} {set frequency [expr {$frequency + 1e6}]} {
+        set least [expr {min($least, [tauvane::size::filter_gain {*}$chain $frequency])}]
+    }
+    list [format %.4f [expr {abs([dict get $peak peak])}]] [format %.2f $least]
+} -result {0.0000 -0.10}
+
+test size-filter-edge {a chain whose S21 is highest at the edge of the window fails} -body {
+    set ideal [tauvane::size::ideal 1.55e9 0.05 4.062e-9 0.7249]
+    foreach position {end middle} {
+        set resonator [dict get $ideal $position]
+        set commands($position) [list tauvane::size::ideal_resonator [dict get $ideal L_diff] [dict get $ideal k] \
+            0.0 [dict get $resonator C_bal] [dict get $resonator C_tank]]
+    }
+    set failed [catch {tauvane::size::filter_peak $commands(end) $commands(middle) $ideal 1.0 50.0 1.3e9} message]
+    list $failed [string match {the filter's S21 is highest at the edge of the window, 1.43e+09 Hz} $message]
+} -result {1 1}
+
+# One pass from 0.6 V leaves the pair's source tens of mV from where it
+# settles
+test size-pair-at-unsettled {a pair at a current whose source has not settled in its passes fails} -body {
+    set saved $tauvane::size::body
+    dict set tauvane::size::body passes 1
+    set failed [catch {tauvane::size::pair_at ff -40 [dict get $sizing pair] 0.45e-3} message]
+    set tauvane::size::body $saved
+    list $failed [string match {the pair's source at ff and -40 C and 0.00045 A did not settle in 1 passes (last change *} $message]
+} -result {1 1}
+
+# The code search on a made-up peak that rises by 1 dB a code and crosses
+# 0 dB at a given code, in place of the filter's
+proc made_up_search {first crossing {fall {}}} {
+    rename tauvane::size::code_peak saved_code_peak
+    proc tauvane::size::code_peak {filter point code} [string map [list @CROSSING@ $crossing @FALL@ [list $fall]] {
+        set peak [expr {$code - @CROSSING@}]
+        if {@FALL@ ne "" && $code >= @FALL@} {
+            set peak [expr {-1.0 - $code}]
+        }
+        dict create peak $peak frequency 1.55e9
+    }]
+    set failed [catch {tauvane::size::zero_db_code {} {ff 80} $first} result]
+    rename tauvane::size::code_peak {}
+    rename saved_code_peak tauvane::size::code_peak
+    if {$failed} {
+        return [list error $result]
+    }
+    return [dict get $result code]
+}
+
+foreach {name first crossing code} {
+    up      5   12.5 12
+    down    20  12.5 12
+    exact   5   12   12
+    top     5   40.5 31
+    first   12  12.5 12
+} {
+    test size-idd-search-$name "the 0 dB code from code $first with the peak crossing 0 dB at $crossing" -body {
+        made_up_search $first $crossing
+    } -result $code
+}
+
+test size-idd-search-none {a peak over 0 dB at code 0 fails} -body {
+    made_up_search 5 -0.5
+} -result {error {no Q code gives a peak S21 of 0 dB or less at ff and 80 C: code 0 gives +0.500 dB}}
+
+test size-idd-search-falls {a peak that falls as the code rises fails} -body {
+    made_up_search 5 12.5 9
+} -result {error {the filter's peak S21 at ff and 80 C does not rise from Q code 8 to 9: -4.500 and -10.000 dB}}
 
 test size-q-range-bottom {three Q codes to spare at the bottom after 3 sigma} -body {
     expr {[dict get $sizing mirror margin_low] >= 3}
@@ -217,9 +360,9 @@ test size-decoupling-area {the area is the footprint of the MIM array with the r
         [expr {[dict get $layout finger_rows] * 10.74 <= $height - 3.4}]
 } -result {1 1 1 1}
 
-test size-decoupling-gate-current {the supply current counts the three taps' gate current at ss and 80 C} -body {
-    set leakage [dict get $sizing decoupling_figures points {ss 80} leakage]
-    list [expr {[dict get $sizing idd leakage] == 3 * $leakage}] [expr {$leakage > 0 && $leakage < 10e-6}]
+test size-decoupling-gate-current {the largest supply current counts the three taps' gate current at its point} -body {
+    set leakage [dict get $sizing decoupling_figures points [dict get $sizing idd point] leakage]
+    list [expr {[dict get $sizing idd leakage] == 3 * $leakage}] [expr {$leakage > 0 && $leakage < 30e-6}]
 } -result {1 1}
 
 # The table's figures, read from a small table in round numbers: per finger

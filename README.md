@@ -165,14 +165,16 @@ couplings, which `benches/couplings.tcl` writes into
 | `make stray-coupling` | the stray couplings on the ideal filter and on the schematic |
 | `make benchmark` | the seconds of one response run at ss and 80 C on one core |
 | `make filter-picture` | `doc/filt_schematic.svg` from the built schematic |
+| `make supply-levers` | the sizing again with one value changed, for the levers on the supply current |
 
 ## Sizing
 
 `tauvane::size bpf3 -f0 1.55e9 -bw 0.05` turns the filter's centre
 frequency and ripple bandwidth into the values of its parts: the inverter
 capacitors, the tanks, the bank's unit, the pair's currents, the Q
-mirror's reference, unit and base, and the common-mode resonance, at every
-corner and temperature. It prints them as tables and returns them as a
+mirror's reference, unit and base, the common-mode resonance and the
+supply current at the Q code that gives a 0 dB peak, at every corner and
+temperature. It prints them as tables and returns them as a
 dict. `doc/sizing.md` describes it, and `make sizing` writes its tables for
 the filter into `doc/sizing_table.md`. `benches/resonator.tcl` simulates one
 resonator in ngspice as the second computation of its resonance and slope.

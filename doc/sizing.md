@@ -129,9 +129,10 @@ The sizing then goes through these steps.
 6. The decoupling of each centre tap is a MOS capacitor under an array of
    MIMs, sized so that its least capacitance over the points is 100 pF, as
    described below.
-7. The supply current at ss and 80 C is three tails at the least code that
-   meets 3 dB, the reference's branches and the gate current of the three
-   taps' MOS capacitors.
+7. The supply current at each of the nine points is three tails at the
+   point's 0 dB code, the reference's branches and the gate current of the
+   three taps' MOS capacitors, and the largest must be at most 5.4 mA, as
+   described below.
 8. The common-mode resonances of X and Y together, through the spiral's
    halves, the connection and decoupling of the tap and the rail, are found
    in a scan from f0/2 to 20 f0, at the bank's codes 0 and 15 and rails of
@@ -153,7 +154,7 @@ The run `make sizing` gives these figures for the filter. The tables in
 | mirror unit and base | 6.32 um, 23 units | |
 | units' current per um over 4 um fingers | +9.4 to +19.9 % | |
 | Q codes to spare after 3 sigma, bottom and top | 3.3, 3.7 | at least 3 |
-| supply current at ss and 80 C at the -3 dB code | 4.956 mA | at most 5.4 mA |
+| largest supply current, at ff and 80 C and its 0 dB code 14 | 5.640 mA | at most 5.4 mA, missed |
 | tap decoupling, least over the points | 100.15 pF | at least 100 pF |
 | area of one tap's decoupling | 11,204 um2 | |
 | common-mode resonance, the lowest | 1.04 f0 | above 3.5 f0, missed |
@@ -320,6 +321,156 @@ tank 0.08 to 0.37 % under it. Before the halves' ladder was taken at each
 frequency, with the inductance of the ladder at f0 instead, the sizing
 put the spiral's resonance 8.6 % under ngspice at the lowest case.
 
+## The supply current
+
+The filter draws its supply current through the three tails, the reference
+and the gate current of the taps' decoupling. Calibration keeps, at each
+point, the highest Q code whose peak S21 is at most 0 dB, so the sizing
+bounds the current at that code and not at the code that meets 3 dB of
+loss. The 0 dB code of a point is the highest Q code at which the peak S21
+of the sizing's three resonators, coupled by C01 and C12 between the 50 ohm
+ports with their bank at the point's f code, is at most 0 dB.
+
+The resonators are those of the rest of the sizing, at the point's corner
+and temperature. Each enters the chain as its admittance at X with only
+its balancing capacitor on Y, because the chain itself holds C01 and C12,
+which the other steps put on X as loads. The inverters scale with the
+corner like the other MIMs. The three pairs share the Q code, so each
+device carries half of a tail of base + code units, with its source found
+in the same passes as above. The peak is the highest point of a scan from
+0.9 to 1.1 f0 in steps of 0.1 % of f0, refined by a golden-section search
+between the scan's neighbours of that point.
+
+The search at a point starts from the code that meets 3 dB in a lone end
+resonator, rounded down. It steps down while the peak is above 0 dB and
+then up while the next code's peak is not, and stops at code 31. Below the
+onset the peak rises with the code, so a peak that does not rise stops the
+sizing, and so does a point whose code 0 already peaks above 0 dB. The
+current at the code is three tails, the loop reference's four branches
+(its two sides and one more output for each of the second and third
+diodes) and the gate current of the three taps' MOS capacitors. As a check
+of the chain, the sizing's ideal resonators without loss give a peak of
+0 dB and 0.1 dB of ripple, the prototype's.
+
+`make sizing` gives these figures. The cancelling code is the one at
+which the pair cancels the loss of a lone end resonator at f0, from the
+Q mirror's table.
+
+| Point | f code | 0 dB code | cancelling code | peak S21 | supply current |
+|---|---|---|---|---|---|
+| tt -40 C | 8 | 8 | 10.1 | -0.72 dB | 2.860 mA |
+| tt 27 C | 7 | 14 | 16.2 | -0.51 dB | 4.166 mA |
+| tt 80 C | 6 | 19 | 21.3 | -0.05 dB | 5.468 mA |
+| ss -40 C | 3 | 9 | 11.7 | -0.91 dB | 2.532 mA |
+| ss 27 C | 2 | 16 | 18.7 | -0.53 dB | 3.781 mA |
+| ss 80 C | 1 | 21 | 24.4 | -0.57 dB | 4.956 mA |
+| ff -40 C | 14 | 4 | 6.0 | -1.22 dB | 2.951 mA |
+| ff 27 C | 13 | 10 | 11.5 | -0.18 dB | 4.350 mA |
+| ff 80 C | 12 | 14 | 16.0 | -0.46 dB | 5.640 mA |
+
+The largest current is 5.640 mA, at ff and 80 C and code 14, and tt at
+80 C draws 5.468 mA. Both are over the 5.4 mA aim, and the largest is
+0.36 mA under the 6 mA of row idd. `tests/misses` lists the check
+`size-idd`, and the levers below explain why the design stays as it is.
+
+Every 0 dB code lies 1.5 to 3.4 codes under the cancelling code. The peak
+lies in the upper part of the passband, at 1582.6 to 1597.1 MHz, because
+the spiral's loss, as a conductance across the tank, falls with frequency
+while the pair's negative conductance does not. The upper edge of the
+passband is therefore cancelled first, and the peak passes 0 dB there
+while the loss at f0 is not yet cancelled. In a side computation with the
+sizing's procedures at ff and 80 C and code 14, which is not kept, an end
+resonator's conductance at X was 0.669 mS at 1550 MHz and 0.059 mS at
+1586 MHz, and the middle resonator's was the same within 0.001 mS. So it
+is the tilt of the loss, and not a difference between the middle and the
+ends, that puts the 0 dB code under the cancelling one.
+
+### Against the response bench
+
+After `make views`, `signoff sim signoff/bpf3.toml response --corner ff
+--at temp=80 --schematic --out DIR`, with a scratch folder as DIR,
+calibrated the schematic at
+ff and 80 C to f code 13 and Q code 12, with a peak of -2.01 dB, and its
+run log gives `idd_ma = 5.6242`. The sizing's 5.640 mA is 0.28 % over it,
+within 5 %.
+
+The codes differ because the bench's reference gives more current. The
+run's probes at the sizing's f code 12 read -0.87 dB at Q code 12 and
++0.78 dB at code 13, so the bench's 0 dB code at that f code is 12, two
+under the sizing's 14. The loop as drawn gives 144.70 uA there against the
+sizing's 138.11 uA (`doc/qrange.md`), 4.8 % more, and each of the tail's
+35 to 37 units carries that much more current, which is about 1.7 codes.
+The calibration kept Q code 12 at f code 13 without stepping the Q code
+there. A calibration that steps the Q code at the kept f code would keep
+code 13: a side copy of the run's deck, with Q code 13 set after the
+calibration and not kept, gave a peak of -0.52 dB and 5.765 mA at f code
+13, 2.2 % over the sizing's figure and still within 5 %. The 40 mismatch
+samples of the same run calibrated to Q codes 11 to 14 and drew 5.543 to
+5.707 mA.
+
+### Levers
+
+`make supply-levers` runs `tclsh studies/supply_current/levers.tcl`, which
+sizes the filter again with one of its values changed and prints a wider
+table, from which this one is taken. The least peak is the lowest peak S21 at the 0 dB codes over the
+points, and its distance from -3 dB is the S21 margin. The most per code is
+the largest rise of the peak from a 0 dB code to the code above it.
+
+| Case | largest current | tails | reference | unit, base | codes to spare | least peak | most per code | f0 step | bank spare | spiral's common mode |
+|---|---|---|---|---|---|---|---|---|---|---|
+| as sized | 5.640 mA | 5.035 mA | 0.552 mA | 6.320 um, 23 | 3.3, 3.7 | -1.22 dB | 1.89 dB | 0.996 % | 1.03 | 3.79 f0 |
+| reference of 150 uA | the sizing stops | | | | | | | | | |
+| reference of 133 uA, diode of 4 fingers | 5.370 mA | 4.948 mA | 0.369 mA | 6.670 um, 20 | 3.8, 3.2 | -1.51 dB | 1.81 dB | 0.996 % | 1.03 | 3.79 f0 |
+| reference of 100 uA, diode of 3 fingers | 5.362 mA | 5.031 mA | 0.278 mA | 6.915 um, 19 | 3.2, 3.8 | -1.05 dB | 2.11 dB | 0.996 % | 1.03 | 3.79 f0 |
+| pair of 20 fingers, 100 um | 5.148 mA | 4.542 mA | 0.552 mA | 5.805 um, 23 | 3.7, 3.3 | -1.19 dB | 1.69 dB | 0.998 % | 1.12 | 3.77 f0 |
+| pair of 24 fingers, 120 um | 4.864 mA | 4.258 mA | 0.552 mA | 5.385 um, 24 | 3.2, 3.9 | -1.09 dB | 1.77 dB | 0.999 % | 1.20 | 3.75 f0 |
+
+In every case the largest current is at ff and 80 C and code 14.
+
+The reference's share is its four branches, 0.552 mA at ff and 80 C in the
+sizing and 0.579 mA with the loop as drawn. With qdac's diode as it is,
+the sizing stops at 150 uA, because the unit's fingers would have to be
+9.18 um wide, past the tables' 8 um. A diode of fewer fingers keeps its
+current density and so the unit near its width. With 4 fingers at 133 uA
+the largest current is 5.370 mA and with 3 fingers at 100 uA it is
+5.362 mA, 30 and 38 uA under the aim, and both keep three codes to spare
+at both ends. The diode's fingers are an option of the mirror generator
+that the filter checks qdac against, and not a value the sizing sets, so
+qdac would be drawn again beyond its unit and base. The loop's PMOS mirror
+and start-up path, which the filter call sizes by hand for 100 uA a side,
+would need sizing again, the rppd grows to 4.47 or 6.04 um, and at
+133 uA the least peak falls to -1.51 dB, 0.29 dB of S21 margin lost. The
+room under the aim is also smaller than the 0.28 to 2.2 % between the
+sizing and the bench above.
+
+The base and the unit set only where the codes fall about the 0 dB
+crossing, because the peak depends on the tail and not on how the tail
+splits into base and code. At ff and 80 C code 14 peaks at -0.46 dB and
+code 15 at +1.41 dB, so the crossing lies about 0.25 codes above code 14,
+and a code carries 3 x 45.36 uA = 0.136 mA of the three tails. A coarser
+unit can therefore save at most one code, and the kept peak then falls by
+up to 1.9 dB of S21 margin. A finer unit raises the current towards the
+crossing's 5.674 mA, and it is ruled out anyway, because the unit is the
+least that keeps three codes and three sigma at both ends. The code alone
+cannot hold the aim either. Code 13 draws 5.504 mA, still over it, and
+code 12 draws 5.368 mA at a peak of -3.46 dB, which misses row s21.
+
+A wider pair works at a higher gm/ID for the same gm, and is the lever
+with the most room. At 100 um the largest current is 5.148 mA, 0.25 mA
+under the aim, and at 120 um 4.864 mA. Both keep three codes to spare,
+the bank's steps under 1 % (0.998 and 0.999 %), a code of the bank to
+spare and the spiral's common mode above 3.5 f0, and the least peak rises.
+The cost is a redrawn xcp, whose width the sizing takes from the pair
+generator's defaults and does not set, and a qdac of a narrower unit. The
+figures of `doc/pair.md`, `doc/qrange.md` and `doc/filter.md` were made
+with the 80 um pair and would have to be run again, and the larger pair's
+capacitance on the filter's other rows, such as noise, IIP3 and the onset,
+has not been simulated.
+
+No lever holds the aim without a cell drawn again beyond what the sizing
+sets, so the design is unchanged and the miss stays listed. The pair's
+width is the change that would hold it with room to spare.
+
 ## Second computations
 
 `tests/size.test` holds the sizing to the following, and `tests/reference.test`
@@ -340,6 +491,8 @@ and `tests/qrange.test` hold its loop reference and its Q range.
 | tap decoupling at ss and 80 C | the sized MOS capacitor and MIMs in ngspice at f0 | capacitance within 1 % (100.146 against 100.150 pF), the kit model's resistance within 5 %; doubled or halved fails |
 | decoupling tables | `tests/decoupling_table.test`, a fresh run at ss and 80 C | equal to the six digits of the table |
 | common-mode resonances | `benches/common_mode.tcl` in `tests/common_mode.test`, at the lowest case and at the spiral's lowest case | within 5 %; loads a quarter high fail |
+| chain of the ideal resonators without loss | the prototype | a peak of 0 dB and 0.1 dB of ripple |
+| largest supply current, at ff and 80 C | the response bench through `signoff sim`, once, as above | 5.640 against 5.624 mA, +0.28 %, within 5 % |
 
 ## What is not in the sizing
 
@@ -355,6 +508,11 @@ the threshold and current factor of the mirror's devices and the loop's
 two devices, and leaves out the rppd's own mismatch. The MIMs'
 bottom-plate capacitance and the bank's pull-downs in the differential
 mode beyond their conductance are left out.
+
+The supply current's 0 dB codes are found at the sizing's f codes, which
+lie one or two codes under the calibrated ones of `doc/filter.md`. The
+chain leaves out the supply leads, the spirals' stray couplings and the
+loop's start-up path, and the peak is that of the sizing's resonator model.
 
 The units are read at vds 0.6 V, although they drive the pair's source
 at 0.58 to 0.70 V through their switches, which drop about 0.1 V. At tt

@@ -101,11 +101,27 @@ The sizing takes the constant-gm loop.
 
 The resistance adds to the kit model's the channel's and the gate's, a twelfth of each end to end, which the quasi-static model leaves out.
 
+## Supply current
+
+| Point | f code | 0 dB code | cancelling code | peak S21 | at | peak at each code searched | tails | reference | gate current | supply current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 8 | 8 | 10.1 | -0.72 dB | 1584.0 MHz | 6: -2.80, 7: -1.81, 8: -0.72, 9: +0.47 dB | 2.546 mA | 0.308 mA | 5.8 uA | 2.860 mA |
+| tt 27 C | 7 | 14 | 16.2 | -0.51 dB | 1586.3 MHz | 12: -2.73, 13: -1.67, 14: -0.51, 15: +0.78 dB | 3.757 mA | 0.399 mA | 10.1 uA | 4.166 mA |
+| tt 80 C | 6 | 19 | 21.3 | -0.05 dB | 1590.9 MHz | 17: -2.39, 18: -1.28, 19: -0.05, 20: +1.33 dB | 4.973 mA | 0.481 mA | 14.4 uA | 5.468 mA |
+| ss -40 C | 3 | 9 | 11.7 | -0.91 dB | 1586.5 MHz | 7: -2.59, 8: -1.76, 9: -0.91, 10: +0.01 dB | 2.265 mA | 0.265 mA | 1.6 uA | 2.532 mA |
+| ss 27 C | 2 | 16 | 18.7 | -0.53 dB | 1591.2 MHz | 14: -2.32, 15: -1.44, 16: -0.53, 17: +0.47 dB | 3.432 mA | 0.346 mA | 2.7 uA | 3.781 mA |
+| ss 80 C | 1 | 21 | 24.4 | -0.57 dB | 1597.1 MHz | 20: -1.50, 21: -0.57, 22: +0.43 dB | 4.534 mA | 0.419 mA | 3.8 uA | 4.956 mA |
+| ff -40 C | 14 | 4 | 6.0 | -1.22 dB | 1582.6 MHz | 2: -3.87, 3: -2.63, 4: -1.22, 5: +0.39 dB | 2.573 mA | 0.357 mA | 21.2 uA | 2.951 mA |
+| ff 27 C | 13 | 10 | 11.5 | -0.18 dB | 1584.1 MHz | 8: -3.19, 9: -1.78, 10: -0.18, 11: +1.71 dB | 3.854 mA | 0.459 mA | 37.0 uA | 4.350 mA |
+| ff 80 C | 12 | 14 | 16.0 | -0.46 dB | 1585.7 MHz | 12: -3.46, 13: -2.05, 14: -0.46, 15: +1.41 dB | 5.035 mA | 0.552 mA | 53.2 uA | 5.640 mA |
+
+The 0 dB code is the highest Q code at which the peak S21 of the three resonators, coupled between the ports at the point's f code, is at most 0 dB. The cancelling code is the one that cancels the loss of a lone end resonator.
+
 ## Checks
 
 | Check | Figure | Bound |
 |---|---|---|
-| supply current at ss, 80 C, code 21, with 3.8 uA of the taps' gate current | 4.956 mA | at most 5.400 mA |
+| supply current, the largest over the points, at ff and 80 C and its 0 dB code 14 | 5.640 mA | at most 5.400 mA |
 | Q codes to spare at the bottom | 3.3 | at least 3 |
 | Q codes to spare at the top | 3.7 | at least 3 |
 | largest f0 step | 0.996 % | under 1.0 % |
