@@ -518,6 +518,20 @@ review's findings 15 to 19, and the figures are from the runs that
        with the f code, which the earlier script gets wrong, and the
        peaks at the kept code and the code above at the nine points in
        ``doc/filter.md``.
+   * - 16
+     - The supply-current bound was checked at one corner and at a code the
+       calibration does not use
+     - The sizing bounded ss and 80 C at its -3 dB code, while the largest
+       current is at ff and 80 C, 5.624 mA in the schematic run.
+     - medium
+     - The sizing takes the current at all nine points at the highest Q
+       code whose three-resonator peak is at most 0 dB, and bounds the
+       largest. It is 5.640 mA at ff and 80 C, 2.2 % under the response
+       bench's 5.765 mA there. The 5.4 mA aim is a listed miss, because
+       only a wider pair or a smaller reference diode holds it, and both
+       redraw a cell.
+     - ``size-idd`` in ``tests/size.test``, a listed miss, the bound's
+       tests just past 5.4 mA, and ``make supply-levers``.
    * - 17
      - The f0 bank ended on its last code at ff and -40 C with no sign
      - With 0.07 nH of lead the calibration keeps f code 15 there with f0

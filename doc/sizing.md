@@ -389,24 +389,21 @@ ends, that puts the 0 dB code under the cancelling one.
 
 After `make views`, `signoff sim signoff/bpf3.toml response --corner ff
 --at temp=80 --schematic --out DIR`, with a scratch folder as DIR,
-calibrated the schematic at
-ff and 80 C to f code 13 and Q code 12, with a peak of -2.01 dB, and its
-run log gives `idd_ma = 5.6242`. The sizing's 5.640 mA is 0.28 % over it,
-within 5 %.
+calibrated the schematic at ff and 80 C to f code 13 and Q code 13, with a
+peak of -0.96 dB and the bench's 2 nH in each lead, and its run log gives
+`idd_ma = 5.7653`. The sizing's 5.640 mA is 2.2 % under it, within 5 %.
+With 0.07 nH the bench keeps the same codes and draws 5.765 mA. Before
+the calibration searched the Q code again at the kept f code, the same
+run kept Q code 12 and drew 5.624 mA, 0.28 % under the sizing.
 
-The codes differ because the bench's reference gives more current. The
-run's probes at the sizing's f code 12 read -0.87 dB at Q code 12 and
-+0.78 dB at code 13, so the bench's 0 dB code at that f code is 12, two
-under the sizing's 14. The loop as drawn gives 144.70 uA there against the
-sizing's 138.11 uA (`doc/qrange.md`), 4.8 % more, and each of the tail's
-35 to 37 units carries that much more current, which is about 1.7 codes.
-The calibration kept Q code 12 at f code 13 without stepping the Q code
-there. A calibration that steps the Q code at the kept f code would keep
-code 13: a side copy of the run's deck, with Q code 13 set after the
-calibration and not kept, gave a peak of -0.52 dB and 5.765 mA at f code
-13, 2.2 % over the sizing's figure and still within 5 %. The 40 mismatch
-samples of the same run calibrated to Q codes 11 to 14 and drew 5.543 to
-5.707 mA.
+The codes differ because the bench's reference gives more current. At the
+sizing's f code 12, the earlier run's probes read -0.87 dB at Q code 12
+and +0.78 dB at code 13, so the bench's 0 dB code at that f code is 12,
+two under the sizing's 14. The loop as drawn gives 144.70 uA there against
+the sizing's 138.11 uA (`doc/qrange.md`), 4.8 % more, and each of the
+tail's 35 to 37 units carries that much more current, which is about 1.7
+codes. The 40 mismatch samples of the earlier run calibrated to Q codes 11
+to 14 and drew 5.543 to 5.707 mA.
 
 ### Levers
 
@@ -440,7 +437,7 @@ qdac would be drawn again beyond its unit and base. The loop's PMOS mirror
 and start-up path, which the filter call sizes by hand for 100 uA a side,
 would need sizing again, the rppd grows to 4.47 or 6.04 um, and at
 133 uA the least peak falls to -1.51 dB, 0.29 dB of S21 margin lost. The
-room under the aim is also smaller than the 0.28 to 2.2 % between the
+room under the aim is also smaller than the 2.2 % between the
 sizing and the bench above.
 
 The base and the unit set only where the codes fall about the 0 dB
@@ -492,7 +489,7 @@ and `tests/qrange.test` hold its loop reference and its Q range.
 | decoupling tables | `tests/decoupling_table.test`, a fresh run at ss and 80 C | equal to the six digits of the table |
 | common-mode resonances | `benches/common_mode.tcl` in `tests/common_mode.test`, at the lowest case and at the spiral's lowest case | within 5 %; loads a quarter high fail |
 | chain of the ideal resonators without loss | the prototype | a peak of 0 dB and 0.1 dB of ripple |
-| largest supply current, at ff and 80 C | the response bench through `signoff sim`, once, as above | 5.640 against 5.624 mA, +0.28 %, within 5 % |
+| largest supply current, at ff and 80 C | the response bench through `signoff sim`, once, as above | 5.640 against 5.765 mA, -2.2 %, within 5 % |
 
 ## What is not in the sizing
 
