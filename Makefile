@@ -192,9 +192,10 @@ couplings: views
 .PHONY: stray-coupling
 stray-coupling: views couplings
 	$(TCLSH) studies/stray_coupling/stray_coupling.tcl
-	$(TCLSH) benches/second_response.tcl --stray
+	$(TCLSH) studies/stray_coupling/schematic.tcl
 
-# The filter's schematic at tt and 27 C against the sizing's ideal filter
+# The filter's schematic at the sizing's codes at tt and 27 C against the
+# sizing's ideal filter
 .PHONY: second-response
 second-response: views
 	$(TCLSH) benches/second_response.tcl

@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
-# The filter's schematic against the sizing's ideal inverter-coupled filter,
-# at tt and 27 C. The response bench calibrates the schematic and measures
-# it; one resonator of the schematic at those codes gives the unloaded Q;
-# the ideal filter of the sizing with that loss is the second simulation.
-# Both must agree in f0 within 1 % and in 3-dB bandwidth within 15 %.
+# The filter's schematic at the sizing's own codes, uncalibrated, against
+# the sizing's ideal filter, so that a wrong capacitance or inverter shows.
 
 set second_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $second_root benches reference_check.tcl]
@@ -15,119 +12,153 @@ namespace eval second_response {
     variable point {tt 27}
 
     # Differences of the schematic from the ideal filter, in percent of
-    # the ideal's
-    variable limits {f0 1.0 bw 15.0}
+    # the ideal's. C12 10 % high widens the passband by about 5 %, which
+    # the bandwidth limit must fail.
+    variable limits {f0 1.0 bw 2.5}
 
     # The resonator's sweep around f0, as shares, and its points
     variable sweep {low 0.9 high 1.1 points 401}
 
+    # Bisection steps of the ideal resonators' loss
+    variable search {steps 60}
+
+    # The cells under the filter, as make views writes them
+    variable cells {models/inductor3.spice spice/lres.spice spice/xcp.spice spice/qdac.spice spice/ftrim.spice}
+
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# Decks
+# Codes
 #
-# The response bench as make views netlists it, with the kit's models at
-# the point, our spiral model, and the project's root for its includes.
-# The sizing leaves out the spirals' stray couplings, so the comparison
-# does too; a K file given in couplings takes their place for the study.
-proc second_response::response_deck {text {couplings ""}} {
-    variable root
+# The sizing's f code at the point, and its Q code at -3 dB rounded up to
+# the first whole code that meets the loss. At the code of cancellation the
+# resonator's net conductance is near zero and of either sign, so its
+# unloaded Q, which sets the ideal filter's loss, is not defined there.
+proc second_response::codes {sizing} {
     variable point
-    set lines [lassign [split $text \n] title]
-    set header [list $title {*}[reference_check::header {*}$point] \
-        ".param vdd=1.2" ".include [file join $root build models inductor3.spice]"]
-    set found 0
-    set lines [lmap line $lines {
-        if {![string match {.include $ROOT/build/benches/couplings.spice} $line]} {
-            set line
-        } else {
-            incr found
-            expr {$couplings eq "" ? "* the spirals' stray couplings are left out" : ".include $couplings"}
-        }
-    }]
-    if {$found != 1} {
-        error "the response deck includes the couplings $found times, not once"
+    set top [lindex [tauvane::size::code_limits] 0]
+    set f_code [dict get $sizing rows $point code]
+    set needed [dict get $sizing mirror codes $point needed]
+    set q_code [expr {int(ceil($needed - 1e-9))}]
+    if {$q_code < 0 || $q_code > $top} {
+        error "the sizing's Q code at -3 dB is [format %.2f $needed], outside 0 to $top"
     }
-    return [string map [list {$ROOT} $root] [join [concat $header $lines] \n]]
+    return [dict create f $f_code q $q_code]
 }
 
-# The filter's subcircuit from the response deck
-proc second_response::filter_lines {text} {
-    set body {}
-    set inside 0
-    foreach line [split $text \n] {
-        if {[string match {.ends*} $line] && $inside} {
-            return $body
-        }
-        if {$inside} {
-            lappend body $line
-        }
-        if {[string match {.subckt filt *} $line]} {
-            set inside 1
-        }
+# The filter's netlist
+#
+# The subcircuit filt of the built netlist, which must be there whole
+proc second_response::filter_text {build} {
+    set path [file join $build spice filt.spice]
+    if {![file exists $path]} {
+        error "no filter netlist $path; run make views first"
     }
-    error "the response deck holds no whole subcircuit filt"
+    set text [bench_reading::read_text $path]
+    if {![regexp {(?s)(?:^|\n)(\.subckt filt [^\n]*\n.*?\n\.ends)\s*(?:\n|$)} $text - subcircuit]} {
+        error "$path holds no whole subcircuit filt"
+    }
+    return $subcircuit
 }
 
-# A copy of the response deck whose inverters C12 have twice the area
-proc second_response::c12_doubled {text} {
+# A copy of the filter whose MIMs with names matching a pattern hold a
+# factor more capacitance at tt. Each stays a square, whose side is solved
+# from the kit model's area and edge capacitance. count is how many must
+# match.
+proc second_response::scaled {text pattern count factor} {
+    set area [dict get $tauvane::size::mim area]
+    set edge [dict get $tauvane::size::mim edge]
     set result {}
-    set count 0
+    set found 0
     foreach line [split $text \n] {
-        if {[regexp {^(XCC[12] \S+ \S+ cap_cmim) w=([0-9.]+)u l=([0-9.]+)u(.*)$} $line - start w l rest]} {
-            set scale [expr {sqrt(2.0)}]
-            set line [format "%s w=%.2fu l=%.2fu%s" $start [expr {$w * $scale}] [expr {$l * $scale}] $rest]
-            incr count
+        if {[regexp {^(\S+)( \S+ \S+ cap_cmim) w=([0-9.]+)u l=([0-9.]+)u(.*)$} $line - name nodes w l rest]
+                && [string match $pattern $name]} {
+            if {$w != $l} {
+                error "$name is $w um by $l um, not a square"
+            }
+            set capacitance [expr {$factor * ($area * $w * $w + 4 * $edge * $w)}]
+            set side [expr {(sqrt((4 * $edge) ** 2 + 4 * $area * $capacitance) - 4 * $edge) / (2 * $area)}]
+            set line [format "%s%s w=%.4fu l=%.4fu%s" $name $nodes $side $side $rest]
+            incr found
         }
         lappend result $line
     }
-    if {$count != 2} {
-        error "the response deck has $count inverters C12, not 2"
+    if {$found != $count} {
+        error "the filter has $found MIMs $pattern, not $count"
     }
     return [join $result \n]
 }
 
-# One resonator of the filter at the calibrated codes, its X and Y driven
-# by a floating 1 A, its other resonators and its inverters left out; the
-# first Q mirror stays, because its diode closes the loop reference. X
-# carries the sizing's load of C01 as a shunt and C12, the port's share
-# of loss left out, so that the resonator is unloaded.
-proc second_response::resonator_deck {text sizing position f_code q_code} {
-    variable root
+# Decks
+#
+# The filter between 50 ohm ports, driven with 2 V so that v(rfout) is
+# S21, from an ideal supply, with its codes on fixed sources. The supply
+# leads and the spirals' stray couplings are left out, as the sizing
+# leaves them out.
+proc second_response::filter_deck {build text codes f0} {
     variable point
-    variable sweep
+    variable cells
+    set f_code [dict get $codes f]
+    set q_code [dict get $codes q]
+    set lines [list "* The filter's schematic at f code $f_code and Q code $q_code, written by benches/second_response.tcl" \
+        {*}[reference_check::header {*}$point] \
+        {*}[bench_reading::includes second_response [lmap cell $cells {file join $build $cell}]] \
+        $text \
+        "Xfilt rfin rfout q0 q1 q2 q3 q4 f0 f1 f2 f3 vdd 0 filt" \
+        "Vdd vdd 0 $tauvane::size::supply" \
+        "Vrf source 0 dc 0 ac 2" \
+        "Rsource source rfin 50" \
+        "Rload rfout 0 50" \
+        {*}[code_sources $f_code $q_code]]
+    return "[join $lines \n]\n[ladder_peer::control rfout $f0]"
+}
+
+proc second_response::code_sources {f_code q_code} {
+    set lines {}
+    foreach {prefix bits code} [list q 5 $q_code f 4 $f_code] {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend lines "V$prefix$bit $prefix$bit 0 [expr {($code >> $bit) & 1 ? $tauvane::size::supply : 0}]"
+        }
+    }
+    return $lines
+}
+
+# One resonator of the filter at the codes, its X and Y driven by a
+# floating 1 A, its other resonators and its inverters left out; the first
+# Q mirror stays, because its diode closes the loop reference. X carries
+# the sizing's load of C01 as a shunt and C12, the port's share of loss
+# left out, so that the resonator is unloaded.
+proc second_response::resonator_deck {build text sizing position codes} {
+    variable point
+    variable cells
     set index [dict get {end 1 middle 2} $position]
     set f0 [dict get $sizing f0]
     set body {}
-    foreach line [filter_lines $text] {
+    foreach line [lrange [split $text \n] 1 end-1] {
         if {[regexp {^(xl|xp|xq|xb|XCF|XCB)(\d)(?:_\d+)? } $line - part owner] && $owner != $index
                 && !($part eq "xq" && $owner == 1)} {
             continue
         }
-        if {[regexp {^XC[IC]\d } $line]} {
+        if {[regexp {^XC[IC]\d } $line] || [string match {\**} $line]} {
             continue
         }
         lappend body [regsub -all {\mvss\M} $line 0]
     }
     set load [lindex [dict get $sizing positions $position] 0]
-    set subcircuits [lindex [regexp -inline {(?s)\n\.ends[^\n]*\n(.*)\n\.end\s*$} $text] 1]
-    set lines [list "* One resonator of the filter at f code $f_code and Q code $q_code, written by benches/second_response.tcl" \
-        {*}[reference_check::header {*}$point] ".param vdd=1.2" \
-        ".include [file join $root build models inductor3.spice]" \
-        {*}$body $subcircuits \
-        "Vdd vdd 0 1.2" \
+    set lines [list "* One resonator of the filter at f code [dict get $codes f] and Q code [dict get $codes q], written by benches/second_response.tcl" \
+        {*}[reference_check::header {*}$point] \
+        {*}[bench_reading::includes second_response [lmap cell $cells {file join $build $cell}]] \
+        {*}$body \
+        "Vdd vdd 0 $tauvane::size::supply" \
         [format "Cload x$index 0 %.6e" $load] \
-        "Iac y$index x$index dc 0 ac 1"]
-    foreach {prefix bits code} [list q 5 $q_code f 4 $f_code] {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend lines "V$prefix$bit $prefix$bit 0 [expr {($code >> $bit) & 1 ? 1.2 : 0}]"
-        }
-    }
+        "Iac y$index x$index dc 0 ac 1" \
+        {*}[code_sources [dict get $codes f] [dict get $codes q]]]
     return [join [concat $lines [measure_lines x$index y$index $f0]] \n]
 }
 
 # The admittance across two nodes driven by a floating 1 A: where its
-# susceptance crosses zero going up, its conductance and its slope there
+# susceptance crosses zero going up, its conductance there and the slopes
+# of both
 proc second_response::measure_lines {plus minus f0} {
     variable sweep
     set low [expr {[dict get $sweep low] * $f0}]
@@ -138,19 +169,23 @@ proc second_response::measure_lines {plus minus f0} {
         "let susceptance = imag(admittance)" \
         "let conductance = real(admittance)" \
         "let slope = deriv(susceptance) / (2 * pi)" \
+        "let fall = deriv(conductance)" \
         "meas ac crossing when susceptance=0 rise=1" \
         "meas ac loss find conductance at=crossing" \
         "meas ac rise find slope at=crossing" \
+        "meas ac tilt find fall at=crossing" \
         "let resonance_hz = crossing" "let resonance_g = loss" "let resonance_slope = rise" \
-        "print resonance_hz resonance_g resonance_slope" \
+        "let resonance_tilt = tilt" \
+        "print resonance_hz resonance_g resonance_slope resonance_tilt" \
         ".endc" ".end"]
 }
 
-# The unloaded Q at the resonance, (w/2) dB/dw over G
-proc second_response::unloaded_q {output} {
+# The resonator's loss: its resonance, its conductance there, its unloaded
+# Q, (w/2) dB/dw over G, and the slope of G against frequency in S/Hz
+proc second_response::resonator_loss {output} {
     variable pi
     set values [dict create]
-    foreach name {resonance_hz resonance_g resonance_slope} {
+    foreach name {resonance_hz resonance_g resonance_slope resonance_tilt} {
         dict set values $name [value $output $name]
     }
     dict with values {}
@@ -161,38 +196,104 @@ proc second_response::unloaded_q {output} {
         error "the resonator's conductance at resonance is $resonance_g S, so it is not lossy; its Q is undefined"
     }
     return [dict create frequency $resonance_hz conductance $resonance_g \
-        q [expr {$pi * $resonance_hz * $resonance_slope / $resonance_g}]]
+        q [expr {$pi * $resonance_hz * $resonance_slope / $resonance_g}] tilt $resonance_tilt]
 }
 
 # The ideal filter of the sizing with the loss of the schematic's
 # resonators. Near the Q code the net loss is the small difference of the
-# spiral's, which falls as 1/w^2 across the passband, and the pair's, which
-# is flat, so the ideal filter holds both: the spiral's series resistance
-# at f0 in its halves and a flat conductance across each tank that leaves
-# the unloaded Q of its position at f0.
-proc second_response::ideal_deck {sizing qs} {
+# spiral's, which falls as 1/w^2 across the passband, and the pair's, so
+# it crosses zero inside the passband, and its tilt moves the passband's
+# edges by about as much as a code step. Each ideal resonator therefore
+# holds a series resistance in its halves, which gives the measured tilt
+# at f0, and a flat conductance across its tank, which gives the measured
+# unloaded Q at f0.
+proc second_response::ideal_deck {sizing losses} {
     variable pi
     set ideal [dict get $sizing ideal]
     set f0 [dict get $ideal f0]
     set omega [expr {2 * $pi * $f0}]
     set inductance [dict get $ideal L_diff]
+    set coupling [dict get $ideal k]
     set resonance [expr {1.0 / ($omega ** 2 * $inductance)}]
-    set resistance [lindex [tauvane::inductor::differential [dict get $sizing model] $f0 27] 0]
-    set series [expr {$resistance / ($resistance ** 2 + ($omega * $inductance) ** 2)}]
     set text [ladder_peer::inverter_deck $ideal]
-    set losses {}
+    set flats {}
     foreach index {1 2 3} position {end middle end} {
-        set pattern "La$index x$index 0 "
-        if {[string first "\n$pattern" $text] < 0} {
-            error "the ideal deck has no half La$index"
+        set loss [dict get $losses $position]
+        lassign [spiral_loss [expr {$omega * $inductance}] [dict get $loss tilt] $f0] resistance reactance added
+        set half [format %.10e [expr {$reactance / $omega / (2 * (1 + $coupling))}]]
+        set resistor [format %.6e [expr {$resistance / 2}]]
+        set tank [format %.10e [expr {[dict get $ideal $position C_tank] + $added / $omega}]]
+        set count [regsub -line "^La$index x$index 0 \\S+\$" $text \
+            "Ra$index ra$index 0 $resistor\nLa$index x$index ra$index $half" text]
+        incr count [regsub -line "^Lb$index 0 y$index \\S+\$" $text \
+            "Rb$index 0 rb$index $resistor\nLb$index rb$index y$index $half" text]
+        incr count [regsub -line "^Ctank$index x$index y$index \\S+\$" $text "Ctank$index x$index y$index $tank" text]
+        if {$count != 3} {
+            error "the ideal deck lacks a half or the tank of resonator $index"
         }
-        set text [string map [list "\n$pattern" "\nRa$index ra$index 0 [format %.6e [expr {$resistance / 2}]]\nLa$index x$index ra$index " \
-            "\nLb$index 0 y$index " "\nRb$index 0 rb$index [format %.6e [expr {$resistance / 2}]]\nLb$index rb$index y$index "] $text]
-        set flat [expr {$omega * $resonance / [dict get $qs $position] - $series}]
-        append losses [format "Rloss$index x$index y$index %.6e\n" [expr {1.0 / $flat}]]
+        set series [expr {$resistance / ($resistance ** 2 + $reactance ** 2)}]
+        set flat [expr {$omega * $resonance / [dict get $loss q] - $series}]
+        append flats [format "Rloss$index x$index y$index %.6e\n" [expr {1.0 / $flat}]]
     }
     set at [string first "\n.control" $text]
-    return "[string range $text 0 $at]$losses[string range $text $at+1 end]"
+    return "[string range $text 0 $at]$flats[string range $text $at+1 end]"
+}
+
+# The lossy spiral that takes the place of a lossless one of reactance X
+# at f0: its series resistance R, its reactance and the susceptance to add
+# across the tank. A resistance alone would lower the resonance by about
+# 1.3 % and the slope b_X by about 2 %, because the spiral's Q is only
+# about 6, and the slope sets the coupling of the inverters. A reactance
+# X' with X'^3 X = (R^2 + X'^2)^2 and added susceptance keep both, and
+# R is found by bisection so that the conductance falls with frequency
+# at the measured tilt.
+proc second_response::spiral_loss {reactance tilt f0} {
+    variable search
+    set fall [expr {-$tilt}]
+    set most [expr {$reactance / 4}]
+    if {!($fall > 0)} {
+        error "the resonator's conductance does not fall with frequency (tilt $tilt S/Hz), so no series resistance gives it"
+    }
+    if {[series_fall $reactance $most $f0] < $fall} {
+        error "the resonator's conductance falls faster (tilt $tilt S/Hz) than a series resistance up to X/4 gives"
+    }
+    set lower 0.0
+    set upper $most
+    for {set step 0} {$step < [dict get $search steps]} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[series_fall $reactance $middle $f0] < $fall} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set resistance [expr {($lower + $upper) / 2}]
+    set kept [kept_reactance $reactance $resistance]
+    set added [expr {$kept / ($resistance ** 2 + $kept ** 2) - 1.0 / $reactance}]
+    return [list $resistance $kept $added]
+}
+
+# How fast the conductance of a series R and X' falls at f0, in S/Hz
+proc second_response::series_fall {reactance resistance f0} {
+    set kept [kept_reactance $reactance $resistance]
+    return [expr {2 * $resistance * $kept ** 2 / ($f0 * ($resistance ** 2 + $kept ** 2) ** 2)}]
+}
+
+# The root of X'^3 X = (R^2 + X'^2)^2 between X/2 and X, which is the only
+# one there for R up to X/4
+proc second_response::kept_reactance {reactance resistance} {
+    variable search
+    set lower [expr {$reactance / 2}]
+    set upper $reactance
+    for {set step 0} {$step < [dict get $search steps]} {incr step} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {$middle ** 3 * $reactance > ($resistance ** 2 + $middle ** 2) ** 2} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {($lower + $upper) / 2}]
 }
 
 # Figures
@@ -212,26 +313,6 @@ proc second_response::value {output name} {
         error "ngspice printed $name as '$value', which is no number"
     }
     return [expr {double($value)}]
-}
-
-proc second_response::schematic_figures {output} {
-    set result [dict create]
-    foreach name {f0_mhz fbw_pct f_code q_code s21_db} {
-        dict set result $name [value $output $name]
-    }
-    dict with result {}
-    if {!($f0_mhz > 0 && $fbw_pct > 0)} {
-        error "the response bench measured f0 $f0_mhz MHz and fbw $fbw_pct %, which is no passband"
-    }
-    foreach name {f_code q_code} {
-        set code [dict get $result $name]
-        if {$code != round($code) || $code < 0} {
-            error "the response bench printed $name $code, which is no code"
-        }
-        dict set result $name [expr {int(round($code))}]
-    }
-    return [dict create f0 [expr {$f0_mhz * 1e6}] bw [expr {$fbw_pct / 100 * $f0_mhz * 1e6}] \
-        f_code [dict get $result f_code] q_code [dict get $result q_code] s21 $s21_db]
 }
 
 # Comparison
@@ -263,13 +344,19 @@ proc second_response::compare {ideal schematic} {
     return $rows
 }
 
+# One line for each figure outside its limit, or one line of pass
 proc second_response::verdict {rows} {
     if {[llength $rows] != 2} {
         error "the comparison has [llength $rows] rows, not 2"
     }
-    set failed [lmap row $rows {expr {[lindex $row end] eq "pass" ? [continue] : [lindex $row 0]}}]
-    if {[llength $failed]} {
-        return "FAIL second response: [join $failed {, }] outside the limit"
+    set lines {}
+    foreach row $rows {
+        if {[lindex $row end] ne "pass"} {
+            lappend lines "FAIL second response: [lindex $row 0] outside the limit"
+        }
+    }
+    if {[llength $lines]} {
+        return [join $lines \n]
     }
     return "PASS second response"
 }
@@ -287,75 +374,71 @@ proc second_response::lines {rows} {
 
 # Whole run
 #
-# Runs the response bench, the end and middle resonators and the ideal
-# filter in folder, and returns the figures and the rows
-proc second_response::run {folder deck_path copy sizing} {
-    if {![file exists $deck_path]} {
-        error "no response deck $deck_path; run make views first"
+# Runs the filter, its end and middle resonators and the ideal filter in
+# folder, all at the sizing's codes, and returns the figures and the rows.
+# Each change is a pattern of MIM names, how many must match and a factor
+# on their capacitance.
+proc second_response::run {folder build sizing {changes {}}} {
+    set text [filter_text $build]
+    foreach change $changes {
+        set text [scaled $text {*}$change]
     }
-    set text [bench_reading::read_text $deck_path]
-    switch -- $copy {
-        plain {}
-        c12_doubled {set text [c12_doubled $text]}
-        default {error "unknown copy '$copy' (known: plain, c12_doubled)"}
-    }
-    set schematic [schematic_figures [ladder_peer::simulate $folder response [response_deck $text]]]
-    set qs [dict create]
+    set codes [codes $sizing]
+    set schematic [ladder_peer::figures [ladder_peer::simulate $folder filter [filter_deck $build $text $codes [dict get $sizing f0]]]]
+    set losses [dict create]
     foreach position {end middle} {
         set output [ladder_peer::simulate $folder resonator_$position \
-            [resonator_deck $text $sizing $position [dict get $schematic f_code] [dict get $schematic q_code]]]
-        dict set qs $position [dict get [unloaded_q $output] q]
+            [resonator_deck $build $text $sizing $position $codes]]
+        dict set losses $position [resonator_loss $output]
     }
-    set ideal [ladder_peer::figures [ladder_peer::simulate $folder ideal [ideal_deck $sizing $qs]]]
-    return [dict create schematic $schematic qs $qs ideal $ideal rows [compare $ideal $schematic]]
+    set ideal [ladder_peer::figures [ladder_peer::simulate $folder ideal [ideal_deck $sizing $losses]]]
+    return [dict create codes $codes schematic $schematic losses $losses ideal $ideal rows [compare $ideal $schematic]]
 }
 
-# The stray coupling study on the schematic: the response bench at tt and
-# 27 C, calibrated each time, without the spirals' couplings and with
-# them at both signs
-proc second_response::stray {folder deck_path plus minus} {
-    set text [bench_reading::read_text $deck_path]
-    set rows {}
-    foreach {name couplings} [list none "" plus $plus minus $minus] {
-        if {$couplings ne "" && ![file exists $couplings]} {
-            error "no K file $couplings; run make couplings first"
+# Options: --scale PATTERN COUNT FACTOR runs a copy of the filter whose
+# MIMs matching the pattern, count of them, hold a factor more capacitance
+proc second_response::options {arguments} {
+    variable number
+    set changes {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word ne "--scale"} {
+            error "unknown option '$word' (known: --scale PATTERN COUNT FACTOR)"
         }
-        set figures [schematic_figures [ladder_peer::simulate $folder stray_$name [response_deck $text $couplings]]]
-        lappend rows [list $name $figures]
+        if {[llength $arguments] < 3} {
+            error "--scale needs a pattern of MIM names, a count and a factor"
+        }
+        set arguments [lassign $arguments pattern count factor]
+        if {![string is integer -strict $count] || $count < 1} {
+            error "--scale needs a count of at least 1, not '$count'"
+        }
+        if {![regexp "^$number\$" $factor] || !($factor > 0)} {
+            error "--scale needs a positive factor, not '$factor'"
+        }
+        lappend changes [list $pattern $count $factor]
     }
-    return $rows
+    return $changes
 }
 
 proc second_response::main {arguments} {
     variable root
-    set folder [file join $root build second_response]
-    set deck [file join $root build benches response.spice]
-    set copy plain
-    foreach word $arguments {
-        switch -- $word {
-            --c12-doubled {set copy c12_doubled}
-            --stray {set copy stray}
-            default {error "unknown option $word (known: --c12-doubled, --stray)"}
-        }
-    }
-    if {$copy eq "stray"} {
-        set rows [stray $folder $deck [file join $root build couplings plus.spice] \
-            [file join $root build couplings minus.spice]]
-        foreach row $rows {
-            lassign $row name figures
-            puts [format "couplings %-5s f code %d, Q code %d, f0 %.2f MHz, fbw %.3f %%, S21 %.2f dB" $name \
-                [dict get $figures f_code] [dict get $figures q_code] [expr {[dict get $figures f0] / 1e6}] \
-                [expr {100 * [dict get $figures bw] / [dict get $figures f0]}] [dict get $figures s21]]
-        }
-        return 1
-    }
+    variable point
+    set changes [options $arguments]
     set sizing [tauvane::size::run second_response {-f0 1.55e9 -bw 0.05}]
-    set result [run $folder $deck $copy $sizing]
-    set schematic [dict get $result schematic]
-    puts [format "schematic at tt and 27 C: f code %d, Q code %d, S21 %.2f dB" \
-        [dict get $schematic f_code] [dict get $schematic q_code] [dict get $schematic s21]]
-    puts [format "unloaded Q of the schematic's resonators: end %.1f, middle %.1f" \
-        [dict get $result qs end] [dict get $result qs middle]]
+    set result [run [file join $root build second_response] [file join $root build] $sizing $changes]
+    foreach change $changes {
+        lassign $change pattern count factor
+        puts "a copy of the filter whose $count MIMs $pattern hold $factor times their capacitance"
+    }
+    puts [format "sizing's codes at tt and 27 C: f code %d, Q code %d" \
+        [dict get $result codes f] [dict get $result codes q]]
+    foreach position {end middle} {
+        set loss [dict get $result losses $position]
+        set predicted [dict get [tauvane::size::resonator_figures $sizing $point $position] frequency]
+        puts [format "%s resonator: resonance %.2f MHz in the schematic, %.2f MHz in the sizing; unloaded Q %.1f, conductance %.4f mS falling %.3f mS per 100 MHz" \
+            $position [expr {[dict get $loss frequency] / 1e6}] [expr {$predicted / 1e6}] [dict get $loss q] \
+            [expr {[dict get $loss conductance] * 1e3}] [expr {-[dict get $loss tilt] * 1e11}]]
+    }
     foreach line [lines [dict get $result rows]] {
         puts $line
     }

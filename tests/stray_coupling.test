@@ -202,5 +202,43 @@ foreach {name text message} {
     } -returnCodes error -result $message
 }
 
+# The study on the schematic, studies/stray_coupling/schematic.tcl
+
+source [file join $root studies stray_coupling schematic.tcl]
+
+set bench "* response bench\nxfilt rfin rfout q0 q1 q2 q3 q4 f0 f1 f2 f3 vdd 0 filt\n.include \$ROOT/build/benches/couplings.spice\n.end\n"
+
+test stray-schematic-deck {the bench's couplings give way to the given K file, and none to a comment} -body {
+    set with [stray_schematic::response_deck $bench /nokit/plus.spice]
+    set without [stray_schematic::response_deck $bench ""]
+    list [regexp -line {^\.include /nokit/plus\.spice$} $with] [string match {*couplings.spice*} $with] \
+        [regexp -line {^\* the spirals' stray couplings are left out$} $without] [string match {*$ROOT*} $with]
+} -result {1 0 1 0}
+
+test stray-schematic-deck-twice {a bench that includes the couplings twice is refused} -body {
+    stray_schematic::response_deck "$bench.include \$ROOT/build/benches/couplings.spice\n" ""
+} -returnCodes error -result {the response deck includes the couplings 2 times, not once}
+
+test stray-schematic-deck-none {a bench without the couplings is refused} -body {
+    stray_schematic::response_deck "* response bench\n.end\n" ""
+} -returnCodes error -result {the response deck includes the couplings 0 times, not once}
+
+foreach {name text message} {
+    code     "f0_mhz = 1550\nfbw_pct = 6\nf_code = 7\nq_code = 3.5\ns21_db = -1\n"  {the response bench printed q_code 3.5, which is no code}
+    missing  "f0_mhz = 1550\nfbw_pct = 6\nf_code = 7\nq_code = 3\n"               {ngspice printed no s21_db}
+    twice    "f0_mhz = 1550\nf0_mhz = 1551\nfbw_pct = 6\nf_code = 7\nq_code = 3\ns21_db = -1\n"  {ngspice printed f0_mhz 2 times}
+    garbled  "f0_mhz = nan\nfbw_pct = 6\nf_code = 7\nq_code = 3\ns21_db = -1\n"    {ngspice printed f0_mhz as 'nan', which is no number}
+    no-band  "f0_mhz = 1550\nfbw_pct = 0\nf_code = 7\nq_code = 3\ns21_db = -1\n"   {the response bench measured f0 1550.0 MHz and fbw 0.0 %, which is no passband}
+} {
+    test stray-schematic-figures-$name "a bench output with $name fails" -body {
+        stray_schematic::figures $text
+    } -returnCodes error -result $message
+}
+
+test stray-schematic-figures {the codes are read as whole numbers} -body {
+    set figures [stray_schematic::figures "f0_mhz = 1555.27\nfbw_pct = 5.291\nf_code = 8\nq_code = 14\ns21_db = -0.56\n"]
+    list [dict get $figures f_code] [dict get $figures q_code] [dict get $figures fbw_pct]
+} -result {8 14 5.291}
+
 file delete -force $scratch
 cleanupTests

@@ -305,40 +305,98 @@ by any row, and whether to damp the decoupling on purpose is open.
 ## Second simulation of the response
 
 `benches/second_response.tcl` (`make second-response`, and
-`tests/second_response.test` in `make unit`) compares the schematic's
-response at tt and 27 C with the sizing's ideal inverter-coupled filter.
-It runs the response bench, calibrated, with the stray couplings left out
-as the sizing leaves them out. It then takes the unloaded Q of the end and
-middle resonators at the calibrated codes from one resonator of the
-filter's netlist in ngspice, driven across X and Y with the sizing's load
-on X, as (w/2) dB/dw over G at the resonance. `tests/second_response.test`
-holds that measure to a parallel RLC of known Q within 0.5 %.
+`tests/second_response.test` in `make unit`) compares the schematic with
+the sizing's ideal inverter-coupled filter at tt and 27 C, both at the
+sizing's own codes and without calibration. Calibration pulls f0 to the
+target whatever the capacitance, so only a run at fixed codes can show a
+capacitance that the sizing got wrong.
 
-The ideal filter is the one of `benches/ladder_peer.tcl`, with the
-resonators' loss added in two parts. Near the calibrated code the net loss
-is the small difference of the spiral's loss, which as a parallel
-conductance falls as 1/w^2 across the passband, and the pair's negative
-conductance, which is flat. The ideal filter therefore holds the spiral's
-series resistance at f0 (6.30 ohm) in its halves and a flat conductance
-across each tank that leaves the measured unloaded Q at f0. With a flat
-loss alone the ideal filter's bandwidth is 104.3 MHz and the schematic's
-is 21.1 % under it, which fails the comparison, because the schematic's
-passband tilts, losing more below f0 than above it. That run was a scratch
-copy of the script with the series resistance set to zero, and is not
-kept.
+The codes are the sizing's f code, 7, and its Q code at -3 dB, 12.65,
+rounded up to 13, the first whole code that meets the loss. We do not
+compare at the code of cancellation, because there the resonator's net
+conductance is near zero and of either sign, so its unloaded Q, which
+sets the ideal filter's loss, is not defined. The script writes its own
+deck from `build/spice/filt.spice` and the cells under it, with 50 ohm
+ports, an ideal supply and the codes on fixed sources. It leaves out the
+supply leads and the spirals' stray couplings, as the sizing does, and
+it does not read the response bench.
 
-| Figure | Ideal | Schematic | Difference | Limit |
-|---|---|---|---|---|
-| f0 | 1550.464 MHz | 1555.267 MHz | +0.310 % | 1 % |
-| 3-dB bandwidth | 81.265 MHz | 82.292 MHz | +1.264 % | 15 % |
+### The loss of the ideal filter
 
-`make second-response` printed these figures. The schematic was calibrated
-to f code 8 and Q code 14, where the end resonators' unloaded Q is 140.9
-and the middle one's 140.8. With both C12 MIMs doubled in a copy of the
-deck the schematic calibrates again and its bandwidth is 117.1 MHz, 36.0 %
-over the ideal filter at its own Q, and the comparison fails. The fault `filter_c12_doubled`
-plants the same change in a copy of the project for `signoff`, which
-expects `make second-response` to fail on the bandwidth.
+One resonator of the filter's netlist at the same codes, driven across
+X and Y with the sizing's load on X, gives its resonance, its unloaded Q
+as (w/2) dB/dw over G, and the slope of G against frequency, which we
+call the tilt. Near the Q code the net loss is the small difference of
+the spiral's loss, which falls with frequency, and the pair's negative
+conductance, so it crosses zero inside the passband. The tilt therefore
+shapes the passband as much as the Q does. With the tilt of the sizing's
+spiral model in place of the measured one, the schematic's bandwidth came
+out 18 % over the ideal filter's, in a scratch run of the script's
+procedures that is not kept.
+
+Each resonator of the ideal filter of `benches/ladder_peer.tcl` gets a
+series resistance in its halves that gives the measured tilt, and a flat
+conductance across its tank that gives the measured unloaded Q. The
+spiral's own Q is only about 6, so a resistance added to the lossless
+halves would lower the resonance by about 1.3 % and the slope b_X by
+about 2 %, and the slope sets the coupling of the inverters. The script
+therefore shortens the halves and adds tank capacitance so that the
+lossy resonator keeps the lossless one's susceptance and slope across X
+and Y at f0. `tests/second_response.test` holds such a resonator, driven
+at X, to the sizing's resonance within 0.05 % and to its b_X within
+0.5 %, and holds the measure to a tank of known Q, resonance and tilt
+within 0.5 %.
+
+### Figures
+
+The limits are 1 % on f0 and 2.5 % on the 3-dB bandwidth, each in
+percent of the ideal filter's. C12 10 % high widens the passband by
+about 5 %, which the bandwidth limit must fail. `make second-response`
+printed these figures.
+
+| Figure | Ideal | Schematic | Difference |
+|---|---|---|---|
+| f0 | 1566.192 MHz | 1569.666 MHz | +0.222 % |
+| 3-dB bandwidth | 85.590 MHz | 84.459 MHz | -1.321 % |
+
+| Resonator | Resonance in the schematic | Resonance in the sizing | Unloaded Q | Conductance | Tilt |
+|---|---|---|---|---|---|
+| end | 1553.02 MHz | 1546.32 MHz | 140.0 | 0.1713 mS | -0.409 mS per 100 MHz |
+| middle | 1553.09 MHz | 1546.32 MHz | 139.8 | 0.1714 mS | -0.409 mS per 100 MHz |
+
+The schematic's resonance is taken across X and Y and the sizing's at X.
+They are 0.43 % apart, so no capacitance of 1 % is missing from the
+sizing's resonator. The passband, however, sits about 1 % above the
+resonances in both filters, because the loss falls across it, and the
+schematic's f0 at the sizing's codes is therefore 1.27 % above 1550 MHz.
+The sizing puts the resonators on f0, not the passband. The calibration
+at tt and 27 C, which aims the passband at 1550 MHz, ends at f code 8,
+one above the sizing's, and we expect the same lift at the other points,
+which have not been run this way. Note also that the sizing puts the
+unloaded Q of 93.0 for 3 dB of loss at code 12.65, while the schematic's
+resonators reach a Q of 140 at code 13.
+
+`tclsh benches/second_response.tcl --scale PATTERN COUNT FACTOR` runs a
+copy of the filter whose MIMs of matching names hold a factor more
+capacitance, each still a square. These copies printed the following.
+
+| Copy | f0 difference | Bandwidth difference | Verdict |
+|---|---|---|---|
+| `--scale 'XCC*' 2 1.1`, C12 10 % high | +0.113 % | +4.080 % | fails on the bandwidth |
+| `--scale 'XCC*' 2 2`, C12 doubled | -0.237 % | +27.344 % | fails on the bandwidth |
+| `--scale 'XCF*' 6 1.03`, the fixed MIMs 3 % high | -0.741 % | -3.136 % | fails on the bandwidth |
+
+The fixed MIMs 3 % high lower the schematic's f0 by 0.98 %, so the f0
+comparison passes them. The test that expects them to fail on f0 is a
+listed miss in `tests/misses`. The fault `filter_c12_doubled` plants
+doubled C12 MIMs in a copy of the project for `signoff`, which expects
+`make second-response` to print `FAIL second response: bw outside the
+limit`. The script prints one such line for each figure outside its
+limit.
+
+The stray-coupling study on the schematic calibrates the response bench,
+so it lives in `studies/stray_coupling/schematic.tcl`, which
+`make stray-coupling` runs.
 
 ## Stray coupling
 
