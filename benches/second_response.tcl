@@ -241,9 +241,9 @@ proc second_response::ideal_deck {sizing losses} {
 
 # The lossy spiral that takes the place of a lossless one of reactance X
 # at f0: its series resistance R, its reactance and the susceptance to add
-# across the tank. A resistance alone would lower the resonance by about
-# 1.3 % and the slope b_X by about 2 %, because the spiral's Q is only
-# about 6, and the slope sets the coupling of the inverters. A reactance
+# across the tank. The spiral's Q is only about 6, so a resistance alone
+# would lower the resonance by about 1/(2Q^2), 1.3 %, and the slope b_X,
+# which sets the coupling of the inverters, as well. A reactance
 # X' with X'^3 X = (R^2 + X'^2)^2 and added susceptance keep both, and
 # R is found by bisection so that the conductance falls with frequency
 # at the measured tilt.

@@ -337,15 +337,15 @@ procedures that is not kept.
 Each resonator of the ideal filter of `benches/ladder_peer.tcl` gets a
 series resistance in its halves that gives the measured tilt, and a flat
 conductance across its tank that gives the measured unloaded Q. The
-spiral's own Q is only about 6, so a resistance added to the lossless
-halves would lower the resonance by about 1.3 % and the slope b_X by
-about 2 %, and the slope sets the coupling of the inverters. The script
-therefore shortens the halves and adds tank capacitance so that the
-lossy resonator keeps the lossless one's susceptance and slope across X
-and Y at f0. `tests/second_response.test` holds such a resonator, driven
-at X, to the sizing's resonance within 0.05 % and to its b_X within
-0.5 %, and holds the measure to a tank of known Q, resonance and tilt
-within 0.5 %.
+spiral's own Q is only 6.28, so a resistance added to the lossless
+halves would lower the resonance by about 1/(2Q^2), 1.3 %, and it
+would lower the slope b_X as well, which sets the coupling of the
+inverters. The script therefore shortens the halves and adds tank
+capacitance so that the lossy resonator keeps the lossless one's
+susceptance and slope across X and Y at f0.
+`tests/second_response.test` holds such a resonator, driven at X, to
+the sizing's resonance within 0.05 % and to its b_X within 0.5 %, and
+holds the measure to a tank of known Q, resonance and tilt within 0.5 %.
 
 ### Figures
 
