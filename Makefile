@@ -192,7 +192,7 @@ couplings: views
 .PHONY: stray-coupling
 stray-coupling: views couplings
 	$(TCLSH) studies/stray_coupling/stray_coupling.tcl
-	$(TCLSH) benches/second_response.tcl --stray
+	$(TCLSH) studies/stray_coupling/schematic.tcl
 
 # The sizing again with one value changed at a time, for the levers on
 # the supply current
@@ -200,7 +200,8 @@ stray-coupling: views couplings
 supply-levers:
 	$(TCLSH) studies/supply_current/levers.tcl
 
-# The filter's schematic at tt and 27 C against the sizing's ideal filter
+# The filter's schematic at the sizing's codes at tt and 27 C against the
+# sizing's ideal filter
 .PHONY: second-response
 second-response: views
 	$(TCLSH) benches/second_response.tcl
