@@ -556,3 +556,21 @@ review's findings 15 to 19, and the figures are from the runs that
        needs the ports' ground on chip, which is not built yet.
      - The response bench in a whole ``signoff run``, and the lead sweep
        in ``doc/filter.md``.
+   * - 19
+     - The second simulation's f0 comparison could not fail
+     - The schematic was calibrated before the comparison, so its f0 lay
+       within half a bank step of 1550 MHz whatever its capacitance, and
+       the bandwidth limit of 15 % might pass C12 13 % high.
+     - medium
+     - The schematic is compared at the sizing's own codes, f code 7 and
+       Q code 13, without calibration, with limits of 1 % on f0 and 2.5 %
+       on the bandwidth. Its resonators lie 0.43 % from the sizing's, so
+       no capacitance of 1 % is missing. Both filters' passbands sit about
+       1 % above their resonances, because the loss falls across the
+       passband, which is why the calibrated f codes are one above the
+       sizing's.
+     - ``tests/second_response.test``: C12 10 % high fails (+4.08 %), the
+       filter as built passes, and the fixed MIMs 3 % high, which fail on
+       the bandwidth and not on f0, are the listed miss
+       ``second-response-filter-fixed-high``. The fault
+       ``filter_c12_doubled``.

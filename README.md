@@ -159,7 +159,7 @@ couplings, which `benches/couplings.tcl` writes into
 
 | Target | What it runs |
 |---|---|
-| `make second-response` | the schematic at tt and 27 C against the sizing's ideal filter |
+| `make second-response` | the schematic at the sizing's codes at tt and 27 C against the sizing's ideal filter |
 | `make common-mode` | one resonator in common mode against the sizing's common-mode check |
 | `make couplings` | the spirals' pitch and their couplings at both signs |
 | `make stray-coupling` | the stray couplings on the ideal filter and on the schematic |

@@ -495,18 +495,18 @@ into `build/benches/couplings.spice`. C12 is sized without them.
 `studies/stray_coupling/` gives the method and the run on the sizing's
 ideal filter.
 
-On the schematic, `tclsh benches/second_response.tcl --stray` (part of
-`make stray-coupling`) calibrated the response bench at tt and 27 C with
-no couplings and with them at both signs.
+On the schematic, `tclsh studies/stray_coupling/schematic.tcl` (part of
+`make stray-coupling`) calibrated the response bench at tt and 27 C, with
+its 2 nH leads, with no couplings and with them at both signs.
 
 | Couplings | f code | Q code | f0 (MHz) | fbw (%) | S21 (dB) |
 |---|---|---|---|---|---|
-| none | 8 | 14 | 1555.27 | 5.291 | -0.56 |
-| as drawn, M < 0 | 8 | 14 | 1553.65 | 6.286 | -0.75 |
-| opposite sign, M > 0 | 8 | 14 | 1556.31 | 4.381 | -0.44 |
+| none | 8 | 15 | 1548.58 | 5.382 | -0.13 |
+| as drawn, M < 0 | 8 | 15 | 1546.39 | 6.459 | -0.18 |
+| opposite sign, M > 0 | 8 | 15 | 1550.10 | 4.389 | -0.12 |
 
-The stray coupling at the pitch moves fbw by +0.99 or -0.91 points, about
-18 % of its value, and f0 by under 2 MHz. Both signs stay inside 4 to 8 %.
+The stray coupling at the pitch moves fbw by +1.08 or -0.99 points, about
+20 % of its value, and f0 by under 2.5 MHz. Both signs stay inside 4 to 8 %.
 
 ## The shared supply return
 

@@ -61,3 +61,10 @@ The study has not been run on the filter's schematic. This branch holds the idea
 - The equal k on the four pairs of halves reproduces the differential mutual inductance. The halves of a spiral lie at different distances from a neighbour, so the coupling of the common mode and of one half alone is not modelled.
 - The K lines couple the model's main inductors only. The internal inductance of the ladder sections carries no stray coupling.
 - The ideal deck holds a loss resistor for the tank and nothing of the pair, the bank or the parasitic capacitance, and C12 is the sizing's value without the stray coupling.
+
+## On the filter's schematic
+
+`schematic.tcl`, which `make stray-coupling` runs after the ideal filter,
+calibrates the response bench at tt and 27 C with no couplings and with
+the drawn couplings at both signs, and prints the codes, f0, fbw and S21
+of each. `doc/filter.md` gives its figures under "Stray coupling".
