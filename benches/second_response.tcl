@@ -25,7 +25,7 @@ namespace eval second_response {
     # The cells under the filter, as make views writes them
     variable cells {models/inductor3.spice spice/lres.spice spice/xcp.spice spice/qdac.spice spice/ftrim.spice}
 
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable number $::bench_reading::number
 }
 
 # Codes
@@ -186,7 +186,7 @@ proc second_response::resonator_loss {output} {
     variable pi
     set values [dict create]
     foreach name {resonance_hz resonance_g resonance_slope resonance_tilt} {
-        dict set values $name [value $output $name]
+        dict set values $name [bench_reading::figure $output $name]
     }
     dict with values {}
     if {!($resonance_hz > 0 && $resonance_slope > 0)} {
@@ -298,23 +298,6 @@ proc second_response::kept_reactance {reactance resistance} {
 
 # Figures
 #
-# A figure that a run printed, once and as a number
-proc second_response::value {output name} {
-    variable number
-    set found [regexp -all -inline -line [format {^[ \t]*%s[ \t]*=[ \t]*(\S+)} $name] $output]
-    if {[llength $found] == 0} {
-        error "ngspice printed no $name"
-    }
-    if {[llength $found] != 2} {
-        error "ngspice printed $name [expr {[llength $found] / 2}] times"
-    }
-    set value [lindex $found 1]
-    if {![regexp "^$number\$" $value]} {
-        error "ngspice printed $name as '$value', which is no number"
-    }
-    return [expr {double($value)}]
-}
-
 # Comparison
 #
 # One row for each figure: name, ideal, schematic, difference in percent of

@@ -556,20 +556,27 @@ proc tauvane::size::pair_device {corner temperature pair current vsb} {
 # last pass's source and moves the source to the supply less its vgs.
 # Returns the device at the current, with the source that it was found at.
 proc tauvane::size::pair_solution {state corner temperature f0 target} {
+    set current [list apply {{state corner temperature f0 target vsb} {
+        dict set state pair_vsb $vsb
+        tauvane::size::pair_current $state $corner $temperature $f0 $target
+    }} $state $corner $temperature $f0 $target]
+    return [settled_pair $corner $temperature [dict get $state pair_options] $current ""]
+}
+
+# The passes of the pair's source: current is a command that gives the
+# current at a source voltage, and where names the case in the error
+proc tauvane::size::settled_pair {corner temperature pair current where} {
     variable body
     variable supply
-    set pair [dict get $state pair_options]
     set vsb [dict get $body pair_vsb]
     for {set pass 0} {$pass < [dict get $body passes]} {incr pass} {
-        dict set state pair_vsb $vsb
-        set current [pair_current $state $corner $temperature $f0 $target]
-        set device [pair_device $corner $temperature $pair $current $vsb]
+        set device [pair_device $corner $temperature $pair [{*}$current $vsb] $vsb]
         set next [expr {$supply - [dict get $device vgs]}]
         set change [expr {abs($next - $vsb)}]
         set vsb $next
     }
     if {$change >= [dict get $body settle]} {
-        error "the pair's source at $corner and $temperature C did not settle in [dict get $body passes] passes (last change [format %.2g $change] V)"
+        error "the pair's source at $corner and $temperature C$where did not settle in [dict get $body passes] passes (last change [format %.2g $change] V)"
     }
     return $device
 }
@@ -1633,21 +1640,10 @@ proc tauvane::size::filter_peak {ends middle coupling scale z0 f0} {
 }
 
 # One device of the pair at a current, with its source at the supply less
-# its vgs, in the passes of pair_solution
+# its vgs, in the passes of settled_pair
 proc tauvane::size::pair_at {corner temperature pair current} {
-    variable body
-    variable supply
-    set vsb [dict get $body pair_vsb]
-    for {set pass 0} {$pass < [dict get $body passes]} {incr pass} {
-        set device [pair_device $corner $temperature $pair $current $vsb]
-        set next [expr {$supply - [dict get $device vgs]}]
-        set change [expr {abs($next - $vsb)}]
-        set vsb $next
-    }
-    if {$change >= [dict get $body settle]} {
-        error "the pair's source at $corner and $temperature C and [format %.4g $current] A did not settle in [dict get $body passes] passes (last change [format %.2g $change] V)"
-    }
-    return $device
+    return [settled_pair $corner $temperature $pair [list apply {{current vsb} {set current}} $current] \
+        " and [format %.4g $current] A"]
 }
 
 # The filter's peak at a point and Q code. The filter dict holds the

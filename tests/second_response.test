@@ -56,12 +56,12 @@ test second-response-row-count {a verdict on too few rows is an error} -body {
 # Figures that ngspice printed
 
 test second-response-value-twice {a figure printed twice is an error} -body {
-    catch {second_response::value "resonance_hz = 1.55e9\nresonance_hz = 1.56e9\n" resonance_hz} message
+    catch {bench_reading::figure "resonance_hz = 1.55e9\nresonance_hz = 1.56e9\n" resonance_hz} message
     set message
 } -result {ngspice printed resonance_hz 2 times}
 
 test second-response-value-garbled {a figure that is no number is an error} -body {
-    catch {second_response::value "resonance_hz = nan\n" resonance_hz} message
+    catch {bench_reading::figure "resonance_hz = nan\n" resonance_hz} message
     set message
 } -result {ngspice printed resonance_hz as 'nan', which is no number}
 
@@ -230,7 +230,7 @@ test second-response-ideal-resonator {a lossy ideal resonator keeps the sizing's
         {*}$lines "Cload x1 0 $load" "Vground g 0 0" "Iac g x1 dc 0 ac 1" \
         {*}[second_response::measure_lines x1 g 1.55e9]] \n]]
     set loss [second_response::resonator_loss $output]
-    set slope [expr {$pi * [dict get $loss frequency] * [second_response::value $output resonance_slope]}]
+    set slope [expr {$pi * [dict get $loss frequency] * [bench_reading::figure $output resonance_slope]}]
     list [llength $lines] [expr {abs([dict get $loss frequency] / 1.55e9 - 1) < 5e-4}] \
         [expr {abs($slope / [dict get $sizing ideal end b_x] - 1) < 5e-3}]
 } -result {8 1 1}

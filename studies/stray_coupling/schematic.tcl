@@ -10,7 +10,6 @@ source [file join $schematic_root benches ladder_peer.tcl]
 namespace eval stray_schematic {
     variable root $::schematic_root
     variable point {tt 27}
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 # The response bench as make views netlists it, with the kit's models at
@@ -37,27 +36,10 @@ proc stray_schematic::response_deck {text couplings} {
     return [string map [list {$ROOT} $root] [join [concat $header $lines] \n]]
 }
 
-# A figure that a run printed, once and as a number
-proc stray_schematic::value {output name} {
-    variable number
-    set found [regexp -all -inline -line [format {^[ \t]*%s[ \t]*=[ \t]*(\S+)} $name] $output]
-    if {[llength $found] == 0} {
-        error "ngspice printed no $name"
-    }
-    if {[llength $found] != 2} {
-        error "ngspice printed $name [expr {[llength $found] / 2}] times"
-    }
-    set value [lindex $found 1]
-    if {![regexp "^$number\$" $value]} {
-        error "ngspice printed $name as '$value', which is no number"
-    }
-    return [expr {double($value)}]
-}
-
 proc stray_schematic::figures {output} {
     set result [dict create]
     foreach name {f0_mhz fbw_pct f_code q_code s21_db} {
-        dict set result $name [value $output $name]
+        dict set result $name [bench_reading::figure $output $name]
     }
     dict with result {}
     if {!($f0_mhz > 0 && $fbw_pct > 0)} {
