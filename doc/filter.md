@@ -136,6 +136,11 @@ includes the script inside its own `.control` block with the line
 root in place of `$ROOT`. The script leaves the kept codes on the code pins,
 so the analyses that the bench runs after it see the calibrated filter.
 
+The codes hold only at the temperature and supply at which the calibration
+found them, and the filter must be calibrated again when either moves,
+because codes found at 27 C and held at -40 C or at 80 C miss the binding
+rows.
+
 ### What the bench provides
 
 The script reads the bench through the names below, which every filter bench
@@ -162,7 +167,8 @@ the geometric mean of the edges, the fractional bandwidth, and the group
 delay at the peak. The group delay comes from the phase of the ratio of S21
 at the points on either side of the peak, because an unwrapped phase can
 flip the sign of a sharp pole. A probe is admissible when that group delay is
-positive, which means that its response shows no right-half-plane pole.
+positive. Admissibility does not show that the response has no
+right-half-plane pole.
 
 The script then runs four successive approximations and a last Q search,
 in which a higher f code gives a lower f0.
@@ -188,9 +194,12 @@ code at the kept f code that is admissible, peaks at or below 0 dB and lies
 at or below the top, as long as the peak rises with the Q code below the
 top.
 
-Steps 3 and 5 never probe a code above the admissible top. Past the onset
-the AC peak of S21 falls again, so an oscillating code can read below 0 dB,
-and a trial above the top therefore counts as too high without an analysis.
+Steps 3 and 5 never probe a code above the admissible top, and a trial
+above it counts as too high without an analysis, because past the onset the
+AC peak of S21 falls again and an oscillating code can read below 0 dB.
+The top is not a bound on the onset, however, because a transient kick at
+the admissible top can grow. The kept code rests on its peak at or below
+0 dB and on the kick (see "What the admissibility test cannot see").
 
 The script keeps a record of every analysis by its f and Q code and reads
 a pair that it has already simulated from the record. The first probe of
@@ -213,7 +222,7 @@ kept codes' analysis.
 |---|---|
 | `cal_f_code` | The kept f code, 0 to 15 |
 | `cal_q_code` | The kept Q code, 0 to 31 |
-| `cal_q_top` | The highest admissible Q code found in step 2 |
+| `cal_q_top` | The highest admissible Q code found in step 2, above which steps 3 and 5 do not search. It is not a bound on the onset of oscillation. |
 | `cal_analyses` | The number of AC analyses that the script ran |
 | `cal_f_end` | 1 when the kept f code is 15 and the kept centre lies above the target, -1 when it is 0 and the centre lies below, 0 otherwise |
 
@@ -244,10 +253,14 @@ delay positive. A right-half-plane zero adds positive delay and can hide
 such a pole, and a left-half-plane zero close to the peak can make a stable
 code read as not admissible. A mode that does not reach `rfout`, such as a
 common-mode oscillation, and an oscillation that only starts at large signal
-do not show at all. The final code therefore still needs the kick of the
-response bench. The admissible top is found at the f code of step 1 and is
-not searched again at the kept f code, where step 5 checks each code it
-probes.
+do not show at all. A code at the admissible top can itself oscillate. With the
+extracted cells and 2 nH in each lead, a transient kick at the top of
+step 2 grows at several of the nine points, and at tt and -40 C it also
+grows at codes some way below the top. The top is therefore no bound on
+the onset, and the kept code rests on its peak at or below 0 dB and on the
+kick of the response bench, which is not built yet. The admissible top is
+found at the f code of step 1 and is not searched again at the kept f code,
+where step 5 checks each code it probes.
 
 The searches assume that f0 falls with the f code, that admissibility ends at
 one code, and that the peak S21 rises with the Q code below that code. The
@@ -288,6 +301,13 @@ the response showed two peaks, at 1348 and 1519 MHz, around a notch at
 rej_2f0 on the schematic therefore fail at that point. rej_2f0 misses
 30 dB at every point, and both stand in `signoff/pending` with their
 figures.
+
+This run used the schematic cells, and its eight points that calibrate
+hold for them only. With xcp, qdac and ftrim taken from their Magic
+extraction and lres from its own extraction, as the rows after extraction
+will run them, the calibration with 2 nH in each lead also fails at tt and
+80 C. There a probe of step 1 has its greatest S21 on the window's edge,
+while with the schematic cells the same probe peaks inside the window.
 
 | Point | f code | Q code | top | analyses | f_end | f0 (MHz) | fbw (%) | S21 (dB) | rej_2f0 (dB) | rej_wide (dB) | rl_in (dB) | idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -555,7 +575,7 @@ leads together over eleven values from 0.02 to 2 nH at the nine points.
 | 0.7 | 9 | 15.22 to 17.29, least at ss -40 C | -0.89 | 1542.7 to 1556.1 | 9.65 |
 | 1 | 9 | 11.63 to 13.66, least at ss 27 C | -0.96 | 1542.0 to 1554.8 | 6.48 |
 | 1.5 | 9 | 8.06 to 9.34, least at tt -40 C | -0.83 | 1541.1 to 1552.5 | 3.30 |
-| 2 | 8 | 5.22 to 6.22, least at ss 27 C | -0.96 | 1538.6 to 1556.1 | 1.47 |
+| 2 | 8 with the schematic cells | 5.22 to 6.22, least at ss 27 C | -0.96 | 1538.6 to 1556.1 | 1.47 |
 
 The rejection at 2f0 falls by about 6.8 dB for each doubling of the lead,
 because the current that the input port drives into the block returns
@@ -563,10 +583,12 @@ through Lvss, and the voltage across it reaches rfout through C01 and the
 load. The tank of the rail and the tap decoupling no longer sets the worst
 case, as it did while the lead sat only in the supply loop. The least
 rejection is at the range's end, 2 nH, so the bench holds that value. At
-2 nH the calibration fails at ss and 80 C (see "The figures at the nine
-points"). 30 dB at 2f0 holds up to about 0.15 nH in the signal return,
-between the 34.08 dB at 0.1 nH and the 27.33 dB at 0.2 nH. The passband
-rows are met at every value that calibrates.
+2 nH the calibration fails at ss and 80 C, and with the extracted cells it
+also fails at tt and 80 C (see "The figures at the nine points"). 30 dB at
+2f0 holds up to about 0.15 nH in the signal return, between the 34.08 dB
+at 0.1 nH and the 27.33 dB at 0.2 nH. The sweep ran on the schematic
+cells, and the passband rows are met at every point and value at which
+they calibrate.
 
 So the filter meets its rejection only with its ports' ground returned to
 its vss within about 0.15 nH, which on-chip ground pads beside each port
