@@ -222,7 +222,7 @@ kept codes' analysis.
 |---|---|
 | `cal_f_code` | The kept f code, 0 to 15 |
 | `cal_q_code` | The kept Q code, 0 to 31 |
-| `cal_q_top` | The highest admissible Q code found in step 2, above which steps 3 and 5 do not search. It is not a bound on the onset of oscillation. |
+| `cal_q_top` | The highest admissible Q code found in step 2, the ceiling of steps 3 and 5 and not a bound on the onset |
 | `cal_analyses` | The number of AC analyses that the script ran |
 | `cal_f_end` | 1 when the kept f code is 15 and the kept centre lies above the target, -1 when it is 0 and the centre lies below, 0 otherwise |
 
@@ -256,9 +256,8 @@ common-mode oscillation, and an oscillation that only starts at large signal
 do not show at all. A code at the admissible top can itself oscillate. With the
 extracted cells and 2 nH in each lead, a transient kick at the top of
 step 2 grows at several of the nine points, and at tt and -40 C it also
-grows at codes some way below the top. The top is therefore no bound on
-the onset, and the kept code rests on its peak at or below 0 dB and on the
-kick of the response bench, which is not built yet. The admissible top is
+grows at codes some way below the top. The kept code therefore still needs
+the kick of the response bench, which is not built yet. The admissible top is
 found at the f code of step 1 and is not searched again at the kept f code,
 where step 5 checks each code it probes.
 
